@@ -1,0 +1,31 @@
+# Privane build and verification
+
+PYTHON ?= python3
+CONFIG := signoff/privane.toml
+BENCH ?= rotate
+CORNER ?= tt
+
+.PHONY: help setup demo test bench signoff lock
+
+help: ## list the targets
+	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+
+setup: ## install the Python packages the measurements and tests use
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+demo: setup ## run the whole circuit through all 32 codes at tt and print each code's phase
+	signoff sim $(CONFIG) rotate --corner tt
+
+test: setup ## run the measurement tests
+	$(PYTHON) -m pytest -q tests
+
+bench: setup ## run one bench at one corner (make bench BENCH=steps CORNER=slow_cold)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: setup ## run the whole sign-off and print what is still pending
+	signoff run $(CONFIG)
+	@echo "Pending:"
+	@cat signoff/pending
+
+lock: ## compare the locked limits with their copy
+	signoff lock

@@ -1,0 +1,24 @@
+* Eight CML clock phases
+
+* clock phases
+* Each phase is a 5 GHz clock of 200 mVpp a side through 100 ohm and 30 fF of wire. Its edges are tanh
+* shaped with 32 ps from 10 to 90 %, the same as a 40 ps linear edge. A pulse source would set a
+* breakpoint at every corner of sixteen waveforms and hold the simulator near 1 ps steps.
+.param period=200p edge=40p vcm={vdd-0.25} sharp={2.1972*period/(6.2831853*0.8*edge)}
+.subckt clock_phase pin_p pin_n vss delay=0
+bsource_p src_p vss v={vcm} + 0.1*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
+bsource_n src_n vss v={vcm} - 0.1*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
+rsource_p src_p pin_p 100
+rsource_n src_n pin_n 100
+cwire_p pin_p vss 30f
+cwire_n pin_n vss 30f
+.ends clock_phase
+
+xphase0 ph_p0 ph_n0 0 clock_phase delay={0*period/16}
+xphase1 ph_p1 ph_n1 0 clock_phase delay={1*period/16}
+xphase2 ph_p2 ph_n2 0 clock_phase delay={2*period/16}
+xphase3 ph_p3 ph_n3 0 clock_phase delay={3*period/16}
+xphase4 ph_p4 ph_n4 0 clock_phase delay={4*period/16}
+xphase5 ph_p5 ph_n5 0 clock_phase delay={5*period/16}
+xphase6 ph_p6 ph_n6 0 clock_phase delay={6*period/16}
+xphase7 ph_p7 ph_n7 0 clock_phase delay={7*period/16}

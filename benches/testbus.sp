@@ -1,0 +1,90 @@
+* Privane test-bus readings against mission currents
+
+.include cells/privane.sp
+.include benches/held_inputs.inc
+.include benches/sampler_load.inc
+
+* schedule
+* 50 us a step: mission, ref, tail_a, tail_b, buf, mission again. Each reading is taken at the end
+* of its step, after nbias has recovered from the ref step.
+.param step=50u edge=50p
+.csparam step={step}
+
+* supplies
+vpi vddpi 0 {vdd}
+vbuf vddbuf 0 {vdd}
+vana vdda 0 {vdd}
+vdig dvdd 0 {dvdd}
+
+* code 0
+vsel_a0 drive_a0 0 {dvdd}
+rsel_a0 drive_a0 sel_a0 1k
+vsel_b0 drive_b0 0 {dvdd}
+rsel_b0 drive_b0 sel_b0 1k
+vsel_rest drive_rest 0 0
+rsel_a1 drive_rest sel_a1 1k
+rsel_a2 drive_rest sel_a2 1k
+rsel_a3 drive_rest sel_a3 1k
+rsel_a4 drive_rest sel_a4 1k
+rsel_a5 drive_rest sel_a5 1k
+rsel_a6 drive_rest sel_a6 1k
+rsel_a7 drive_rest sel_a7 1k
+rsel_a8 drive_rest sel_a8 1k
+rsel_a9 drive_rest sel_a9 1k
+rsel_a10 drive_rest sel_a10 1k
+rsel_a11 drive_rest sel_a11 1k
+rsel_a12 drive_rest sel_a12 1k
+rsel_a13 drive_rest sel_a13 1k
+rsel_a14 drive_rest sel_a14 1k
+rsel_a15 drive_rest sel_a15 1k
+rsel_b1 drive_rest sel_b1 1k
+rsel_b2 drive_rest sel_b2 1k
+rsel_b3 drive_rest sel_b3 1k
+rsel_b4 drive_rest sel_b4 1k
+rsel_b5 drive_rest sel_b5 1k
+rsel_b6 drive_rest sel_b6 1k
+rsel_b7 drive_rest sel_b7 1k
+rsel_b8 drive_rest sel_b8 1k
+rsel_b9 drive_rest sel_b9 1k
+rsel_b10 drive_rest sel_b10 1k
+rsel_b11 drive_rest sel_b11 1k
+rsel_b12 drive_rest sel_b12 1k
+rsel_b13 drive_rest sel_b13 1k
+rsel_b14 drive_rest sel_b14 1k
+rsel_b15 drive_rest sel_b15 1k
+
+* test sequence
+vtm drive_tm 0 pwl(0 0 {step} 0 {step+edge} {dvdd} {5*step} {dvdd} {5*step+edge} 0)
+rtm drive_tm tm 1k
+vtsel0 drive_tsel0 0 pwl(0 0 {step} 0 {step+edge} {dvdd} {2*step} {dvdd} {2*step+edge} 0)
+rtsel0 drive_tsel0 tsel0 1k
+vtsel1 drive_tsel1 0 pwl(0 0 {2*step} 0 {2*step+edge} {dvdd} {3*step} {dvdd} {3*step+edge} 0)
+rtsel1 drive_tsel1 tsel1 1k
+vtsel2 drive_tsel2 0 pwl(0 0 {3*step} 0 {3*step+edge} {dvdd} {4*step} {dvdd} {4*step+edge} 0)
+rtsel2 drive_tsel2 tsel2 1k
+vtsel3 drive_tsel3 0 pwl(0 0 {4*step} 0 {4*step+edge} {dvdd} {5*step} {dvdd} {5*step+edge} 0)
+rtsel3 drive_tsel3 tsel3 1k
+
+* tester on the bus
+vtbus tbus 0 0.6
+
+* device under test
+xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
++ sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
++ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
++ tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
+
+.save i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xcore.xtail_a.nsg13_hv_nmos[ids]
++ @n.xdut.xcore.xtail_b.nsg13_hv_nmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
+
+.tran 10n {6*step} 0 200n
+
+.control
+run
+echo "step $&step" > schedule.txt
+set wr_singlescale
+set wr_vecnames
+wrdata testbus.dat i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xcore.xtail_a.nsg13_hv_nmos[ids] @n.xdut.xcore.xtail_b.nsg13_hv_nmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
+.endc
+
+.end

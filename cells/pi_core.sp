@@ -1,0 +1,228 @@
+* Phase interpolator steered core
+.subckt pi_core ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
++ ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13 ga14 ga15
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15
++ gta gtb out_p out_n nbias tbus vddpi vss
+
+* load
+xload_common vddpi load_top vss rppd w=8u l=1.73u b=0 $ 65 ohm level shift, output CM vddpi - 0.235 V at tt
+xload_p load_top out_p vss rppd w=4u l=1.27u b=0 $ 100 ohm, 200 mV per side at 2 mA
+xload_n load_top out_n vss rppd w=4u l=1.27u b=0 $ matches xload_p
+
+* steered pairs
+* Branches 8 to 15 repeat the phases of 0 to 7 with crossed collectors, so every output
+* sees one idle base on each side of each phase and the keep-alive currents cancel.
+xq0_p0 out_n ph_p0 emitter0 vss npn13G2 Nx=1 $ 4 instances per side against the 10 % IS spread, Vbe 0.90 V at 2 mA cold
+xq0_p1 out_n ph_p0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq0_p2 out_n ph_p0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq0_p3 out_n ph_p0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq0_n0 out_p ph_n0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq0_n1 out_p ph_n0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq0_n2 out_p ph_n0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq0_n3 out_p ph_n0 emitter0 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_p0 out_n ph_p1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_p1 out_n ph_p1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_p2 out_n ph_p1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_p3 out_n ph_p1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_n0 out_p ph_n1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_n1 out_p ph_n1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_n2 out_p ph_n1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq1_n3 out_p ph_n1 emitter1 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_p0 out_n ph_p2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_p1 out_n ph_p2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_p2 out_n ph_p2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_p3 out_n ph_p2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_n0 out_p ph_n2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_n1 out_p ph_n2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_n2 out_p ph_n2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq2_n3 out_p ph_n2 emitter2 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_p0 out_n ph_p3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_p1 out_n ph_p3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_p2 out_n ph_p3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_p3 out_n ph_p3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_n0 out_p ph_n3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_n1 out_p ph_n3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_n2 out_p ph_n3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq3_n3 out_p ph_n3 emitter3 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_p0 out_n ph_p4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_p1 out_n ph_p4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_p2 out_n ph_p4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_p3 out_n ph_p4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_n0 out_p ph_n4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_n1 out_p ph_n4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_n2 out_p ph_n4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq4_n3 out_p ph_n4 emitter4 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_p0 out_n ph_p5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_p1 out_n ph_p5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_p2 out_n ph_p5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_p3 out_n ph_p5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_n0 out_p ph_n5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_n1 out_p ph_n5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_n2 out_p ph_n5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq5_n3 out_p ph_n5 emitter5 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_p0 out_n ph_p6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_p1 out_n ph_p6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_p2 out_n ph_p6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_p3 out_n ph_p6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_n0 out_p ph_n6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_n1 out_p ph_n6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_n2 out_p ph_n6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq6_n3 out_p ph_n6 emitter6 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_p0 out_n ph_p7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_p1 out_n ph_p7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_p2 out_n ph_p7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_p3 out_n ph_p7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_n0 out_p ph_n7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_n1 out_p ph_n7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_n2 out_p ph_n7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq7_n3 out_p ph_n7 emitter7 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_p0 out_p ph_p0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_p1 out_p ph_p0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_p2 out_p ph_p0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_p3 out_p ph_p0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_n0 out_n ph_n0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_n1 out_n ph_n0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_n2 out_n ph_n0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq8_n3 out_n ph_n0 emitter8 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_p0 out_p ph_p1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_p1 out_p ph_p1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_p2 out_p ph_p1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_p3 out_p ph_p1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_n0 out_n ph_n1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_n1 out_n ph_n1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_n2 out_n ph_n1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq9_n3 out_n ph_n1 emitter9 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_p0 out_p ph_p2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_p1 out_p ph_p2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_p2 out_p ph_p2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_p3 out_p ph_p2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_n0 out_n ph_n2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_n1 out_n ph_n2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_n2 out_n ph_n2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq10_n3 out_n ph_n2 emitter10 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_p0 out_p ph_p3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_p1 out_p ph_p3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_p2 out_p ph_p3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_p3 out_p ph_p3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_n0 out_n ph_n3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_n1 out_n ph_n3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_n2 out_n ph_n3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq11_n3 out_n ph_n3 emitter11 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_p0 out_p ph_p4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_p1 out_p ph_p4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_p2 out_p ph_p4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_p3 out_p ph_p4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_n0 out_n ph_n4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_n1 out_n ph_n4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_n2 out_n ph_n4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq12_n3 out_n ph_n4 emitter12 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_p0 out_p ph_p5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_p1 out_p ph_p5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_p2 out_p ph_p5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_p3 out_p ph_p5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_n0 out_n ph_n5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_n1 out_n ph_n5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_n2 out_n ph_n5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq13_n3 out_n ph_n5 emitter13 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_p0 out_p ph_p6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_p1 out_p ph_p6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_p2 out_p ph_p6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_p3 out_p ph_p6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_n0 out_n ph_n6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_n1 out_n ph_n6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_n2 out_n ph_n6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq14_n3 out_n ph_n6 emitter14 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_p0 out_p ph_p7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_p1 out_p ph_p7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_p2 out_p ph_p7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_p3 out_p ph_p7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_n0 out_n ph_n7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_n1 out_n ph_n7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_n2 out_n ph_n7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+xq15_n3 out_n ph_n7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
+
+* steering switches
+* Each switch carries about 100 fC of channel charge. A code change therefore dips the load
+* current by about 20 % for two cycles when the new gate rises and lifts it as much when the old one falls.
+xswitch_a0 emitter0 ga0 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ drop 0.115 V at 1 mA, fast_hot
+xswitch_b0 emitter0 gb0 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a1 emitter1 ga1 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b1 emitter1 gb1 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a2 emitter2 ga2 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b2 emitter2 gb2 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a3 emitter3 ga3 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b3 emitter3 gb3 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a4 emitter4 ga4 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b4 emitter4 gb4 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a5 emitter5 ga5 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b5 emitter5 gb5 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a6 emitter6 ga6 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b6 emitter6 gb6 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a7 emitter7 ga7 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b7 emitter7 gb7 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a8 emitter8 ga8 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b8 emitter8 gb8 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a9 emitter9 ga9 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b9 emitter9 gb9 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a10 emitter10 ga10 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b10 emitter10 gb10 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a11 emitter11 ga11 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b11 emitter11 gb11 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a12 emitter12 ga12 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b12 emitter12 gb12 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a13 emitter13 ga13 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b13 emitter13 gb13 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a14 emitter14 ga14 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b14 emitter14 gb14 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_a15 emitter15 ga15 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+xswitch_b15 emitter15 gb15 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
+
+* keep-alive
+xkeep0 emitter0 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ about 5 uA holds an idle emitter within 0.16 V of its active level
+xkeep1 emitter1 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep2 emitter2 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep3 emitter3 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep4 emitter4 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep5 emitter5 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep6 emitter6 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep7 emitter7 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep8 emitter8 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep9 emitter9 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep10 emitter10 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep11 emitter11 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep12 emitter12 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep13 emitter13 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep14 emitter14 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+xkeep15 emitter15 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ as xkeep0
+
+* unit tails
+xtail_a tail_a nbias vss vss sg13_hv_nmos w=500u l=2u ng=50 as=98p ad=95p ps=539.6u pd=519u $ 50 mirror units of 10u/2u at 20 uA, Vdsat 0.25 V
+xtail_b tail_b nbias vss vss sg13_hv_nmos w=500u l=2u ng=50 as=98p ad=95p ps=539.6u pd=519u $ matches xtail_a
+
+* test switches
+xtest_a tbus gta tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ low drop keeps the tail Vds in test near its mission value
+xtest_b tbus gtb tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xtest_a
+
+* wiring
+cw_emitter0 emitter0 vss 8f $ 8 emitters and 2 switch drains, about 40 um of metal 1 and 2
+cw_emitter1 emitter1 vss 8f
+cw_emitter2 emitter2 vss 8f
+cw_emitter3 emitter3 vss 8f
+cw_emitter4 emitter4 vss 8f
+cw_emitter5 emitter5 vss 8f
+cw_emitter6 emitter6 vss 8f
+cw_emitter7 emitter7 vss 8f
+cw_emitter8 emitter8 vss 8f
+cw_emitter9 emitter9 vss 8f
+cw_emitter10 emitter10 vss 8f
+cw_emitter11 emitter11 vss 8f
+cw_emitter12 emitter12 vss 8f
+cw_emitter13 emitter13 vss 8f
+cw_emitter14 emitter14 vss 8f
+cw_emitter15 emitter15 vss 8f
+cw_tail_a tail_a vss 50f $ wide metal along all 16 switch sources, about 350 um
+cw_tail_b tail_b vss 50f $ as cw_tail_a
+cw_out_p out_p vss 40f $ collector bus over 16 pairs and the load, about 300 um
+cw_out_n out_n vss 40f $ as cw_out_p
+cw_load_top load_top vss 10f $ short strap between the load resistors
+.ends pi_core

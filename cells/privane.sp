@@ -1,0 +1,100 @@
+* Privane top level
+.subckt privane ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
++ sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
++ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
++ tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd vss
+
+* steering drivers, killed in test mode
+xdrive_a0 sel_a0 tm ga0 ga0_off dvdd vdda vss sel_drv
+xdrive_a1 sel_a1 tm ga1 ga1_off dvdd vdda vss sel_drv
+xdrive_a2 sel_a2 tm ga2 ga2_off dvdd vdda vss sel_drv
+xdrive_a3 sel_a3 tm ga3 ga3_off dvdd vdda vss sel_drv
+xdrive_a4 sel_a4 tm ga4 ga4_off dvdd vdda vss sel_drv
+xdrive_a5 sel_a5 tm ga5 ga5_off dvdd vdda vss sel_drv
+xdrive_a6 sel_a6 tm ga6 ga6_off dvdd vdda vss sel_drv
+xdrive_a7 sel_a7 tm ga7 ga7_off dvdd vdda vss sel_drv
+xdrive_a8 sel_a8 tm ga8 ga8_off dvdd vdda vss sel_drv
+xdrive_a9 sel_a9 tm ga9 ga9_off dvdd vdda vss sel_drv
+xdrive_a10 sel_a10 tm ga10 ga10_off dvdd vdda vss sel_drv
+xdrive_a11 sel_a11 tm ga11 ga11_off dvdd vdda vss sel_drv
+xdrive_a12 sel_a12 tm ga12 ga12_off dvdd vdda vss sel_drv
+xdrive_a13 sel_a13 tm ga13 ga13_off dvdd vdda vss sel_drv
+xdrive_a14 sel_a14 tm ga14 ga14_off dvdd vdda vss sel_drv
+xdrive_a15 sel_a15 tm ga15 ga15_off dvdd vdda vss sel_drv
+
+xdrive_b0 sel_b0 tm gb0 gb0_off dvdd vdda vss sel_drv
+xdrive_b1 sel_b1 tm gb1 gb1_off dvdd vdda vss sel_drv
+xdrive_b2 sel_b2 tm gb2 gb2_off dvdd vdda vss sel_drv
+xdrive_b3 sel_b3 tm gb3 gb3_off dvdd vdda vss sel_drv
+xdrive_b4 sel_b4 tm gb4 gb4_off dvdd vdda vss sel_drv
+xdrive_b5 sel_b5 tm gb5 gb5_off dvdd vdda vss sel_drv
+xdrive_b6 sel_b6 tm gb6 gb6_off dvdd vdda vss sel_drv
+xdrive_b7 sel_b7 tm gb7 gb7_off dvdd vdda vss sel_drv
+xdrive_b8 sel_b8 tm gb8 gb8_off dvdd vdda vss sel_drv
+xdrive_b9 sel_b9 tm gb9 gb9_off dvdd vdda vss sel_drv
+xdrive_b10 sel_b10 tm gb10 gb10_off dvdd vdda vss sel_drv
+xdrive_b11 sel_b11 tm gb11 gb11_off dvdd vdda vss sel_drv
+xdrive_b12 sel_b12 tm gb12 gb12_off dvdd vdda vss sel_drv
+xdrive_b13 sel_b13 tm gb13 gb13_off dvdd vdda vss sel_drv
+xdrive_b14 sel_b14 tm gb14 gb14_off dvdd vdda vss sel_drv
+xdrive_b15 sel_b15 tm gb15 gb15_off dvdd vdda vss sel_drv
+
+* test and mission drivers
+xdrive_ref tsel0 vss ref_mission ref_test dvdd vdda vss sel_drv
+xdrive_ta tsel1 vss gta gta_off dvdd vdda vss sel_drv
+xdrive_tb tsel2 vss gtb gtb_off dvdd vdda vss sel_drv
+xdrive_buf tsel3 vss buf_test buf_mission dvdd vdda vss sel_drv
+
+* bias
+xbias ref_mission ref_test nbias tbus vdda vss bias
+
+* steered stage
+xcore ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
++ ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13 ga14 ga15
++ gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15
++ gta gtb pi_p pi_n nbias tbus vddpi vss pi_core
+
+* buffer
+xbuf pi_p pi_n buf_mission buf_test out_p out_n nbias tbus vddbuf vss cml_buf
+
+* wire from the drivers to the core
+* About 150 um of Metal2 per gate line at 0.1 fF/um, 15 fF each.
+cw_ga0 ga0 vss 15f
+cw_ga1 ga1 vss 15f
+cw_ga2 ga2 vss 15f
+cw_ga3 ga3 vss 15f
+cw_ga4 ga4 vss 15f
+cw_ga5 ga5 vss 15f
+cw_ga6 ga6 vss 15f
+cw_ga7 ga7 vss 15f
+cw_ga8 ga8 vss 15f
+cw_ga9 ga9 vss 15f
+cw_ga10 ga10 vss 15f
+cw_ga11 ga11 vss 15f
+cw_ga12 ga12 vss 15f
+cw_ga13 ga13 vss 15f
+cw_ga14 ga14 vss 15f
+cw_ga15 ga15 vss 15f
+cw_gb0 gb0 vss 15f
+cw_gb1 gb1 vss 15f
+cw_gb2 gb2 vss 15f
+cw_gb3 gb3 vss 15f
+cw_gb4 gb4 vss 15f
+cw_gb5 gb5 vss 15f
+cw_gb6 gb6 vss 15f
+cw_gb7 gb7 vss 15f
+cw_gb8 gb8 vss 15f
+cw_gb9 gb9 vss 15f
+cw_gb10 gb10 vss 15f
+cw_gb11 gb11 vss 15f
+cw_gb12 gb12 vss 15f
+cw_gb13 gb13 vss 15f
+cw_gb14 gb14 vss 15f
+cw_gb15 gb15 vss 15f
+cw_gta gta vss 15f
+cw_gtb gtb vss 15f
+
+* wire from the core to the buffer
+cw_pi_p pi_p vss 20f
+cw_pi_n pi_n vss 20f
+.ends privane

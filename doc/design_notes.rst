@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built: what was seen, its cause, the fix, and
+the figure after the fix. Block figures come from the block decks run while each cell was sized. Whole
+circuit figures come from ``signoff sim signoff/privane.toml BENCH --corner CORNER`` on the schematic.
+
+Steering switch drop
+--------------------
+A 16 um steering switch dropped 0.29 V at 1 mA (pi_core deck, tt), against a 0.12 V budget. The
+sg13_hv_nmos has about 100 uA/V^2 and only 0.4 V of overdrive with its source at the emitter node, so it
+must be wide. The switch is 128 um in 8 fingers, which drops 0.117 V at fast_hot with about 140 fF of
+gate.
+
+Midpoint codes early
+--------------------
+Midpoint codes came out about 1.7 degrees early against native codes (pi_core deck, tt). Each emitter
+node carries about 250 fF, mostly switch channel and junction, so each pair's current dips at its own
+crossing and overshoots just after. Two half-weight edges then sum early. More output capacitance made it
+worse, and a smaller switch could not meet the drop budget, so the split stays. It costs about 0.9
+degrees of the 4 degree row at tt.
+
+Code-change glitch
+------------------
+The channel charge of a newly selected switch (about 100 fC) kicks the idle emitter node and the tail
+node, and the load current dips about 21 % for a fraction of a period (pi_core deck, tt). A cap_cmim of
+2 to 6 pF on each tail halved the dip but left native codes unsettled 0.8 ns later, so it was dropped.
+The keep-alive holds every idle node at its long-idle level, and the steps bench counts no missing or
+extra edge.
+
+Buffer saturation at fast_hot
+-----------------------------
+The first buffer load (60 ohm common, 130 ohm a side) gave a forward Vbc of 0.375 V at fast_hot (buffer
+deck), because every drop grows with the PTAT tail current and the switch capacitance on the emitter node
+made the output undershoot. The load and the mission switch were reduced.
+
+Buffer test-bus error
+---------------------
+With a 60 um test switch the buffer tail's Vds fell to 0.36 V in test mode, where its output conductance
+is 27 %/V, and the reading was 2.2 % off at fast_hot (buffer deck, 16 seeds). A 240 um test switch and a
+100 um mission switch hold the Vds at 0.49 to 0.62 V in both modes, and the worst reading is 0.77 % off.
+
+Reference spread
+----------------
+With 4 and 8 npn13G2 instances in the delta-Vbe core the reference current spread by 4 % (sigma, 40
+seeds), because the kit draws 10 % of IS per instance. Eight Nx=1 and sixteen Nx=4 instances bring it to
+2.1 %.
+
+Slow select driver
+------------------
+The first driver (18 MOS) took about 1 ns to hand the tail from one branch to the next, because its
+output fell with a 150 to 250 ps contention tail right where the steering switch stops conducting. In the
+whole circuit the rotate bench found codes not settled at the end of their 1.2 ns window (tt, last two
+periods 2.3 degrees apart), and the 36 drivers took about 60 % of the CPU time. The second driver (12
+MOS) passes out_b as the gate of the output PMOS and switches its pull-down at the source, so the output
+falls from 1.5 V to 1.1 V in under 25 ps and the rotate run at tt takes 2.5 minutes instead of 3.7.
+
+Input sources held the simulator at 1 ps
+----------------------------------------
+With pulse sources on the sixteen inputs every rotate run at tt took about 18 CPU minutes, at a steady
+1.25 ps step whatever the tolerances. Each pulse corner is a breakpoint, and sixteen waveforms put one
+every 3 ps. Smooth sources with the same 10 to 90 % edge took the step count down by four.
+
+Reference probe
+---------------
+The start-up bench first read the reference at the master and found it 6.8 % low 2 us after vdda reached
+1.71 V (slow_cold, 1 us ramp). The master also charges the nbias filter, whose time constant is about
+2 us. The reference current is the reference output, so the bench reads the mission switch that carries
+it, and meets the row with 0.0007 %.
+
+Operating point in test mode at fast_hot
+----------------------------------------
+The tail noise bench at first put tail A on the bus in test mode, with every steering switch killed. At
+fast_hot the operating point did not converge (gmin and source stepping both failed). The bench now
+leaves the steering switches live with tail A's select lines low, which puts the same current through the
+same devices, and it converges at every corner.

@@ -1,0 +1,1 @@
+"""Measurements on Privane bench results."""
