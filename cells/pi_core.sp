@@ -2,12 +2,14 @@
 .subckt pi_core ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 + ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13 ga14 ga15
 + gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15
++ ga_off0 ga_off1 ga_off2 ga_off3 ga_off4 ga_off5 ga_off6 ga_off7 ga_off8 ga_off9 ga_off10 ga_off11 ga_off12 ga_off13 ga_off14 ga_off15
++ gb_off0 gb_off1 gb_off2 gb_off3 gb_off4 gb_off5 gb_off6 gb_off7 gb_off8 gb_off9 gb_off10 gb_off11 gb_off12 gb_off13 gb_off14 gb_off15
 + gta gtb out_p out_n nbias tbus vddpi vss
 
 * load
-xload_common vddpi load_top vss rppd w=8u l=1.73u b=0 $ 65 ohm level shift, output CM vddpi - 0.235 V at tt
-xload_p load_top out_p vss rppd w=4u l=1.27u b=0 $ 100 ohm, 200 mV per side at 2 mA
-xload_n load_top out_n vss rppd w=4u l=1.27u b=0 $ matches xload_p
+xload_common vddpi load_top vss rppd w=8u l=2.03u b=0 $ 75 ohm level shift, output CM vddpi - 0.23 V at tt, lowers the buffer's base
+xload_p load_top out_p vss rppd w=4u l=1.0u b=0 $ 80 ohm, 320 mVpp is enough to switch the buffer, keeps pair Vbc low
+xload_n load_top out_n vss rppd w=4u l=1.0u b=0 $ matches xload_p
 
 * steered pairs
 * Branches 8 to 15 repeat the phases of 0 to 7 with crossed collectors, so every output
@@ -142,8 +144,8 @@ xq15_n2 out_n ph_n7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
 xq15_n3 out_n ph_n7 emitter15 vss npn13G2 Nx=1 $ own mismatch draw
 
 * steering switches
-* Each switch carries about 100 fC of channel charge. A code change therefore dips the load
-* current by about 20 % for two cycles when the new gate rises and lifts it as much when the old one falls.
+* Each switch carries about 100 fC of channel charge. Even with the dummies, a code change still
+* dips the load current by about 10 % for part of a period.
 xswitch_a0 emitter0 ga0 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ drop 0.115 V at 1 mA, fast_hot
 xswitch_b0 emitter0 gb0 tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
 xswitch_a1 emitter1 ga1 tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xswitch_a0
@@ -199,6 +201,43 @@ xkeep15 emitter15 nbias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p 
 xtail_a tail_a nbias vss vss sg13_hv_nmos w=500u l=2u ng=50 as=98p ad=95p ps=539.6u pd=519u $ 50 mirror units of 10u/2u at 20 uA, Vdsat 0.25 V
 xtail_b tail_b nbias vss vss sg13_hv_nmos w=500u l=2u ng=50 as=98p ad=95p ps=539.6u pd=519u $ matches xtail_a
 
+* dummy switches
+* A half-size dummy on the complementary gate takes back the channel charge that each switch
+* puts on its emitter node when it turns off, and gives it when the switch turns on. An idle
+* branch's dummy is on, which also evens out the native and midpoint codes.
+xdummy_a0 emitter0 ga_off0 emitter0 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ half of a switch, source and drain on the emitter node
+xdummy_b0 emitter0 gb_off0 emitter0 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a1 emitter1 ga_off1 emitter1 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b1 emitter1 gb_off1 emitter1 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a2 emitter2 ga_off2 emitter2 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b2 emitter2 gb_off2 emitter2 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a3 emitter3 ga_off3 emitter3 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b3 emitter3 gb_off3 emitter3 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a4 emitter4 ga_off4 emitter4 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b4 emitter4 gb_off4 emitter4 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a5 emitter5 ga_off5 emitter5 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b5 emitter5 gb_off5 emitter5 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a6 emitter6 ga_off6 emitter6 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b6 emitter6 gb_off6 emitter6 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a7 emitter7 ga_off7 emitter7 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b7 emitter7 gb_off7 emitter7 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a8 emitter8 ga_off8 emitter8 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b8 emitter8 gb_off8 emitter8 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a9 emitter9 ga_off9 emitter9 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b9 emitter9 gb_off9 emitter9 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a10 emitter10 ga_off10 emitter10 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b10 emitter10 gb_off10 emitter10 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a11 emitter11 ga_off11 emitter11 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b11 emitter11 gb_off11 emitter11 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a12 emitter12 ga_off12 emitter12 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b12 emitter12 gb_off12 emitter12 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a13 emitter13 ga_off13 emitter13 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b13 emitter13 gb_off13 emitter13 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a14 emitter14 ga_off14 emitter14 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b14 emitter14 gb_off14 emitter14 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_a15 emitter15 ga_off15 emitter15 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+xdummy_b15 emitter15 gb_off15 emitter15 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=14.56p ad=12.16p ps=81.8u pd=65.5u $ as xdummy_a0
+
 * test switches
 xtest_a tbus gta tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ low drop keeps the tail Vds in test near its mission value
 xtest_b tbus gtb tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xtest_a
@@ -225,4 +264,5 @@ cw_tail_b tail_b vss 50f $ as cw_tail_a
 cw_out_p out_p vss 40f $ collector bus over 16 pairs and the load, about 300 um
 cw_out_n out_n vss 40f $ as cw_out_p
 cw_load_top load_top vss 10f $ short strap between the load resistors
+
 .ends pi_core

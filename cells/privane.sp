@@ -52,6 +52,8 @@ xbias ref_mission ref_test nbias tbus vdda vss bias
 xcore ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 + ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13 ga14 ga15
 + gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 gb8 gb9 gb10 gb11 gb12 gb13 gb14 gb15
++ ga0_off ga1_off ga2_off ga3_off ga4_off ga5_off ga6_off ga7_off ga8_off ga9_off ga10_off ga11_off ga12_off ga13_off ga14_off ga15_off
++ gb0_off gb1_off gb2_off gb3_off gb4_off gb5_off gb6_off gb7_off gb8_off gb9_off gb10_off gb11_off gb12_off gb13_off gb14_off gb15_off
 + gta gtb pi_p pi_n nbias tbus vddpi vss pi_core
 
 * buffer
