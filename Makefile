@@ -13,8 +13,11 @@ help: ## list the targets
 setup: ## install the Python packages the measurements and tests use
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+DEMO_RUN := build/signoff/privane.sim.rotate/spec/rotate/tt
+
 demo: setup ## run the whole circuit through all 32 codes at tt and print each code's phase
-	signoff sim $(CONFIG) rotate --corner tt
+	signoff sim $(CONFIG) rotate --corner tt --samples 0
+	@cat $(DEMO_RUN)/post.log
 
 test: setup ## run the measurement tests
 	$(PYTHON) -m pytest -q tests

@@ -84,6 +84,10 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
 + tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
 
+* operating point hint
+* Some mismatch samples at slow_cold find no operating point without it.
+.nodeset v(xdut.nbias)=0.9 v(xdut.xbias.master)=0.9
+
 .save v(vdda) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]
 
 .tran {ramp/2000} {stop} 0 {min(ramp/200, 50n)}

@@ -74,3 +74,11 @@ The tail noise bench at first put tail A on the bus in test mode, with every ste
 fast_hot the operating point did not converge (gmin and source stepping both failed). The bench now
 leaves the steering switches live with tail A's select lines low, which puts the same current through the
 same devices, and it converges at every corner.
+
+Operating points in mismatch samples
+------------------------------------
+In the first whole sign-off run with the dummy switches, three of the 24 rotate mismatch runs at
+slow_cold found no operating point (gmin and source stepping failed after the HBT temperature function
+received NaN), and one test-bus run at fast_hot stopped with a timestep too small as the buffer tail
+came back on. A nodeset of 0.9 V on nbias and the master in every whole-circuit bench, and a gmin of
+1e-11 S, let all of them converge. The gmin adds 10 pA a volt across each junction.
