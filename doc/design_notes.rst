@@ -81,4 +81,5 @@ In the first whole sign-off run with the dummy switches, three of the 24 rotate 
 slow_cold found no operating point (gmin and source stepping failed after the HBT temperature function
 received NaN), and one test-bus run at fast_hot stopped with a timestep too small as the buffer tail
 came back on. A nodeset of 0.9 V on nbias and the master in every whole-circuit bench, and a gmin of
-1e-11 S, let all of them converge. The gmin adds 10 pA a volt across each junction.
+whole-circuit bench, and a gmin of 1e-11 S, let all of them converge. A nodeset on nbias alone was
+not enough for two further slow_cold samples. The gmin adds 10 pA a volt across each junction.
