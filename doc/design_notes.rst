@@ -17,16 +17,21 @@ Midpoint codes early
 Midpoint codes came out about 1.7 degrees early against native codes (pi_core deck, tt). Each emitter
 node carries about 250 fF, mostly switch channel and junction, so each pair's current dips at its own
 crossing and overshoots just after. Two half-weight edges then sum early. More output capacitance made it
-worse, and a smaller switch could not meet the drop budget, so the split stays. It costs about 0.9
-degrees of the 4 degree row at tt.
+worse, and a smaller switch could not meet the drop budget. In the whole circuit the split was -1.8
+degrees and the worst code 0.98 degrees (rotate, tt). Half-size dummy switches on the complementary
+gates, added against the code-change glitch below, also even out the emitter nodes of native and
+midpoint branches. The split is now -0.6 degrees and the worst code 0.38 degrees (rotate, tt).
 
 Code-change glitch
 ------------------
 The channel charge of a newly selected switch (about 100 fC) kicks the idle emitter node and the tail
 node, and the load current dips about 21 % for a fraction of a period (pi_core deck, tt). A cap_cmim of
 2 to 6 pF on each tail halved the dip but left native codes unsettled 0.8 ns later, so it was dropped.
-The keep-alive holds every idle node at its long-idle level, and the steps bench counts no missing or
-extra edge.
+The keep-alive holds every idle node at its long-idle level. In the whole circuit the dip was 18.5 % at
+tt and 19.4 % at slow_cold (steps). Half-size dummy switches on each emitter node, gated by the
+driver's complementary output, take back most of the charge, and the dip is now 11.4 % at tt and
+13.1 % at slow_cold (steps, in the CI run). The steps bench counts no missing or extra edge either
+way.
 
 Buffer saturation at fast_hot
 -----------------------------
@@ -80,6 +85,22 @@ Operating points in mismatch samples
 In the first whole sign-off run with the dummy switches, three of the 24 rotate mismatch runs at
 slow_cold found no operating point (gmin and source stepping failed after the HBT temperature function
 received NaN), and one test-bus run at fast_hot stopped with a timestep too small as the buffer tail
-came back on. A nodeset of 0.9 V on nbias and the master in every whole-circuit bench, and a gmin of
-whole-circuit bench, and a gmin of 1e-11 S, let all of them converge. A nodeset on nbias alone was
-not enough for two further slow_cold samples. The gmin adds 10 pA a volt across each junction.
+came back on. A gmin of 1e-11 S let the test-bus run through, and adds only 10 pA a volt across each
+junction. A nodeset on nbias and the master was not enough: two other slow_cold samples still failed
+in the next run. Nodesets on nbias, the master, the tails, the emitter nodes and the interpolator
+outputs, in every whole-circuit bench, let both converge.
+
+Interpolator Vbc at fast_hot
+----------------------------
+The plan holds the forward Vbc of every npn13G2 to 0.30 V. The interpolator pairs meet it when settled
+(0.27 V at fast_hot), but their collectors dip during a code change, about 250 ps after the old select
+drops, and the rotate bench read 384 mV at fast_hot and 292 mV at tt. Three attempts were recorded, each
+a plain rotate run at every corner:
+
+1. Load at 75 ohm common and 80 ohm a side instead of 65 and 100: 365 mV at fast_hot.
+2. Half-size dummy switches on the complementary gates: 378 mV at fast_hot.
+3. Both together: 360 mV at fast_hot, 278 mV at tt.
+
+The third is kept. The input common mode is fixed at vdd - 250 mV, so a lower collector drop would raise
+the buffer's base and move the excess into the buffer pair. The budget stays open on the pending list.
+No specification row depends on it.

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers with no part in it, working from the
+requirements and the plan alone. Each case below was worked through by hand and then fixed in the plan
+or in the benches. Cases R1 to R11 come from the first review, and S1 and S2 from a second reading of the
+plan and the specification. Every figure is from the ``signoff run signoff/privane.toml`` that
+``.ci/run`` makes on a clean clone of this tree, on the schematic, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and the figure it gave
+   * - R1
+     - The kit draws 10 % of IS per npn13G2 instance whatever its Nx, so with one instance per device the
+       worst code of 8 mismatch samples is about 2 degrees off.
+     - serious
+     - Every matched npn13G2 is four or more separate instances (pair devices, delta-Vbe core).
+     - ``rotate``, row phase_error, 8 samples a corner: worst 0.83 deg (slow_cold, sample 4).
+   * - R2
+     - Load resistors that put the output CM at vdd - 250 mV drive the buffer's Vbc to 0.5 to 0.6 V.
+     - serious
+     - A shared level-shift resistor over each pair of load resistors, in the interpolator and the
+       buffer.
+     - ``rotate`` prints ``vbc_max_mv``: 278 mV at tt, 212 at slow_cold, 360 at fast_hot, where the
+       interpolator pairs peak during a code change. Buffer 259 mV and sampler 138 mV at worst. The
+       interpolator's peak at fast_hot is open (pending list, design notes).
+   * - R3
+     - The CPU table of the plan did not add up and left out the planted faults.
+     - serious
+     - Faults on short rows without samples. Each bench's CPU is recorded below.
+     - Whole CI: see the CPU table below.
+   * - R4
+     - No budget line for the split between native and midpoint codes, about 1.1 degrees.
+     - serious
+     - A 1.0 degree line. Half-size dummy switches on the complementary gates also even out the
+       emitter nodes.
+     - ``rotate`` prints ``split_deg``: -0.60 deg at tt, -0.35 at slow_cold, -0.85 at fast_hot.
+   * - R5
+     - A newly selected idle emitter node dumps its charge into the tail, and the load current drops to
+       a quarter for about 100 ps.
+     - serious
+     - A keep-alive of about 5 uA on every emitter node, and half-size dummy switches.
+     - ``steps`` from long-idle nodes: ``edge_errors`` 0 at every corner, ``load_dip_pct`` 11.4 % at tt,
+       13.1 % at slow_cold, 7.9 % at fast_hot.
+   * - R6
+     - An NMOS mission switch on the reference output is off at the master's Vgs, so every tail starves.
+     - serious
+     - PMOS mission and test switches on the reference output, driven true and inverted.
+     - ``rotate`` rotates at every corner. ``testbus`` reads a mission reference of 94 to 105 uA at tt
+       over 16 samples.
+   * - R7
+     - The nbias filter at the plan's first bounds leaves 27 to 37 pA of resistor noise.
+     - minor
+     - 25 kohm and 72 pF (four cap_cmim plates).
+     - ``tailnoise``: 16.3 pA/rtHz at tt, 13.5 at slow_cold, 20.6 at fast_hot.
+   * - R8
+     - The reference output moves 0.5 V and the tails 0.35 V between modes, which costs up to 2.8 % of
+       the 3 % row.
+     - minor
+     - Wide test switches hold each tail's Vds near its mission value. The reference switches cascode
+       its output.
+     - ``testbus``, 16 samples a corner: worst 0.87 % at tt, 0.38 % at slow_cold, 1.32 % at fast_hot.
+   * - R9
+     - A steering switch conducts only above about 0.85 vdda, so 100 ps of overlap at the pins can
+       leave a gap.
+     - minor
+     - 400 ps of overlap at the pins, and drivers whose new output is up before the old one falls.
+     - ``steps`` prints ``overlap_ps``: 277 ps at tt, 196 at slow_cold, 296 at fast_hot.
+   * - R10
+     - The output CM is PTAT, so it is not 250 mV below the supply at the temperature extremes.
+     - minor
+     - The CM is given over temperature, and the benches load the output at its drifted level.
+     - ``rotate`` prints ``cm_below_vdd_mv``: 244 mV at tt, 211 at slow_cold, 309 at fast_hot.
+   * - R11
+     - A sequencer register that powers up at "ref" steers the reference onto the floating bus.
+     - minor
+     - The sequencer's outputs are gated by test_en.
+     - Not built yet: the sequencer is on the pending list.
+   * - S1
+     - With 0.6 ns per code and 400 ps of overlap, the rotate bench measures the split state between
+       two codes, so a native error of +5 and a midpoint error of -5 degrees average away.
+     - serious
+     - Each code is held for 1.4 ns, three periods after the old switch is off at slow_cold. The bench
+       measures the last two periods and fails the run if they differ by more than 0.5 degrees.
+     - ``rotate`` prints ``settle_deg``: 0.09 deg at tt, 0.14 at slow_cold, 0.13 at fast_hot. The first
+       driver failed this check at tt with 2.3 degrees (design notes).
+   * - S2
+     - A reference that never starts passes the start-up row, because the bench compares the current
+       with its own final value.
+     - serious
+     - The final value comes from an operating point in the conducting state at the same corner and
+       supply, and a final value under 10 uA fails the run.
+     - ``startup``: worst 0.24 % at fast_hot, 100 us ramp. The planted fault ``dead_startup`` (kick
+       device gated off) fails the row at slow_cold, 100 % off, in the faults check.
+
+CPU time
+--------
+The figures are the CPU minutes that each bench's runs took in the whole CI run on 8 cores, one thread
+a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU minutes
+     - longest run, minutes
+   * - rotate
+     - 27 (3 plain, 24 samples)
+     - 66.6
+     - 2.6
+   * - steps
+     - 3
+     - 14.4
+     - 4.9
+   * - testbus
+     - 48 samples
+     - 27.5
+     - 0.7
+   * - startup
+     - 6
+     - 2.4
+     - 0.6
+   * - tailnoise
+     - 3
+     - 0.3
+     - 0.1
+   * - faults (``dead_startup``, startup rerun)
+     - 6
+     - about 2
+     - 0.5
+
+The spec check took 844 s of wall time and the faults check 30 s, about 15 minutes for the whole CI
+with the tests.
