@@ -104,3 +104,19 @@ a plain rotate run at every corner:
 The third is kept. The input common mode is fixed at vdd - 250 mV, so a lower collector drop would raise
 the buffer's base and move the excess into the buffer pair. The budget stays open on the pending list.
 No specification row depends on it.
+
+Tail output conductance
+-----------------------
+The mirror unit (sg13_hv_nmos, L = 2 um) gives the unit tails about 5 %/V and the buffer tail about
+7 %/V near the Vds they work at (pi_core and buffer decks, every corner), against the plan's 4 %/V. This
+device reaches 4 %/V only above about 0.8 V of Vds, which the emitter nodes cannot give. The test-bus
+reading still holds, because the wide test switches keep each tail's Vds within about 0.1 V of its
+mission value: the worst reading is 1.32 % off at fast_hot (testbus, 16 samples, CI run). A longer
+unit would change the master in the bias block too, so it is left for the layout pass.
+
+Filter capacitor at cap_bcs
+---------------------------
+The nbias filter has four cap_cmim plates, 72.6 pF at typical and 65 pF at cap_bcs (bias deck), against
+the plan's 70 pF. Worked by hand from the corner values, with the rppd 10 % lower there too, the pole
+rises by about a quarter. The unit-tail noise at 1 MHz is 20.6 pA/rtHz at fast_hot (tailnoise, CI run)
+against the 60 pA/rtHz row.

@@ -63,8 +63,10 @@ Other figures of the same run:
 | new switch on before the old one is off, at 0.85 vdda (ps) | 277 | 196 | 296 | steps |
 | mission-mode reference current over 16 samples (uA) | 94 to 105 | 75 to 84 | 129 to 144 | testbus |
 
-The forward Vbc of the interpolator pairs peaks above the plan's 0.30 V budget at fast_hot during a code
-change. It stays on the pending list (see `doc/design_notes.rst`).
+Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
+forward Vbc at fast_hot (360 mV against 300 mV), the swing target at slow_cold (346 against 400 mVpp),
+the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at cap_bcs
+(65 against 70 pF). They stand on the pending list, and `doc/design_notes.rst` gives their causes.
 
 ## Commands
 
