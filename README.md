@@ -48,7 +48,7 @@ fast_hot (ff, 1.89 V, 100 C). Rows with mismatch give the worst of their fixed-s
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
 | testbus: worst reading, 16 mismatch samples | at most 3 % | 0.87 | 1.32 at fast_hot, sample 13 | met |
 | model_agreement | at most 1 deg | | | pending, no model yet |
-| jitter (stretch) | at most 40 fs | | | pending, no model yet |
+| jitter (stretch, gates nothing) | at most 40 fs | | | not measured, no model yet |
 | sequencer_bench, sequencer_setup, sequencer_hold, sequencer_route | | | | pending, no sequencer yet |
 
 Other figures of the same run:
