@@ -96,6 +96,40 @@ cw_gb15 gb15 vss 15f
 cw_gta gta vss 15f
 cw_gtb gtb vss 15f
 
+* wire from the drivers to the dummy switches
+cw_ga0_off ga0_off vss 15f
+cw_ga1_off ga1_off vss 15f
+cw_ga2_off ga2_off vss 15f
+cw_ga3_off ga3_off vss 15f
+cw_ga4_off ga4_off vss 15f
+cw_ga5_off ga5_off vss 15f
+cw_ga6_off ga6_off vss 15f
+cw_ga7_off ga7_off vss 15f
+cw_ga8_off ga8_off vss 15f
+cw_ga9_off ga9_off vss 15f
+cw_ga10_off ga10_off vss 15f
+cw_ga11_off ga11_off vss 15f
+cw_ga12_off ga12_off vss 15f
+cw_ga13_off ga13_off vss 15f
+cw_ga14_off ga14_off vss 15f
+cw_ga15_off ga15_off vss 15f
+cw_gb0_off gb0_off vss 15f
+cw_gb1_off gb1_off vss 15f
+cw_gb2_off gb2_off vss 15f
+cw_gb3_off gb3_off vss 15f
+cw_gb4_off gb4_off vss 15f
+cw_gb5_off gb5_off vss 15f
+cw_gb6_off gb6_off vss 15f
+cw_gb7_off gb7_off vss 15f
+cw_gb8_off gb8_off vss 15f
+cw_gb9_off gb9_off vss 15f
+cw_gb10_off gb10_off vss 15f
+cw_gb11_off gb11_off vss 15f
+cw_gb12_off gb12_off vss 15f
+cw_gb13_off gb13_off vss 15f
+cw_gb14_off gb14_off vss 15f
+cw_gb15_off gb15_off vss 15f
+
 * wire from the core to the buffer
 cw_pi_p pi_p vss 20f
 cw_pi_n pi_n vss 20f
