@@ -20,7 +20,7 @@ crossing and overshoots just after. Two half-weight edges then sum early. More o
 worse, and a smaller switch could not meet the drop budget. In the whole circuit the split was -1.8
 degrees and the worst code 0.98 degrees (rotate, tt). Half-size dummy switches on the complementary
 gates, added against the code-change glitch below, also even out the emitter nodes of native and
-midpoint branches. The split is now -0.6 degrees and the worst code 0.38 degrees (rotate, tt).
+midpoint branches. The split is now -0.6 degrees and the worst code 0.40 degrees (rotate, tt, CI run).
 
 Code-change glitch
 ------------------
@@ -29,7 +29,7 @@ node, and the load current dips about 21 % for a fraction of a period (pi_core d
 2 to 6 pF on each tail halved the dip but left native codes unsettled 0.8 ns later, so it was dropped.
 The keep-alive holds every idle node at its long-idle level. In the whole circuit the dip was 18.5 % at
 tt and 19.4 % at slow_cold (steps). Half-size dummy switches on each emitter node, gated by the
-driver's complementary output, take back most of the charge, and the dip is now 11.4 % at tt and
+driver's complementary output, take back most of the charge, and the dip is now 11.5 % at tt and
 13.1 % at slow_cold (steps, in the CI run). The steps bench counts no missing or extra edge either
 way.
 

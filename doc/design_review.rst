@@ -21,7 +21,7 @@ plan and the specification. Every figure is from the ``signoff run signoff/priva
        worst code of 8 mismatch samples is about 2 degrees off.
      - serious
      - Every matched npn13G2 is four or more separate instances (pair devices, delta-Vbe core).
-     - ``rotate``, row phase_error, 8 samples a corner: worst 0.83 deg (slow_cold, sample 4).
+     - ``rotate``, row phase_error, 8 samples a corner: worst 0.85 deg (slow_cold, sample 4).
    * - R2
      - Load resistors that put the output CM at vdd - 250 mV drive the buffer's Vbc to 0.5 to 0.6 V.
      - serious
@@ -40,13 +40,13 @@ plan and the specification. Every figure is from the ``signoff run signoff/priva
      - serious
      - A 1.0 degree line. Half-size dummy switches on the complementary gates also even out the
        emitter nodes.
-     - ``rotate`` prints ``split_deg``: -0.60 deg at tt, -0.35 at slow_cold, -0.85 at fast_hot.
+     - ``rotate`` prints ``split_deg``: -0.61 deg at tt, -0.42 at slow_cold, -0.88 at fast_hot.
    * - R5
      - A newly selected idle emitter node dumps its charge into the tail, and the load current drops to
        a quarter for about 100 ps.
      - serious
      - A keep-alive of about 5 uA on every emitter node, and half-size dummy switches.
-     - ``steps`` from long-idle nodes: ``edge_errors`` 0 at every corner, ``load_dip_pct`` 11.4 % at tt,
+     - ``steps`` from long-idle nodes: ``edge_errors`` 0 at every corner, ``load_dip_pct`` 11.5 % at tt,
        13.1 % at slow_cold, 7.9 % at fast_hot.
    * - R6
      - An NMOS mission switch on the reference output is off at the master's Vgs, so every tail starves.
@@ -71,7 +71,7 @@ plan and the specification. Every figure is from the ``signoff run signoff/priva
        leave a gap.
      - minor
      - 400 ps of overlap at the pins, and drivers whose new output is up before the old one falls.
-     - ``steps`` prints ``overlap_ps``: 277 ps at tt, 196 at slow_cold, 296 at fast_hot.
+     - ``steps`` prints ``overlap_ps``: 273 ps at tt, 188 at slow_cold, 293 at fast_hot.
    * - R10
      - The output CM is PTAT, so it is not 250 mV below the supply at the temperature extremes.
      - minor
@@ -88,7 +88,7 @@ plan and the specification. Every figure is from the ``signoff run signoff/priva
      - serious
      - Each code is held for 1.4 ns, three periods after the old switch is off at slow_cold. The bench
        measures the last two periods and fails the run if they differ by more than 0.5 degrees.
-     - ``rotate`` prints ``settle_deg``: 0.09 deg at tt, 0.14 at slow_cold, 0.13 at fast_hot. The first
+     - ``rotate`` prints ``settle_deg``: 0.08 deg at tt, 0.11 at slow_cold, 0.08 at fast_hot. The first
        driver failed this check at tt with 2.3 degrees (design notes).
    * - S2
      - A reference that never starts passes the start-up row, because the bench compares the current
@@ -113,28 +113,29 @@ a run.
      - longest run, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
-     - 66.6
-     - 2.6
+     - 107.3
+     - 4.6
    * - steps
      - 3
-     - 14.4
-     - 4.9
+     - 20.1
+     - 7.0
    * - testbus
      - 48 samples
-     - 27.5
-     - 0.7
+     - 37.8
+     - 1.0
    * - startup
      - 6
-     - 2.4
-     - 0.6
+     - 3.9
+     - 0.9
    * - tailnoise
      - 3
-     - 0.3
-     - 0.1
+     - 0.5
+     - 0.2
    * - faults (``dead_startup``, startup rerun)
      - 6
-     - about 2
-     - 0.5
+     - about 4
+     - under 0.7
 
-The spec check took 844 s of wall time and the faults check 30 s, about 15 minutes for the whole CI
-with the tests.
+The spec check took 1285 s of wall time and the faults check 41 s, about 22 minutes for the whole CI
+with the tests. An earlier CI run of the same benches on a quieter machine took 844 s, with rotate at
+66.6 CPU minutes.

@@ -39,10 +39,10 @@ fast_hot (ff, 1.89 V, 100 C). Rows with mismatch give the worst of their fixed-s
 |---|---|---|---|---|
 | rotation_tt: codes stepping 5.6 to 16.9 degrees, 31 to 0 included | 32 codes | 32 | 32 at tt | met |
 | rotation: the same at every corner | 32 codes | 32 | 32 at every corner | met |
-| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.38 (plain), 0.68 (samples) | 0.83 at slow_cold, sample 4 | met |
+| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.40 (plain), 0.82 (samples) | 0.85 at slow_cold, sample 4 | met |
 | swing: smallest differential swing at the sampler | at least 300 mVpp | 404 | 346 at slow_cold | met |
 | swing_spread: largest over smallest swing | at most 1 dB | 0.09 | 0.15 at slow_cold | met |
-| supply_current: every supply, rotating | at most 12 mA | 6.33 | (tt only) | met |
+| supply_current: every supply, rotating | at most 12 mA | 6.36 | (tt only) | met |
 | tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.3 | 20.6 at fast_hot | met |
 | startup: reference 2 us after vdda reaches 1.71 V, 1 and 100 us ramps | at most 1 % | 0.08 | 0.24 at fast_hot, 100 us ramp | met |
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
@@ -55,12 +55,12 @@ Other figures of the same run:
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| native-to-midpoint split (deg) | -0.60 | -0.35 | -0.85 | rotate |
+| native-to-midpoint split (deg) | -0.61 | -0.42 | -0.88 | rotate |
 | output CM below vddbuf (mV) | 244 | 211 | 309 | rotate |
 | worst forward Vbc, interpolator / buffer / sampler (mV) | 278 / 206 / 138 | 212 / 178 / 118 | 360 / 259 / 138 | rotate |
-| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.07 / 1.97 / 1.51 / 0.78 | 1.64 / 1.56 / 1.42 / 0.65 | 2.86 / 2.72 / 1.77 / 1.05 | rotate |
-| load current dip during a code change (%) | 11.4 | 13.1 | 7.9 | steps |
-| new switch on before the old one is off, at 0.85 vdda (ps) | 277 | 196 | 296 | steps |
+| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.07 / 1.97 / 1.53 / 0.79 | 1.64 / 1.56 / 1.45 / 0.65 | 2.86 / 2.72 / 1.79 / 1.06 | rotate |
+| load current dip during a code change (%) | 11.5 | 13.1 | 7.9 | steps |
+| new switch on before the old one is off, at 0.85 vdda (ps) | 273 | 188 | 293 | steps |
 | mission-mode reference current over 16 samples (uA) | 94 to 105 | 75 to 84 | 129 to 144 | testbus |
 
 Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
@@ -85,7 +85,7 @@ Run the measurement tests:
     make test
 
 `make help` lists the other targets: one bench at one corner (`make bench BENCH=steps
-CORNER=slow_cold`), and the whole sign-off (`make signoff`), which takes about 15 minutes on 8 cores.
+CORNER=slow_cold`), and the whole sign-off (`make signoff`), which took 22 minutes on 8 cores in the last CI run.
 
 ## Layout of the repository
 
