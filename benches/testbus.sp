@@ -16,42 +16,41 @@ vbuf vddbuf 0 {vdd}
 vana vdda 0 {vdd}
 vdig dvdd 0 {dvdd}
 
-* code 0
-vsel_a0 drive_a0 0 {dvdd}
-rsel_a0 drive_a0 sel_a0 1k
-vsel_b0 drive_b0 0 {dvdd}
-rsel_b0 drive_b0 sel_b0 1k
-vsel_rest drive_rest 0 0
-rsel_a1 drive_rest sel_a1 1k
-rsel_a2 drive_rest sel_a2 1k
-rsel_a3 drive_rest sel_a3 1k
-rsel_a4 drive_rest sel_a4 1k
-rsel_a5 drive_rest sel_a5 1k
-rsel_a6 drive_rest sel_a6 1k
-rsel_a7 drive_rest sel_a7 1k
-rsel_a8 drive_rest sel_a8 1k
-rsel_a9 drive_rest sel_a9 1k
-rsel_a10 drive_rest sel_a10 1k
-rsel_a11 drive_rest sel_a11 1k
-rsel_a12 drive_rest sel_a12 1k
-rsel_a13 drive_rest sel_a13 1k
-rsel_a14 drive_rest sel_a14 1k
-rsel_a15 drive_rest sel_a15 1k
-rsel_b1 drive_rest sel_b1 1k
-rsel_b2 drive_rest sel_b2 1k
-rsel_b3 drive_rest sel_b3 1k
-rsel_b4 drive_rest sel_b4 1k
-rsel_b5 drive_rest sel_b5 1k
-rsel_b6 drive_rest sel_b6 1k
-rsel_b7 drive_rest sel_b7 1k
-rsel_b8 drive_rest sel_b8 1k
-rsel_b9 drive_rest sel_b9 1k
-rsel_b10 drive_rest sel_b10 1k
-rsel_b11 drive_rest sel_b11 1k
-rsel_b12 drive_rest sel_b12 1k
-rsel_b13 drive_rest sel_b13 1k
-rsel_b14 drive_rest sel_b14 1k
-rsel_b15 drive_rest sel_b15 1k
+* code 1, tail A alone on branch 0 and tail B alone on branch 1
+vsel_on drive_on 0 {dvdd}
+vsel_off drive_off 0 0
+rsel_a0 drive_on sel_a0 1k
+rsel_a1 drive_off sel_a1 1k
+rsel_a2 drive_off sel_a2 1k
+rsel_a3 drive_off sel_a3 1k
+rsel_a4 drive_off sel_a4 1k
+rsel_a5 drive_off sel_a5 1k
+rsel_a6 drive_off sel_a6 1k
+rsel_a7 drive_off sel_a7 1k
+rsel_a8 drive_off sel_a8 1k
+rsel_a9 drive_off sel_a9 1k
+rsel_a10 drive_off sel_a10 1k
+rsel_a11 drive_off sel_a11 1k
+rsel_a12 drive_off sel_a12 1k
+rsel_a13 drive_off sel_a13 1k
+rsel_a14 drive_off sel_a14 1k
+rsel_a15 drive_off sel_a15 1k
+rsel_b0 drive_off sel_b0 1k
+rsel_b1 drive_on sel_b1 1k
+rsel_b2 drive_off sel_b2 1k
+rsel_b3 drive_off sel_b3 1k
+rsel_b4 drive_off sel_b4 1k
+rsel_b5 drive_off sel_b5 1k
+rsel_b6 drive_off sel_b6 1k
+rsel_b7 drive_off sel_b7 1k
+rsel_b8 drive_off sel_b8 1k
+rsel_b9 drive_off sel_b9 1k
+rsel_b10 drive_off sel_b10 1k
+rsel_b11 drive_off sel_b11 1k
+rsel_b12 drive_off sel_b12 1k
+rsel_b13 drive_off sel_b13 1k
+rsel_b14 drive_off sel_b14 1k
+rsel_b15 drive_off sel_b15 1k
 
 * test sequence
 vtm drive_tm 0 pwl(0 0 {step} 0 {step+edge} {dvdd} {5*step} {dvdd} {5*step+edge} 0)
@@ -77,8 +76,13 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * operating point hint
 .include benches/op_hint.inc
 
-.save i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xcore.xtail_a.nsg13_hv_nmos[ids]
-+ @n.xdut.xcore.xtail_b.nsg13_hv_nmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
+* branch currents
+* No MOS inside the core is probed, because the extraction renumbers them. Branch 5 is idle and
+* carries only its keep-alive.
+.save i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
++ @q.xdut.xcore.xq0_p0.qnpn13g2[ic] @q.xdut.xcore.xq0_p0.qnpn13g2[ib] @q.xdut.xcore.xq0_p1.qnpn13g2[ic] @q.xdut.xcore.xq0_p1.qnpn13g2[ib] @q.xdut.xcore.xq0_p2.qnpn13g2[ic] @q.xdut.xcore.xq0_p2.qnpn13g2[ib] @q.xdut.xcore.xq0_p3.qnpn13g2[ic] @q.xdut.xcore.xq0_p3.qnpn13g2[ib] @q.xdut.xcore.xq0_n0.qnpn13g2[ic] @q.xdut.xcore.xq0_n0.qnpn13g2[ib] @q.xdut.xcore.xq0_n1.qnpn13g2[ic] @q.xdut.xcore.xq0_n1.qnpn13g2[ib] @q.xdut.xcore.xq0_n2.qnpn13g2[ic] @q.xdut.xcore.xq0_n2.qnpn13g2[ib] @q.xdut.xcore.xq0_n3.qnpn13g2[ic] @q.xdut.xcore.xq0_n3.qnpn13g2[ib]
++ @q.xdut.xcore.xq1_p0.qnpn13g2[ic] @q.xdut.xcore.xq1_p0.qnpn13g2[ib] @q.xdut.xcore.xq1_p1.qnpn13g2[ic] @q.xdut.xcore.xq1_p1.qnpn13g2[ib] @q.xdut.xcore.xq1_p2.qnpn13g2[ic] @q.xdut.xcore.xq1_p2.qnpn13g2[ib] @q.xdut.xcore.xq1_p3.qnpn13g2[ic] @q.xdut.xcore.xq1_p3.qnpn13g2[ib] @q.xdut.xcore.xq1_n0.qnpn13g2[ic] @q.xdut.xcore.xq1_n0.qnpn13g2[ib] @q.xdut.xcore.xq1_n1.qnpn13g2[ic] @q.xdut.xcore.xq1_n1.qnpn13g2[ib] @q.xdut.xcore.xq1_n2.qnpn13g2[ic] @q.xdut.xcore.xq1_n2.qnpn13g2[ib] @q.xdut.xcore.xq1_n3.qnpn13g2[ic] @q.xdut.xcore.xq1_n3.qnpn13g2[ib]
++ @q.xdut.xcore.xq5_p0.qnpn13g2[ic] @q.xdut.xcore.xq5_p0.qnpn13g2[ib] @q.xdut.xcore.xq5_p1.qnpn13g2[ic] @q.xdut.xcore.xq5_p1.qnpn13g2[ib] @q.xdut.xcore.xq5_p2.qnpn13g2[ic] @q.xdut.xcore.xq5_p2.qnpn13g2[ib] @q.xdut.xcore.xq5_p3.qnpn13g2[ic] @q.xdut.xcore.xq5_p3.qnpn13g2[ib] @q.xdut.xcore.xq5_n0.qnpn13g2[ic] @q.xdut.xcore.xq5_n0.qnpn13g2[ib] @q.xdut.xcore.xq5_n1.qnpn13g2[ic] @q.xdut.xcore.xq5_n1.qnpn13g2[ib] @q.xdut.xcore.xq5_n2.qnpn13g2[ic] @q.xdut.xcore.xq5_n2.qnpn13g2[ib] @q.xdut.xcore.xq5_n3.qnpn13g2[ic] @q.xdut.xcore.xq5_n3.qnpn13g2[ib]
 
 .tran 10n {6*step} 0 200n
 
@@ -87,7 +91,7 @@ run
 echo "step $&step" > schedule.txt
 set wr_singlescale
 set wr_vecnames
-wrdata testbus.dat i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xcore.xtail_a.nsg13_hv_nmos[ids] @n.xdut.xcore.xtail_b.nsg13_hv_nmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
+wrdata testbus.dat i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids] @q.xdut.xcore.xq0_p0.qnpn13g2[ic] @q.xdut.xcore.xq0_p0.qnpn13g2[ib] @q.xdut.xcore.xq0_p1.qnpn13g2[ic] @q.xdut.xcore.xq0_p1.qnpn13g2[ib] @q.xdut.xcore.xq0_p2.qnpn13g2[ic] @q.xdut.xcore.xq0_p2.qnpn13g2[ib] @q.xdut.xcore.xq0_p3.qnpn13g2[ic] @q.xdut.xcore.xq0_p3.qnpn13g2[ib] @q.xdut.xcore.xq0_n0.qnpn13g2[ic] @q.xdut.xcore.xq0_n0.qnpn13g2[ib] @q.xdut.xcore.xq0_n1.qnpn13g2[ic] @q.xdut.xcore.xq0_n1.qnpn13g2[ib] @q.xdut.xcore.xq0_n2.qnpn13g2[ic] @q.xdut.xcore.xq0_n2.qnpn13g2[ib] @q.xdut.xcore.xq0_n3.qnpn13g2[ic] @q.xdut.xcore.xq0_n3.qnpn13g2[ib] @q.xdut.xcore.xq1_p0.qnpn13g2[ic] @q.xdut.xcore.xq1_p0.qnpn13g2[ib] @q.xdut.xcore.xq1_p1.qnpn13g2[ic] @q.xdut.xcore.xq1_p1.qnpn13g2[ib] @q.xdut.xcore.xq1_p2.qnpn13g2[ic] @q.xdut.xcore.xq1_p2.qnpn13g2[ib] @q.xdut.xcore.xq1_p3.qnpn13g2[ic] @q.xdut.xcore.xq1_p3.qnpn13g2[ib] @q.xdut.xcore.xq1_n0.qnpn13g2[ic] @q.xdut.xcore.xq1_n0.qnpn13g2[ib] @q.xdut.xcore.xq1_n1.qnpn13g2[ic] @q.xdut.xcore.xq1_n1.qnpn13g2[ib] @q.xdut.xcore.xq1_n2.qnpn13g2[ic] @q.xdut.xcore.xq1_n2.qnpn13g2[ib] @q.xdut.xcore.xq1_n3.qnpn13g2[ic] @q.xdut.xcore.xq1_n3.qnpn13g2[ib] @q.xdut.xcore.xq5_p0.qnpn13g2[ic] @q.xdut.xcore.xq5_p0.qnpn13g2[ib] @q.xdut.xcore.xq5_p1.qnpn13g2[ic] @q.xdut.xcore.xq5_p1.qnpn13g2[ib] @q.xdut.xcore.xq5_p2.qnpn13g2[ic] @q.xdut.xcore.xq5_p2.qnpn13g2[ib] @q.xdut.xcore.xq5_p3.qnpn13g2[ic] @q.xdut.xcore.xq5_p3.qnpn13g2[ib] @q.xdut.xcore.xq5_n0.qnpn13g2[ic] @q.xdut.xcore.xq5_n0.qnpn13g2[ib] @q.xdut.xcore.xq5_n1.qnpn13g2[ic] @q.xdut.xcore.xq5_n1.qnpn13g2[ib] @q.xdut.xcore.xq5_n2.qnpn13g2[ic] @q.xdut.xcore.xq5_n2.qnpn13g2[ib] @q.xdut.xcore.xq5_n3.qnpn13g2[ic] @q.xdut.xcore.xq5_n3.qnpn13g2[ib]
 .endc
 
 .end
