@@ -84,7 +84,7 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 + @q.xdut.xcore.xq1_p0.qnpn13g2[ic] @q.xdut.xcore.xq1_p0.qnpn13g2[ib] @q.xdut.xcore.xq1_p1.qnpn13g2[ic] @q.xdut.xcore.xq1_p1.qnpn13g2[ib] @q.xdut.xcore.xq1_p2.qnpn13g2[ic] @q.xdut.xcore.xq1_p2.qnpn13g2[ib] @q.xdut.xcore.xq1_p3.qnpn13g2[ic] @q.xdut.xcore.xq1_p3.qnpn13g2[ib] @q.xdut.xcore.xq1_n0.qnpn13g2[ic] @q.xdut.xcore.xq1_n0.qnpn13g2[ib] @q.xdut.xcore.xq1_n1.qnpn13g2[ic] @q.xdut.xcore.xq1_n1.qnpn13g2[ib] @q.xdut.xcore.xq1_n2.qnpn13g2[ic] @q.xdut.xcore.xq1_n2.qnpn13g2[ib] @q.xdut.xcore.xq1_n3.qnpn13g2[ic] @q.xdut.xcore.xq1_n3.qnpn13g2[ib]
 + @q.xdut.xcore.xq5_p0.qnpn13g2[ic] @q.xdut.xcore.xq5_p0.qnpn13g2[ib] @q.xdut.xcore.xq5_p1.qnpn13g2[ic] @q.xdut.xcore.xq5_p1.qnpn13g2[ib] @q.xdut.xcore.xq5_p2.qnpn13g2[ic] @q.xdut.xcore.xq5_p2.qnpn13g2[ib] @q.xdut.xcore.xq5_p3.qnpn13g2[ic] @q.xdut.xcore.xq5_p3.qnpn13g2[ib] @q.xdut.xcore.xq5_n0.qnpn13g2[ic] @q.xdut.xcore.xq5_n0.qnpn13g2[ib] @q.xdut.xcore.xq5_n1.qnpn13g2[ic] @q.xdut.xcore.xq5_n1.qnpn13g2[ib] @q.xdut.xcore.xq5_n2.qnpn13g2[ic] @q.xdut.xcore.xq5_n2.qnpn13g2[ib] @q.xdut.xcore.xq5_n3.qnpn13g2[ic] @q.xdut.xcore.xq5_n3.qnpn13g2[ib]
 
-.tran 10n {6*step} 0 200n
+.tran 10n {6*step} 0 1u
 
 .control
 run
