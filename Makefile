@@ -4,11 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/privane.toml
 BENCH ?= rotate
 CORNER ?= tt
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock
+.PHONY: help setup demo test bench signoff lock layout layout-plot
 
 help: ## list the targets
-	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
 
 setup: ## install the Python packages the measurements and tests use
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -32,3 +34,14 @@ signoff: setup ## run the whole sign-off and print what is still pending
 
 lock: ## compare the locked limits with their copy
 	signoff lock
+
+layout: ## draw the steered core into build/layout/pi_core.gds (kit PCells, then the Magic script)
+	mkdir -p build/layout
+	rm -f build/layout/pi_core.gds
+	$(LAYOUT_PYTHON) layout/pi_core_devices.py build/layout/pi_core_devices.gds
+	$(MAGIC) layout/pi_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -E "^(wrote|Error)" build/layout/magic.log
+	@test -s build/layout/pi_core.gds
+
+layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
+	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png

@@ -242,27 +242,4 @@ xdummy_b15 emitter15 gb_off15 emitter15 vss sg13_hv_nmos w=64u l=0.45u ng=4 as=1
 xtest_a tbus gta tail_a vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ low drop keeps the tail Vds in test near its mission value
 xtest_b tbus gtb tail_b vss sg13_hv_nmos w=128u l=0.45u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u $ as xtest_a
 
-* wiring
-cw_emitter0 emitter0 vss 8f $ 8 emitters and 2 switch drains, about 40 um of metal 1 and 2
-cw_emitter1 emitter1 vss 8f
-cw_emitter2 emitter2 vss 8f
-cw_emitter3 emitter3 vss 8f
-cw_emitter4 emitter4 vss 8f
-cw_emitter5 emitter5 vss 8f
-cw_emitter6 emitter6 vss 8f
-cw_emitter7 emitter7 vss 8f
-cw_emitter8 emitter8 vss 8f
-cw_emitter9 emitter9 vss 8f
-cw_emitter10 emitter10 vss 8f
-cw_emitter11 emitter11 vss 8f
-cw_emitter12 emitter12 vss 8f
-cw_emitter13 emitter13 vss 8f
-cw_emitter14 emitter14 vss 8f
-cw_emitter15 emitter15 vss 8f
-cw_tail_a tail_a vss 50f $ wide metal along all 16 switch sources, about 350 um
-cw_tail_b tail_b vss 50f $ as cw_tail_a
-cw_out_p out_p vss 40f $ collector bus over 16 pairs and the load, about 300 um
-cw_out_n out_n vss 40f $ as cw_out_p
-cw_load_top load_top vss 10f $ short strap between the load resistors
-
 .ends pi_core

@@ -1,0 +1,413 @@
+# pi_core layout
+
+# device pitches
+set npn_pitch 6.7            ;# npn13G2 cell width, the cells abut
+set slice_pitch 53.6         ;# eight npn13G2 cells in p n n p p n n p
+set gap_width 14.0           ;# centre gap for the load and the tail taps
+set row_x0 1.0
+set tail_pitch 13.6          ;# 50u/2u ng=5 segment, thick-oxide marks 0.86 um apart (TGO.e)
+set tail_segments 22         ;# dummy, ten A B pairs, dummy
+
+# MOS finger geometry
+set strip_offset 0.15        ;# centre of the first source or drain strip
+set gate_offset 0.34         ;# first gate edge
+set switch_finger 16.0
+set tail_finger 10.0
+set keep_finger 2.5
+
+# bands, bottom to top
+set y_tail 3.4               ;# tail segments and test switches
+set y_line_b 15.6            ;# local tail lines over the array
+set y_line_a 16.8
+set y_bus_b 22.5             ;# 7 um of TopMetal1, see the bus resistance below
+set y_bus_a 31.5
+set bus_width 7.0
+set y_nbias 40.0
+set y_vss 42.1               ;# switch-row vss line with its substrate ties
+set y_switch 45.0
+set y_track 64.0             ;# centre of phase track 0, 1 um pitch
+set y_npn 83.0
+set y_out_n 88.0
+set y_out_p 97.0
+set out_width 7.0
+set y_load 106.5
+
+# Bus resistance, worked from the kit's worst sheet resistance (TopMetal1 21 mohm/sq).
+# out_p, out_n: 440 um from the load to slice 0 or 15 over 7 um is 63 squares, 1.32 ohm,
+# under 1.6 ohm (2 % of the 80 ohm load). The M1 riser and M4 jog of each collector
+# (11 um over 1 um, 3 um over 1 um) add the same 1.8 ohm to every device.
+# tail_a, tail_b: 440 um from the centre taps to slice 0 or 15 over 7 um, also 1.32 ohm.
+
+set kit_gds build/layout/pi_core_devices.gds
+set out_gds build/layout/pi_core.gds
+
+# paint helpers, coordinates in um
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Paint the metals from..to over a box, then the cuts. Magic paints cuts only, so the
+# enclosures come from the metals, and the cut box sits 0.1 um inside (0.3 um for TopVia1).
+proc stack {from to x1 y1 x2 y2} {
+    for {set m $from} {$m <= $to} {incr m} {
+        rect metal$m $x1 $y1 $x2 $y2
+    }
+    for {set m $from} {$m < $to} {incr m} {
+        set inset [expr {$m == 5 ? 0.3 : 0.1}]
+        rect via$m [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+}
+
+set port_index 0
+proc pin {name layer x1 y1 x2 y2} {
+    global port_index
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make [incr port_index]
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name FreeSans 0.2um 0 0 0 c $layer
+}
+
+# Join the gate strips of a MOS at its top and bring them to an M2 bar. The PCell leaves
+# them apart and without contacts.
+proc gate_bar {x y fingers length width bar_x1 bar_x2} {
+    global gate_offset
+    set pitch [expr {$length + 0.38}]
+    set left [expr {$x + $gate_offset}]
+    set right [expr {$left + ($fingers - 1) * $pitch + $length}]
+    rect poly $left [expr {$y + $width + 0.10}] $right [expr {$y + $width + 0.70}]
+    for {set g 0} {$g < $fingers} {incr g} {
+        set centre [expr {$left + $g * $pitch + $length / 2.0}]
+        rect metal1 [expr {$centre - 0.13}] [expr {$y + $width + 0.22}] [expr {$centre + 0.13}] [expr {$y + $width + 0.58}]
+        rect pc [expr {$centre - 0.08}] [expr {$y + $width + 0.32}] [expr {$centre + 0.08}] [expr {$y + $width + 0.48}]
+        rect via1 [expr {$centre - 0.1}] [expr {$y + $width + 0.30}] [expr {$centre + 0.1}] [expr {$y + $width + 0.50}]
+    }
+    rect metal2 $bar_x1 [expr {$y + $width + 0.22}] $bar_x2 [expr {$y + $width + 0.62}]
+}
+
+# Take source or drain strips up to an M2 bar above the gate bar, or down to one below.
+proc strips {x y length width indices side bar_x1 bar_x2} {
+    global strip_offset
+    set pitch [expr {$length + 0.38}]
+    foreach i $indices {
+        set centre [expr {$x + $strip_offset + $i * $pitch}]
+        if {$side eq "up"} {
+            rect metal1 [expr {$centre - 0.08}] [expr {$y + $width}] [expr {$centre + 0.08}] [expr {$y + $width + 0.97}]
+            rect metal1 [expr {$centre - 0.105}] [expr {$y + $width + 0.97}] [expr {$centre + 0.105}] [expr {$y + $width + 1.37}]
+            rect via1 [expr {$centre - 0.1}] [expr {$y + $width + 1.07}] [expr {$centre + 0.1}] [expr {$y + $width + 1.27}]
+        } else {
+            rect metal1 [expr {$centre - 0.08}] [expr {$y - 0.97}] [expr {$centre + 0.08}] $y
+            rect metal1 [expr {$centre - 0.105}] [expr {$y - 1.37}] [expr {$centre + 0.105}] [expr {$y - 0.97}]
+            rect via1 [expr {$centre - 0.1}] [expr {$y - 1.27}] [expr {$centre + 0.1}] [expr {$y - 1.07}]
+        }
+    }
+    if {$side eq "up"} {
+        rect metal2 $bar_x1 [expr {$y + $width + 0.87}] $bar_x2 [expr {$y + $width + 1.47}]
+    } else {
+        rect metal2 $bar_x1 [expr {$y - 1.47}] $bar_x2 [expr {$y - 0.87}]
+    }
+}
+
+proc tap {x y} {
+    place pi_tap $x $y
+    rect via1 [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+}
+
+proc slice_x {k} {
+    global row_x0 slice_pitch gap_width
+    return [expr {$row_x0 + $k * $slice_pitch + ($k >= 8 ? $gap_width : 0)}]
+}
+
+# read the device cells
+gds readonly true
+gds read $kit_gds
+load pi_core -silent
+snap internal
+
+set x_centre [expr {[slice_x 8] - $gap_width / 2.0}]
+set x_right [expr {[slice_x 15] + $slice_pitch + $row_x0}]
+set sides {p n n p p n n p}
+set quad {0 0 1 1 2 2 3 3}
+
+# place the branch slices
+for {set k 0} {$k < 16} {incr k} {
+    set sx [slice_x $k]
+    set phase [expr {$k % 8}]
+    set count(p) 0
+    set count(n) 0
+
+    # pair devices, interleaved p n n p p n n p
+    for {set i 0} {$i < 8} {incr i} {
+        set side [lindex $sides $i]
+        set cx [expr {$sx + 3.35 + $i * $npn_pitch}]
+        place npn13G2 $cx $y_npn
+        identify xq${k}_$side$count($side)
+        incr count($side)
+
+        # base riser to its phase track, drawn through every track so all phases match
+        set track [expr {$side eq "p" ? $phase : $phase + 8}]
+        set ty [expr {$y_track + $track}]
+        rect metal1 [expr {$cx - 0.3}] [expr {$y_track - 0.25}] [expr {$cx + 0.3}] [expr {$y_npn - 1.02}]
+        rect metal2 [expr {$cx - 0.4}] [expr {$ty - 0.2}] [expr {$cx + 0.4}] [expr {$ty + 0.2}]
+        rect via1 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
+        rect via2 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
+
+        # collector riser to the gap between the output tracks, then an equal jog up or down
+        set crossed [expr {$k >= 8}]
+        set to_out_n [expr {($side eq "p") != $crossed}]
+        set gap_y [expr {($y_out_n + $out_width + $y_out_p) / 2.0}]
+        rect metal1 [expr {$cx - 0.5}] [expr {$y_npn + 1.01}] [expr {$cx + 0.5}] [expr {$gap_y + 0.5}]
+        stack 1 4 [expr {$cx - 0.5}] [expr {$gap_y - 0.5}] [expr {$cx + 0.5}] [expr {$gap_y + 0.5}]
+        set land_y [expr {$to_out_n ? $gap_y - 3.0 : $gap_y + 3.0}]
+        rect metal4 [expr {$cx - 0.5}] [expr {min($gap_y, $land_y)}] [expr {$cx + 0.5}] [expr {max($gap_y, $land_y)}]
+        stack 4 6 [expr {$cx - 0.7}] [expr {$land_y - 0.7}] [expr {$cx + 0.7}] [expr {$land_y + 0.7}]
+    }
+
+    # join the eight emitters and bring them down to the switch row
+    set first [expr {$sx + 3.35 - 0.925}]
+    set last [expr {$sx + 3.35 + 7 * $npn_pitch + 0.925}]
+    set mid [expr {$sx + 4 * $npn_pitch}]
+    set y_emitter_bar [expr {$y_switch + $switch_finger + 0.87}]
+    rect metal2 $first [expr {$y_npn - 0.6}] $last [expr {$y_npn + 0.6}]
+    rect metal2 [expr {$mid - 0.5}] $y_emitter_bar [expr {$mid + 0.5}] $y_npn
+
+    # steering switches, dummies and keep-alive
+    set xa [expr {$sx + 3.0}]
+    set xda [expr {$sx + 14.0}]
+    set xk [expr {$sx + 25.46}]
+    set xdb [expr {$sx + 35.98}]
+    set xb [expr {$sx + 43.66}]
+    set yk [expr {$y_switch + $switch_finger - $keep_finger}]
+    place pi_switch $xa $y_switch
+    place pi_dummy $xda $y_switch
+    place pi_keep $xk $yk
+    place pi_dummy $xdb $y_switch
+    place pi_switch $xb $y_switch
+    strips $xa $y_switch 0.45 $switch_finger {1 3 5 7} up $xa $xb
+    strips $xb $y_switch 0.45 $switch_finger {1 3 5 7} up $xa [expr {$xb + 6.94}]
+    strips $xda $y_switch 0.45 $switch_finger {0 1 2 3 4} up $xa $xb
+    strips $xdb $y_switch 0.45 $switch_finger {0 1 2 3 4} up $xa $xb
+    strips $xk $yk 2.0 $keep_finger {0} up $xa $xb
+    strips $xa $y_switch 0.45 $switch_finger {0 2 4 6 8} down $xa [expr {$xa + 6.94}]
+    strips $xb $y_switch 0.45 $switch_finger {0 2 4 6 8} down $xb [expr {$xb + 6.94}]
+    strips $xk $yk 2.0 $keep_finger {1} down [expr {$xk + 1.6}] [expr {$xk + 2.8}]
+
+    # gate bars out to their lines
+    set gy1 [expr {$y_switch + $switch_finger + 0.22}]
+    set gy2 [expr {$gy1 + 0.4}]
+    gate_bar $xa $y_switch 8 0.45 $switch_finger [expr {$sx + 1.2}] [expr {$xa + 6.6}]
+    gate_bar $xda $y_switch 4 0.45 $switch_finger [expr {$sx + 12.4}] [expr {$xda + 3.3}]
+    gate_bar $xk $yk 1 2.0 $keep_finger [expr {$sx + 23.4}] [expr {$xk + 2.4}]
+    gate_bar $xdb $y_switch 4 0.45 $switch_finger [expr {$xdb + 0.3}] [expr {$sx + 41.2}]
+    gate_bar $xb $y_switch 8 0.45 $switch_finger [expr {$xb + 0.3}] [expr {$sx + 52.4}]
+
+    # gate lines to the bottom edge in branch order
+    foreach {name local} [list ga$k 1.2 ga_off$k 12.4 gb_off$k 40.4 gb$k 51.6] {
+        set lx [expr {$sx + $local}]
+        stack 2 4 $lx $gy1 [expr {$lx + 0.8}] $gy2
+        rect metal4 $lx 0 [expr {$lx + 0.8}] $gy2
+        set gate_pin($name) $lx
+    }
+
+    # keep-alive gate down to the nbias line
+    set lx [expr {$sx + 23.4}]
+    stack 2 4 $lx $gy1 [expr {$lx + 0.8}] $gy2
+    rect metal4 $lx $y_nbias [expr {$lx + 0.8}] $gy2
+    stack 4 5 $lx $y_nbias [expr {$lx + 0.8}] [expr {$y_nbias + 1.0}]
+
+    # keep-alive source down to the vss line
+    rect metal2 [expr {$xk + 2.0}] [expr {$y_vss + 1.0}] [expr {$xk + 2.8}] [expr {$yk - 0.87}]
+
+    # switch sources down to their tail buses
+    foreach {xs bus_y} [list $xa [expr {$y_bus_a + 1.5}] $xb [expr {$y_bus_b + 1.5}]] {
+        set s1 [expr {$xs + 1.7}]
+        set s2 [expr {$xs + 5.2}]
+        rect metal3 $s1 [expr {$bus_y + 1.0}] $s2 [expr {$y_switch - 0.87}]
+        rect via2 [expr {$s1 + 0.1}] [expr {$y_switch - 1.37}] [expr {$s2 - 0.1}] [expr {$y_switch - 0.97}]
+        stack 3 6 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
+    }
+
+    # substrate ties under the switch row
+    foreach local {1.2 6.0 15.3 21.0 26.3 32.0 37.8 47.1 51.6} {
+        tap [expr {$sx + $local}] $y_vss
+    }
+
+    # phase track of this pair, from its own slice to its twin's, with its pin
+    if {$k < 8} {
+        foreach {name track local} [list ph_p$k $k 19.6 ph_n$k [expr {$k + 8}] 32.8] {
+            set ty [expr {$y_track + $track}]
+            set x1 [expr {$sx + 3.35 - 0.4}]
+            set x2 [expr {[slice_x [expr {$k + 8}]] + 3.35 + 7 * $npn_pitch + 0.4}]
+            rect metal3 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
+            set lx [expr {$sx + $local}]
+            rect via3 [expr {$lx + 0.2}] [expr {$ty - 0.15}] [expr {$lx + 0.6}] [expr {$ty + 0.15}]
+            rect metal4 $lx 0 [expr {$lx + 0.8}] [expr {$y_track + 15.25}]
+            set gate_pin($name) $lx
+        }
+    }
+}
+
+# output tracks and tail buses over the whole row
+rect metal6 0 $y_out_n $x_right [expr {$y_out_n + $out_width}]
+rect metal6 0 $y_out_p $x_right [expr {$y_out_p + $out_width}]
+rect metal6 0 $y_bus_b $x_right [expr {$y_bus_b + $bus_width}]
+rect metal6 0 $y_bus_a $x_right [expr {$y_bus_a + $bus_width}]
+
+# nbias and vss lines along the row
+rect metal5 0 $y_nbias $x_right [expr {$y_nbias + 1.0}]
+rect metal2 0 $y_vss $x_right [expr {$y_vss + 1.0}]
+
+# place the tail array, A and B interdigitated between two dummies
+set array_x0 [expr {$x_centre - $tail_segments * $tail_pitch / 2.0}]
+set array_x1 [expr {$x_centre + $tail_segments * $tail_pitch / 2.0}]
+set gate_y1 [expr {$y_tail + $tail_finger + 0.22}]
+set drain_y2 [expr {$y_tail + $tail_finger + 1.47}]
+for {set j 0} {$j < $tail_segments} {incr j} {
+    set ox [expr {$array_x0 + 0.7 + $j * $tail_pitch}]
+    place pi_tail $ox $y_tail
+    strips $ox $y_tail 2.0 $tail_finger {0 2 4} down $array_x0 $array_x1
+    tap [expr {$ox + 5.6}] [expr {$y_tail - 1.80}]
+    set dummy [expr {$j == 0 || $j == $tail_segments - 1}]
+    if {$dummy} {
+        set joint [expr {$j == 0 ? $ox - 0.8 : $ox + 12.3}]
+        set bar_x1 [expr {min($ox, $joint)}]
+        set bar_x2 [expr {max($ox + 12.2, $joint + 0.7)}]
+        strips $ox $y_tail 2.0 $tail_finger {1 3 5} up $bar_x1 $bar_x2
+        gate_bar $ox $y_tail 5 2.0 $tail_finger $bar_x1 $bar_x2
+        rect metal2 $joint 0.4 [expr {$joint + 0.7}] [expr {$y_vss + 1.0}]
+        continue
+    }
+    strips $ox $y_tail 2.0 $tail_finger {1 3 5} up $ox [expr {$ox + 12.2}]
+    set line_y [expr {$j % 2 ? $y_line_a : $y_line_b}]
+    rect metal2 [expr {$ox + 5.6}] [expr {$drain_y2 - 0.6}] [expr {$ox + 6.6}] [expr {$line_y + 0.6}]
+    rect via2 [expr {$ox + 5.7}] [expr {$line_y + 0.1}] [expr {$ox + 6.5}] [expr {$line_y + 0.5}]
+}
+
+# join the array's gates into one nbias bar
+set first_gate [expr {$array_x0 + 0.7 + $tail_pitch + 0.34}]
+set last_gate [expr {$array_x0 + 0.7 + ($tail_segments - 2) * $tail_pitch + 11.86}]
+for {set j 1} {$j < $tail_segments - 1} {incr j} {
+    set ox [expr {$array_x0 + 0.7 + $j * $tail_pitch}]
+    gate_bar $ox $y_tail 5 2.0 $tail_finger $first_gate $last_gate
+}
+
+# local tail lines and their taps onto the buses at the centre
+set line_a_x1 [expr {$array_x0 + 0.7 + 1 * $tail_pitch + 5.6}]
+set line_a_x2 [expr {$array_x0 + 0.7 + 19 * $tail_pitch + 6.6}]
+set line_b_x1 [expr {$array_x0 + 0.7 + 2 * $tail_pitch + 5.6}]
+set line_b_x2 [expr {$array_x0 + 0.7 + 20 * $tail_pitch + 6.6}]
+rect metal3 $line_a_x1 $y_line_a $line_a_x2 [expr {$y_line_a + 0.6}]
+rect metal3 $line_b_x1 $y_line_b $line_b_x2 [expr {$y_line_b + 0.6}]
+rect metal3 [expr {$x_centre - 2.5}] $y_line_a [expr {$x_centre - 1.5}] [expr {$y_bus_a + 2.0}]
+stack 3 6 [expr {$x_centre - 3.0}] [expr {$y_bus_a + 1.5}] [expr {$x_centre - 1.0}] [expr {$y_bus_a + 5.5}]
+stack 3 4 [expr {$x_centre + 1.5}] $y_line_b [expr {$x_centre + 2.5}] [expr {$y_line_b + 0.6}]
+rect metal4 [expr {$x_centre + 1.5}] $y_line_b [expr {$x_centre + 2.5}] [expr {$y_bus_b + 2.0}]
+stack 4 6 [expr {$x_centre + 1.0}] [expr {$y_bus_b + 1.5}] [expr {$x_centre + 3.0}] [expr {$y_bus_b + 5.5}]
+
+# nbias tap between the two centre segments, down to its pin
+set gate_y2 [expr {$gate_y1 + 0.4}]
+stack 2 4 [expr {$x_centre - 0.4}] $gate_y1 [expr {$x_centre + 0.4}] $gate_y2
+rect metal4 [expr {$x_centre - 0.4}] 0 [expr {$x_centre + 0.4}] [expr {$y_nbias + 1.0}]
+stack 4 5 [expr {$x_centre - 0.4}] $y_nbias [expr {$x_centre + 0.4}] [expr {$y_nbias + 1.0}]
+
+# test switches in slice 11, beside the array
+set xta [expr {[slice_x 11] + 14.4}]
+set xtb [expr {[slice_x 11] + 23.8}]
+foreach {xt bus_y gate_local} [list $xta [expr {$y_bus_a + 1.5}] 22.0 $xtb [expr {$y_bus_b + 1.5}] 31.4] {
+    place pi_switch $xt $y_tail
+    strips $xt $y_tail 0.45 $switch_finger {1 3 5 7} up $xt [expr {$xt + 6.94}]
+    strips $xt $y_tail 0.45 $switch_finger {0 2 4 6 8} down $xta [expr {[slice_x 11] + 33.8}]
+    set gx [expr {[slice_x 11] + $gate_local}]
+    gate_bar $xt $y_tail 8 0.45 $switch_finger [expr {$xt + 0.3}] [expr {$gx + 0.8}]
+    stack 2 4 $gx [expr {$y_tail + $switch_finger + 0.22}] [expr {$gx + 0.8}] [expr {$y_tail + $switch_finger + 0.62}]
+    rect metal4 $gx 0 [expr {$gx + 0.8}] [expr {$y_tail + $switch_finger + 0.62}]
+    set s1 [expr {$xt + 1.7}]
+    set s2 [expr {$xt + 5.2}]
+    set top [expr {$y_tail + $switch_finger + 0.87}]
+    rect metal3 $s1 $top $s2 $bus_y
+    rect via2 [expr {$s1 + 0.1}] [expr {$top + 0.1}] [expr {$s2 - 0.1}] [expr {$top + 0.5}]
+    stack 3 6 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
+}
+set tbus_x [expr {[slice_x 11] + 33.0}]
+stack 2 4 $tbus_x [expr {$y_tail - 1.47}] [expr {$tbus_x + 0.8}] [expr {$y_tail - 0.87}]
+rect metal4 $tbus_x 0 [expr {$tbus_x + 0.8}] [expr {$y_tail - 0.87}]
+
+# substrate ties under the test switches, on their own vss line
+rect metal2 [expr {$array_x1 - 0.5}] 0.4 [expr {$xtb + 8.0}] 1.4
+foreach local {15.0 18.5 22.0 26.0 29.5 31.0} {
+    tap [expr {[slice_x 11] + $local}] 0.4
+}
+
+# place the load at the centre, above the output tracks
+set gx [expr {$x_centre - $gap_width / 2.0}]
+set gap_y [expr {($y_out_n + $out_width + $y_out_p) / 2.0}]
+set y_common [expr {$y_load + 3.0}]
+place pi_load_side [expr {$gx + 1.0}] $y_load
+place pi_load_side [expr {$gx + 8.6}] $y_load
+place pi_load_common [expr {$gx + 3.0}] $y_common
+
+# side resistors down to the output tracks
+foreach {rx land_y} [list [expr {$gx + 1.0}] [expr {$gap_y - 3.0}] [expr {$gx + 8.6}] [expr {$gap_y + 3.0}]] {
+    set cx [expr {$rx + 2.0}]
+    rect via1 [expr {$cx - 0.5}] [expr {$y_load - 0.38}] [expr {$cx + 0.5}] [expr {$y_load - 0.18}]
+    rect metal2 [expr {$cx - 0.5}] [expr {$gap_y - 0.5}] [expr {$cx + 0.5}] [expr {$y_load - 0.13}]
+    stack 2 4 [expr {$cx - 0.5}] [expr {$gap_y - 0.5}] [expr {$cx + 0.5}] [expr {$gap_y + 0.5}]
+    rect metal4 [expr {$cx - 0.5}] [expr {min($gap_y, $land_y)}] [expr {$cx + 0.5}] [expr {max($gap_y, $land_y)}]
+    stack 4 6 [expr {$cx - 0.7}] [expr {$land_y - 0.7}] [expr {$cx + 0.7}] [expr {$land_y + 0.7}]
+}
+
+# load_top between the side resistors and the common one
+rect metal1 [expr {$gx + 3.2}] [expr {$y_load + 1.13}] [expr {$gx + 4.8}] [expr {$y_common - 0.13}]
+rect metal1 [expr {$gx + 9.2}] [expr {$y_load + 1.13}] [expr {$gx + 10.8}] [expr {$y_common - 0.13}]
+rect metal1 [expr {$gx + 3.2}] [expr {$y_common - 0.43}] [expr {$gx + 10.8}] [expr {$y_common - 0.13}]
+
+# vddpi up to the top edge
+set vdd_y1 [expr {$y_common + 2.16}]
+set y_top [expr {$y_common + 4.5}]
+rect via1 [expr {$gx + 3.5}] [expr {$vdd_y1 + 0.05}] [expr {$gx + 10.5}] [expr {$vdd_y1 + 0.25}]
+rect metal2 [expr {$gx + 3.1}] $vdd_y1 [expr {$gx + 10.9}] $y_top
+
+# label the ports in the schematic's order
+for {set k 0} {$k < 8} {incr k} {
+    pin ph_p$k metal4 $gate_pin(ph_p$k) 0 [expr {$gate_pin(ph_p$k) + 0.8}] 0.8
+}
+for {set k 0} {$k < 8} {incr k} {
+    pin ph_n$k metal4 $gate_pin(ph_n$k) 0 [expr {$gate_pin(ph_n$k) + 0.8}] 0.8
+}
+foreach group {ga gb ga_off gb_off} {
+    for {set k 0} {$k < 16} {incr k} {
+        set lx $gate_pin($group$k)
+        pin $group$k metal4 $lx 0 [expr {$lx + 0.8}] 0.8
+    }
+}
+pin gta metal4 [expr {[slice_x 11] + 22.0}] 0 [expr {[slice_x 11] + 22.8}] 0.8
+pin gtb metal4 [expr {[slice_x 11] + 31.4}] 0 [expr {[slice_x 11] + 32.2}] 0.8
+pin out_p metal6 [expr {$x_right - 2.0}] $y_out_p $x_right [expr {$y_out_p + $out_width}]
+pin out_n metal6 [expr {$x_right - 2.0}] $y_out_n $x_right [expr {$y_out_n + $out_width}]
+pin nbias metal4 [expr {$x_centre - 0.4}] 0 [expr {$x_centre + 0.4}] 0.8
+pin tbus metal4 $tbus_x 0 [expr {$tbus_x + 0.8}] 0.8
+pin vddpi metal2 [expr {$gx + 3.1}] [expr {$y_top - 0.8}] [expr {$gx + 10.9}] $y_top
+pin vss metal2 0 $y_vss 1.0 [expr {$y_vss + 1.0}]
+
+# name the inner nets that benches probe
+for {set k 0} {$k < 16} {incr k} {
+    set mid [expr {[slice_x $k] + 4 * $npn_pitch}]
+    tag emitter$k metal2 [expr {$mid - 0.5}] [expr {$y_npn - 0.6}] [expr {$mid + 0.5}] [expr {$y_npn + 0.6}]
+}
+tag tail_a metal6 0 $y_bus_a 2.0 [expr {$y_bus_a + $bus_width}]
+tag tail_b metal6 0 $y_bus_b 2.0 [expr {$y_bus_b + $bus_width}]
+tag load_top metal1 [expr {$gx + 3.2}] [expr {$y_common - 0.43}] [expr {$gx + 10.8}] [expr {$y_common - 0.13}]
+
+# write the GDS
+gds write $out_gds
+puts "wrote $out_gds"
+quit -noprompt
