@@ -25,18 +25,20 @@ set bus_width 7.0
 set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
-set y_track 64.0             ;# centre of phase track 0, 1 um pitch
-set y_npn 83.0
-set y_out_n 88.0
-set y_out_p 97.0
-set out_width 7.0
-set y_load 106.5
+set y_track 64.0             ;# centre of phase track 0
+set track_pitch 1.6          ;# 0.4 um track, 0.5 um gaps, 0.3 um vss shield
+set y_npn 92.6
+set y_out_n 97.5
+set y_out_p 108.0
+set out_width 4.5            ;# TopMetal2
+set y_load 116.0
 
-# Bus resistance, worked from the kit's worst sheet resistance (TopMetal1 21 mohm/sq).
-# out_p, out_n: 440 um from the load to slice 0 or 15 over 7 um is 63 squares, 1.32 ohm,
-# under 1.6 ohm (2 % of the 80 ohm load). The M1 riser and M4 jog of each collector
-# (11 um over 1 um, 3 um over 1 um) add the same 1.8 ohm to every device.
-# tail_a, tail_b: 440 um from the centre taps to slice 0 or 15 over 7 um, also 1.32 ohm.
+# Bus resistance, worked from the kit's worst sheet resistance (TopMetal2 15 mohm/sq,
+# TopMetal1 21 mohm/sq). out_p, out_n: 440 um from the load to slice 0 or 15 over 4.5 um
+# of TopMetal2 is 98 squares, 1.47 ohm, under 1.6 ohm (2 % of the 80 ohm load). The M4
+# riser of each collector adds the same 2.3 ohm to every device.
+# tail_a, tail_b: 440 um from the centre taps to slice 0 or 15 over 7 um of TopMetal1 is
+# 63 squares, 1.32 ohm.
 
 set kit_gds build/layout/pi_core_devices.gds
 set out_gds build/layout/pi_core.gds
@@ -57,6 +59,13 @@ proc stack {from to x1 y1 x2 y2} {
         set inset [expr {$m == 5 ? 0.3 : 0.1}]
         rect via$m [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
+}
+
+# Land an M4 line on a TopMetal2 track through pads of M5 and TopMetal1.
+proc landing {x y} {
+    stack 4 6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
 proc place {cell x y} {
@@ -135,6 +144,7 @@ snap internal
 
 set x_centre [expr {[slice_x 8] - $gap_width / 2.0}]
 set x_right [expr {[slice_x 15] + $slice_pitch + $row_x0}]
+set y_top [expr {$y_load + 7.5}]
 set sides {p n n p p n n p}
 set quad {0 0 1 1 2 2 3 3}
 
@@ -153,23 +163,27 @@ for {set k 0} {$k < 16} {incr k} {
         identify xq${k}_$side$count($side)
         incr count($side)
 
-        # base riser to its phase track, drawn through every track so all phases match
+        # base riser to its phase track, drawn through the whole band so all phases match
         set track [expr {$side eq "p" ? $phase : $phase + 8}]
-        set ty [expr {$y_track + $track}]
-        rect metal1 [expr {$cx - 0.3}] [expr {$y_track - 0.25}] [expr {$cx + 0.3}] [expr {$y_npn - 1.02}]
+        set ty [expr {$y_track + $track * $track_pitch}]
+        rect metal1 [expr {$cx - 0.3}] [expr {$y_track - 0.8}] [expr {$cx + 0.3}] [expr {$y_npn - 1.02}]
         rect metal2 [expr {$cx - 0.4}] [expr {$ty - 0.2}] [expr {$cx + 0.4}] [expr {$ty + 0.2}]
         rect via1 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
         rect via2 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
 
-        # collector riser to the gap between the output tracks, then an equal jog up or down
+        # collector up to M4 on its own strip, then across both output tracks to its own
         set crossed [expr {$k >= 8}]
         set to_out_n [expr {($side eq "p") != $crossed}]
-        set gap_y [expr {($y_out_n + $out_width + $y_out_p) / 2.0}]
-        rect metal1 [expr {$cx - 0.5}] [expr {$y_npn + 1.01}] [expr {$cx + 0.5}] [expr {$gap_y + 0.5}]
-        stack 1 4 [expr {$cx - 0.5}] [expr {$gap_y - 0.5}] [expr {$cx + 0.5}] [expr {$gap_y + 0.5}]
-        set land_y [expr {$to_out_n ? $gap_y - 3.0 : $gap_y + 3.0}]
-        rect metal4 [expr {$cx - 0.5}] [expr {min($gap_y, $land_y)}] [expr {$cx + 0.5}] [expr {max($gap_y, $land_y)}]
-        stack 4 6 [expr {$cx - 0.7}] [expr {$land_y - 0.7}] [expr {$cx + 0.7}] [expr {$land_y + 0.7}]
+        set cy [expr {$y_npn + 1.03}]
+        rect metal2 [expr {$cx - 0.55}] $cy [expr {$cx + 0.55}] [expr {$cy + 0.2}]
+        rect metal3 [expr {$cx - 0.55}] $cy [expr {$cx + 0.55}] [expr {$cy + 0.4}]
+        rect metal4 [expr {$cx - 0.55}] $cy [expr {$cx + 0.55}] [expr {$cy + 0.4}]
+        foreach cut {via1 via2 via3} {
+            rect $cut [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] [expr {$cy + 0.2}]
+        }
+        rect metal4 [expr {$cx - 0.4}] $cy [expr {$cx + 0.4}] [expr {$y_out_p + $out_width}]
+        set land_y [expr {($to_out_n ? $y_out_n : $y_out_p) + $out_width / 2.0}]
+        landing $cx $land_y
     }
 
     # join the eight emitters and bring them down to the switch row
@@ -241,24 +255,37 @@ for {set k 0} {$k < 16} {incr k} {
         tap [expr {$sx + $local}] $y_vss
     }
 
-    # phase track of this pair, from its own slice to its twin's, with its pin
+    # phase track of this pair, from its own slice to its twin's, with a pin line in both
     if {$k < 8} {
-        foreach {name track local} [list ph_p$k $k 19.6 ph_n$k [expr {$k + 8}] 32.8] {
-            set ty [expr {$y_track + $track}]
+        foreach {name track local} [list ph_p$k $k 20.1 ph_n$k [expr {$k + 8}] 33.5] {
+            set ty [expr {$y_track + $track * $track_pitch}]
             set x1 [expr {$sx + 3.35 - 0.4}]
             set x2 [expr {[slice_x [expr {$k + 8}]] + 3.35 + 7 * $npn_pitch + 0.4}]
-            rect metal3 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
-            set lx [expr {$sx + $local}]
-            rect via3 [expr {$lx + 0.2}] [expr {$ty - 0.15}] [expr {$lx + 0.6}] [expr {$ty + 0.15}]
-            rect metal4 $lx 0 [expr {$lx + 0.8}] [expr {$y_track + 15.25}]
-            set gate_pin($name) $lx
+            rect metal3 $x1 [expr {$ty - 0.2}] $x2 [expr {$ty + 0.2}]
+            rect metal3 0 [expr {$ty - 0.2}] [expr {$x1 - 0.5}] [expr {$ty + 0.2}]
+            rect metal3 [expr {$x2 + 0.5}] [expr {$ty - 0.2}] $x_right [expr {$ty + 0.2}]
+            foreach lx [list [expr {$sx + $local - 0.4}] [expr {[slice_x [expr {$k + 8}]] + $local - 0.4}]] {
+                rect via3 [expr {$lx + 0.2}] [expr {$ty - 0.1}] [expr {$lx + 0.6}] [expr {$ty + 0.1}]
+                rect metal4 $lx [expr {$y_track - 0.8}] [expr {$lx + 0.8}] $y_top
+            }
+            set phase_pin($name) [expr {$sx + $local - 0.4}]
         }
     }
 }
 
+# vss shields between the phase tracks, tied at both ends
+for {set t 0} {$t <= 16} {incr t} {
+    set sy [expr {$y_track + ($t - 0.5) * $track_pitch}]
+    rect metal3 0 [expr {$sy - 0.15}] $x_right [expr {$sy + 0.15}]
+}
+foreach edge [list 0.2 [expr {$x_right - 0.8}]] {
+    rect metal3 $edge $y_vss [expr {$edge + 0.6}] [expr {$y_track + 15.5 * $track_pitch + 0.15}]
+    rect via2 [expr {$edge + 0.1}] [expr {$y_vss + 0.2}] [expr {$edge + 0.5}] [expr {$y_vss + 0.8}]
+}
+
 # output tracks and tail buses over the whole row
-rect metal6 0 $y_out_n $x_right [expr {$y_out_n + $out_width}]
-rect metal6 0 $y_out_p $x_right [expr {$y_out_p + $out_width}]
+rect metal7 0 $y_out_n $x_right [expr {$y_out_n + $out_width}]
+rect metal7 0 $y_out_p $x_right [expr {$y_out_p + $out_width}]
 rect metal6 0 $y_bus_b $x_right [expr {$y_bus_b + $bus_width}]
 rect metal6 0 $y_bus_a $x_right [expr {$y_bus_a + $bus_width}]
 
@@ -349,20 +376,20 @@ foreach local {15.0 18.5 22.0 26.0 29.5 31.0} {
 
 # place the load at the centre, above the output tracks
 set gx [expr {$x_centre - $gap_width / 2.0}]
-set gap_y [expr {($y_out_n + $out_width + $y_out_p) / 2.0}]
 set y_common [expr {$y_load + 3.0}]
 place pi_load_side [expr {$gx + 1.0}] $y_load
 place pi_load_side [expr {$gx + 8.6}] $y_load
 place pi_load_common [expr {$gx + 3.0}] $y_common
 
-# side resistors down to the output tracks
-foreach {rx land_y} [list [expr {$gx + 1.0}] [expr {$gap_y - 3.0}] [expr {$gx + 8.6}] [expr {$gap_y + 3.0}]] {
+# side resistors down across both output tracks to their own
+foreach {rx to_out_n} [list [expr {$gx + 1.0}] 1 [expr {$gx + 8.6}] 0] {
     set cx [expr {$rx + 2.0}]
+    set drop_y [expr {$y_out_p + $out_width + 1.0}]
     rect via1 [expr {$cx - 0.5}] [expr {$y_load - 0.38}] [expr {$cx + 0.5}] [expr {$y_load - 0.18}]
-    rect metal2 [expr {$cx - 0.5}] [expr {$gap_y - 0.5}] [expr {$cx + 0.5}] [expr {$y_load - 0.13}]
-    stack 2 4 [expr {$cx - 0.5}] [expr {$gap_y - 0.5}] [expr {$cx + 0.5}] [expr {$gap_y + 0.5}]
-    rect metal4 [expr {$cx - 0.5}] [expr {min($gap_y, $land_y)}] [expr {$cx + 0.5}] [expr {max($gap_y, $land_y)}]
-    stack 4 6 [expr {$cx - 0.7}] [expr {$land_y - 0.7}] [expr {$cx + 0.7}] [expr {$land_y + 0.7}]
+    rect metal2 [expr {$cx - 0.5}] $drop_y [expr {$cx + 0.5}] [expr {$y_load - 0.13}]
+    stack 2 4 [expr {$cx - 0.5}] $drop_y [expr {$cx + 0.5}] [expr {$drop_y + 1.0}]
+    rect metal4 [expr {$cx - 0.4}] $y_out_n [expr {$cx + 0.4}] [expr {$drop_y + 1.0}]
+    landing $cx [expr {($to_out_n ? $y_out_n : $y_out_p) + $out_width / 2.0}]
 }
 
 # load_top between the side resistors and the common one
@@ -372,16 +399,15 @@ rect metal1 [expr {$gx + 3.2}] [expr {$y_common - 0.43}] [expr {$gx + 10.8}] [ex
 
 # vddpi up to the top edge
 set vdd_y1 [expr {$y_common + 2.16}]
-set y_top [expr {$y_common + 4.5}]
 rect via1 [expr {$gx + 3.5}] [expr {$vdd_y1 + 0.05}] [expr {$gx + 10.5}] [expr {$vdd_y1 + 0.25}]
 rect metal2 [expr {$gx + 3.1}] $vdd_y1 [expr {$gx + 10.9}] $y_top
 
 # label the ports in the schematic's order
 for {set k 0} {$k < 8} {incr k} {
-    pin ph_p$k metal4 $gate_pin(ph_p$k) 0 [expr {$gate_pin(ph_p$k) + 0.8}] 0.8
+    pin ph_p$k metal4 $phase_pin(ph_p$k) [expr {$y_top - 0.8}] [expr {$phase_pin(ph_p$k) + 0.8}] $y_top
 }
 for {set k 0} {$k < 8} {incr k} {
-    pin ph_n$k metal4 $gate_pin(ph_n$k) 0 [expr {$gate_pin(ph_n$k) + 0.8}] 0.8
+    pin ph_n$k metal4 $phase_pin(ph_n$k) [expr {$y_top - 0.8}] [expr {$phase_pin(ph_n$k) + 0.8}] $y_top
 }
 foreach group {ga gb ga_off gb_off} {
     for {set k 0} {$k < 16} {incr k} {
@@ -391,8 +417,8 @@ foreach group {ga gb ga_off gb_off} {
 }
 pin gta metal4 [expr {[slice_x 11] + 22.0}] 0 [expr {[slice_x 11] + 22.8}] 0.8
 pin gtb metal4 [expr {[slice_x 11] + 31.4}] 0 [expr {[slice_x 11] + 32.2}] 0.8
-pin out_p metal6 [expr {$x_right - 2.0}] $y_out_p $x_right [expr {$y_out_p + $out_width}]
-pin out_n metal6 [expr {$x_right - 2.0}] $y_out_n $x_right [expr {$y_out_n + $out_width}]
+pin out_p metal7 [expr {$x_right - 2.0}] $y_out_p $x_right [expr {$y_out_p + $out_width}]
+pin out_n metal7 [expr {$x_right - 2.0}] $y_out_n $x_right [expr {$y_out_n + $out_width}]
 pin nbias metal4 [expr {$x_centre - 0.4}] 0 [expr {$x_centre + 0.4}] 0.8
 pin tbus metal4 $tbus_x 0 [expr {$tbus_x + 0.8}] 0.8
 pin vddpi metal2 [expr {$gx + 3.1}] [expr {$y_top - 0.8}] [expr {$gx + 10.9}] $y_top
