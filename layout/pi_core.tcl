@@ -26,12 +26,13 @@ set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
 set y_track 64.0             ;# centre of phase track 0
-set track_pitch 1.6          ;# 0.4 um track, 0.5 um gaps, 0.3 um vss shield
-set y_npn 92.6
-set y_out_n 97.5
-set y_out_p 108.0
+set track_pitch 2.0          ;# 0.4 um track, 0.65 um gaps, 0.3 um vss shield
+set band_top [expr {$y_track + 15.5 * $track_pitch + 0.15}]
 set out_width 4.5            ;# TopMetal2
-set y_load 116.0
+set y_npn [expr {$band_top + 0.65 + $out_width}]
+set y_out_low [expr {$y_npn - $out_width}]   ;# over the npn row, out_n along the pairs, out_p along the twins
+set y_out_high [expr {$y_out_low + $out_width + 8.0}]   ;# 8 um apart keeps out_p to out_n coupling small
+set y_load [expr {$y_out_high + $out_width + 3.0}]
 
 # Bus resistance, worked from the kit's worst sheet resistance (TopMetal2 15 mohm/sq,
 # TopMetal1 21 mohm/sq). out_p, out_n: 440 um from the load to slice 0 or 15 over 4.5 um
@@ -166,14 +167,13 @@ for {set k 0} {$k < 16} {incr k} {
         # base riser to its phase track, drawn through the whole band so all phases match
         set track [expr {$side eq "p" ? $phase : $phase + 8}]
         set ty [expr {$y_track + $track * $track_pitch}]
-        rect metal1 [expr {$cx - 0.3}] [expr {$y_track - 0.8}] [expr {$cx + 0.3}] [expr {$y_npn - 1.02}]
+        rect metal1 [expr {$cx - 0.3}] [expr {$y_track - $track_pitch / 2.0}] [expr {$cx + 0.3}] [expr {$y_npn - 1.02}]
         rect metal2 [expr {$cx - 0.4}] [expr {$ty - 0.2}] [expr {$cx + 0.4}] [expr {$ty + 0.2}]
         rect via1 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
         rect via2 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
 
-        # collector up to M4 on its own strip, then across both output tracks to its own
-        set crossed [expr {$k >= 8}]
-        set to_out_n [expr {($side eq "p") != $crossed}]
+        # collector up to M4 on its own strip, p side to the lower track, n side to the upper
+        set track_y [expr {$side eq "p" ? $y_out_low : $y_out_high}]
         set cy [expr {$y_npn + 1.03}]
         rect metal2 [expr {$cx - 0.55}] $cy [expr {$cx + 0.55}] [expr {$cy + 0.2}]
         rect metal3 [expr {$cx - 0.55}] $cy [expr {$cx + 0.55}] [expr {$cy + 0.4}]
@@ -181,8 +181,8 @@ for {set k 0} {$k < 16} {incr k} {
         foreach cut {via1 via2 via3} {
             rect $cut [expr {$cx - 0.5}] $cy [expr {$cx + 0.5}] [expr {$cy + 0.2}]
         }
-        rect metal4 [expr {$cx - 0.4}] $cy [expr {$cx + 0.4}] [expr {$y_out_p + $out_width}]
-        set land_y [expr {($to_out_n ? $y_out_n : $y_out_p) + $out_width / 2.0}]
+        set land_y [expr {$track_y + $out_width / 2.0}]
+        rect metal4 [expr {$cx - 0.4}] [expr {min($cy, $land_y)}] [expr {$cx + 0.4}] [expr {max($cy + 0.4, $land_y)}]
         landing $cx $land_y
     }
 
@@ -266,7 +266,7 @@ for {set k 0} {$k < 16} {incr k} {
             rect metal3 [expr {$x2 + 0.5}] [expr {$ty - 0.2}] $x_right [expr {$ty + 0.2}]
             foreach lx [list [expr {$sx + $local - 0.4}] [expr {[slice_x [expr {$k + 8}]] + $local - 0.4}]] {
                 rect via3 [expr {$lx + 0.2}] [expr {$ty - 0.1}] [expr {$lx + 0.6}] [expr {$ty + 0.1}]
-                rect metal4 $lx [expr {$y_track - 0.8}] [expr {$lx + 0.8}] $y_top
+                rect metal4 $lx [expr {$y_track - $track_pitch / 2.0}] [expr {$lx + 0.8}] $y_top
             }
             set phase_pin($name) [expr {$sx + $local - 0.4}]
         }
@@ -279,13 +279,25 @@ for {set t 0} {$t <= 16} {incr t} {
     rect metal3 0 [expr {$sy - 0.15}] $x_right [expr {$sy + 0.15}]
 }
 foreach edge [list 0.2 [expr {$x_right - 0.8}]] {
-    rect metal3 $edge $y_vss [expr {$edge + 0.6}] [expr {$y_track + 15.5 * $track_pitch + 0.15}]
+    rect metal3 $edge $y_vss [expr {$edge + 0.6}] $band_top
     rect via2 [expr {$edge + 0.1}] [expr {$y_vss + 0.2}] [expr {$edge + 0.5}] [expr {$y_vss + 0.8}]
 }
 
-# output tracks and tail buses over the whole row
-rect metal7 0 $y_out_n $x_right [expr {$y_out_n + $out_width}]
-rect metal7 0 $y_out_p $x_right [expr {$y_out_p + $out_width}]
+# output tracks, crossed in the centre gap so that the twins' collectors are crossed
+set gx [expr {$x_centre - $gap_width / 2.0}]
+set low_top [expr {$y_out_low + $out_width}]
+set high_top [expr {$y_out_high + $out_width}]
+rect metal7 0 $y_out_low [expr {$gx + 10.0}] $low_top
+rect metal7 [expr {$gx + 8.0}] $y_out_low [expr {$gx + 10.0}] $high_top
+rect metal7 [expr {$gx + 8.0}] $y_out_high $x_right $high_top
+rect metal7 0 $y_out_high [expr {$gx + 6.0}] $high_top
+rect metal6 [expr {$gx + 2.0}] $y_out_low [expr {$gx + 6.0}] $high_top
+rect metal6 [expr {$gx + 2.0}] $y_out_low [expr {$gx + 14.0}] $low_top
+rect via6 [expr {$gx + 2.0}] $y_out_high [expr {$gx + 6.0}] $high_top
+rect via6 [expr {$gx + 12.0}] $y_out_low [expr {$gx + 14.0}] $low_top
+rect metal7 [expr {$gx + 12.0}] $y_out_low $x_right $low_top
+
+# tail buses
 rect metal6 0 $y_bus_b $x_right [expr {$y_bus_b + $bus_width}]
 rect metal6 0 $y_bus_a $x_right [expr {$y_bus_a + $bus_width}]
 
@@ -353,10 +365,10 @@ foreach {xt bus_y gate_local} [list $xta [expr {$y_bus_a + 1.5}] 22.0 $xtb [expr
     place pi_switch $xt $y_tail
     strips $xt $y_tail 0.45 $switch_finger {1 3 5 7} up $xt [expr {$xt + 6.94}]
     strips $xt $y_tail 0.45 $switch_finger {0 2 4 6 8} down $xta [expr {[slice_x 11] + 33.8}]
-    set gx [expr {[slice_x 11] + $gate_local}]
-    gate_bar $xt $y_tail 8 0.45 $switch_finger [expr {$xt + 0.3}] [expr {$gx + 0.8}]
-    stack 2 4 $gx [expr {$y_tail + $switch_finger + 0.22}] [expr {$gx + 0.8}] [expr {$y_tail + $switch_finger + 0.62}]
-    rect metal4 $gx 0 [expr {$gx + 0.8}] [expr {$y_tail + $switch_finger + 0.62}]
+    set gate_x [expr {[slice_x 11] + $gate_local}]
+    gate_bar $xt $y_tail 8 0.45 $switch_finger [expr {$xt + 0.3}] [expr {$gate_x + 0.8}]
+    stack 2 4 $gate_x [expr {$y_tail + $switch_finger + 0.22}] [expr {$gate_x + 0.8}] [expr {$y_tail + $switch_finger + 0.62}]
+    rect metal4 $gate_x 0 [expr {$gate_x + 0.8}] [expr {$y_tail + $switch_finger + 0.62}]
     set s1 [expr {$xt + 1.7}]
     set s2 [expr {$xt + 5.2}]
     set top [expr {$y_tail + $switch_finger + 0.87}]
@@ -375,21 +387,20 @@ foreach local {15.0 18.5 22.0 26.0 29.5 31.0} {
 }
 
 # place the load at the centre, above the output tracks
-set gx [expr {$x_centre - $gap_width / 2.0}]
 set y_common [expr {$y_load + 3.0}]
 place pi_load_side [expr {$gx + 1.0}] $y_load
 place pi_load_side [expr {$gx + 8.6}] $y_load
 place pi_load_common [expr {$gx + 3.0}] $y_common
 
-# side resistors down across both output tracks to their own
-foreach {rx to_out_n} [list [expr {$gx + 1.0}] 1 [expr {$gx + 8.6}] 0] {
+# side resistors down to the upper track, xload_p on the crossover and xload_n past it
+foreach rx [list [expr {$gx + 1.0}] [expr {$gx + 8.6}]] {
     set cx [expr {$rx + 2.0}]
-    set drop_y [expr {$y_out_p + $out_width + 1.0}]
+    set drop_y [expr {$high_top + 1.0}]
     rect via1 [expr {$cx - 0.5}] [expr {$y_load - 0.38}] [expr {$cx + 0.5}] [expr {$y_load - 0.18}]
     rect metal2 [expr {$cx - 0.5}] $drop_y [expr {$cx + 0.5}] [expr {$y_load - 0.13}]
     stack 2 4 [expr {$cx - 0.5}] $drop_y [expr {$cx + 0.5}] [expr {$drop_y + 1.0}]
-    rect metal4 [expr {$cx - 0.4}] $y_out_n [expr {$cx + 0.4}] [expr {$drop_y + 1.0}]
-    landing $cx [expr {($to_out_n ? $y_out_n : $y_out_p) + $out_width / 2.0}]
+    rect metal4 [expr {$cx - 0.4}] $y_out_high [expr {$cx + 0.4}] [expr {$drop_y + 1.0}]
+    landing $cx [expr {$y_out_high + $out_width / 2.0}]
 }
 
 # load_top between the side resistors and the common one
@@ -417,8 +428,8 @@ foreach group {ga gb ga_off gb_off} {
 }
 pin gta metal4 [expr {[slice_x 11] + 22.0}] 0 [expr {[slice_x 11] + 22.8}] 0.8
 pin gtb metal4 [expr {[slice_x 11] + 31.4}] 0 [expr {[slice_x 11] + 32.2}] 0.8
-pin out_p metal7 [expr {$x_right - 2.0}] $y_out_p $x_right [expr {$y_out_p + $out_width}]
-pin out_n metal7 [expr {$x_right - 2.0}] $y_out_n $x_right [expr {$y_out_n + $out_width}]
+pin out_p metal7 [expr {$x_right - 2.0}] $y_out_low $x_right $low_top
+pin out_n metal7 [expr {$x_right - 2.0}] $y_out_high $x_right $high_top
 pin nbias metal4 [expr {$x_centre - 0.4}] 0 [expr {$x_centre + 0.4}] 0.8
 pin tbus metal4 $tbus_x 0 [expr {$tbus_x + 0.8}] 0.8
 pin vddpi metal2 [expr {$gx + 3.1}] [expr {$y_top - 0.8}] [expr {$gx + 10.9}] $y_top
