@@ -19,9 +19,9 @@ set keep_finger 2.5
 set y_tail 3.4               ;# tail segments and test switches
 set y_line_b 15.6            ;# local tail lines over the array
 set y_line_a 16.8
-set y_bus_b 22.5             ;# 7 um of TopMetal1, see the bus resistance below
-set y_bus_a 31.5
-set bus_width 7.0
+set y_bus_b 22.0             ;# TopMetal2, see the bus resistance below
+set bus_width 4.5
+set y_bus_a [expr {$y_bus_b + $bus_width + 8.0}]   ;# 8 um apart keeps tail_a to tail_b coupling small
 set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
@@ -34,12 +34,11 @@ set y_out_low [expr {$y_npn - $out_width}]   ;# over the npn row, out_n along th
 set y_out_high [expr {$y_out_low + $out_width + 8.0}]   ;# 8 um apart keeps out_p to out_n coupling small
 set y_load [expr {$y_out_high + $out_width + 3.0}]
 
-# Bus resistance, worked from the kit's worst sheet resistance (TopMetal2 15 mohm/sq,
-# TopMetal1 21 mohm/sq). out_p, out_n: 440 um from the load to slice 0 or 15 over 4.5 um
-# of TopMetal2 is 98 squares, 1.47 ohm, under 1.6 ohm (2 % of the 80 ohm load). The M4
-# riser of each collector adds the same 2.3 ohm to every device.
-# tail_a, tail_b: 440 um from the centre taps to slice 0 or 15 over 7 um of TopMetal1 is
-# 63 squares, 1.32 ohm.
+# Bus resistance, worked from the kit's worst sheet resistance of TopMetal2 (15 mohm/sq).
+# out_p, out_n: 440 um from the load to slice 0 or 15 over 4.5 um is 98 squares, 1.47 ohm,
+# under 1.6 ohm (2 % of the 80 ohm load). The TopMetal1 jumper of the crossover adds 0.06 ohm
+# to out_p past the centre, and the M4 riser of each collector the same 2 ohm to every device.
+# tail_a, tail_b: the same 440 um over 4.5 um of TopMetal2 from the centre taps, 1.47 ohm.
 
 set kit_gds build/layout/pi_core_devices.gds
 set out_gds build/layout/pi_core.gds
@@ -51,22 +50,21 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Paint the metals from..to over a box, then the cuts. Magic paints cuts only, so the
-# enclosures come from the metals, and the cut box sits 0.1 um inside (0.3 um for TopVia1).
+# enclosures come from the metals. The cut box sits 0.1 um inside, 0.3 um for TopVia1, and
+# TopVia2 keeps its own 0.5 um border, so a box through TopVia2 must be at least 2 um.
 proc stack {from to x1 y1 x2 y2} {
     for {set m $from} {$m <= $to} {incr m} {
         rect metal$m $x1 $y1 $x2 $y2
     }
     for {set m $from} {$m < $to} {incr m} {
-        set inset [expr {$m == 5 ? 0.3 : 0.1}]
+        set inset [expr {$m == 5 ? 0.3 : ($m == 6 ? 0.0 : 0.1)}]
         rect via$m [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
 }
 
 # Land an M4 line on a TopMetal2 track through pads of M5 and TopMetal1.
 proc landing {x y} {
-    stack 4 6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    stack 4 7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
 proc place {cell x y} {
@@ -242,12 +240,12 @@ for {set k 0} {$k < 16} {incr k} {
     rect metal2 [expr {$xk + 2.0}] [expr {$y_vss + 1.0}] [expr {$xk + 2.8}] [expr {$yk - 0.87}]
 
     # switch sources down to their tail buses
-    foreach {xs bus_y} [list $xa [expr {$y_bus_a + 1.5}] $xb [expr {$y_bus_b + 1.5}]] {
+    foreach {xs bus_y} [list $xa [expr {$y_bus_a + 0.25}] $xb [expr {$y_bus_b + 0.25}]] {
         set s1 [expr {$xs + 1.7}]
         set s2 [expr {$xs + 5.2}]
         rect metal3 $s1 [expr {$bus_y + 1.0}] $s2 [expr {$y_switch - 0.87}]
         rect via2 [expr {$s1 + 0.1}] [expr {$y_switch - 1.37}] [expr {$s2 - 0.1}] [expr {$y_switch - 0.97}]
-        stack 3 6 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
+        stack 3 7 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
     }
 
     # substrate ties under the switch row
@@ -298,8 +296,8 @@ rect via6 [expr {$gx + 12.0}] $y_out_low [expr {$gx + 14.0}] $low_top
 rect metal7 [expr {$gx + 12.0}] $y_out_low $x_right $low_top
 
 # tail buses
-rect metal6 0 $y_bus_b $x_right [expr {$y_bus_b + $bus_width}]
-rect metal6 0 $y_bus_a $x_right [expr {$y_bus_a + $bus_width}]
+rect metal7 0 $y_bus_b $x_right [expr {$y_bus_b + $bus_width}]
+rect metal7 0 $y_bus_a $x_right [expr {$y_bus_a + $bus_width}]
 
 # nbias and vss lines along the row
 rect metal5 0 $y_nbias $x_right [expr {$y_nbias + 1.0}]
@@ -347,10 +345,10 @@ set line_b_x2 [expr {$array_x0 + 0.7 + 20 * $tail_pitch + 6.6}]
 rect metal3 $line_a_x1 $y_line_a $line_a_x2 [expr {$y_line_a + 0.6}]
 rect metal3 $line_b_x1 $y_line_b $line_b_x2 [expr {$y_line_b + 0.6}]
 rect metal3 [expr {$x_centre - 2.5}] $y_line_a [expr {$x_centre - 1.5}] [expr {$y_bus_a + 2.0}]
-stack 3 6 [expr {$x_centre - 3.0}] [expr {$y_bus_a + 1.5}] [expr {$x_centre - 1.0}] [expr {$y_bus_a + 5.5}]
+stack 3 7 [expr {$x_centre - 3.0}] [expr {$y_bus_a + 0.25}] [expr {$x_centre - 1.0}] [expr {$y_bus_a + 4.25}]
 stack 3 4 [expr {$x_centre + 1.5}] $y_line_b [expr {$x_centre + 2.5}] [expr {$y_line_b + 0.6}]
 rect metal4 [expr {$x_centre + 1.5}] $y_line_b [expr {$x_centre + 2.5}] [expr {$y_bus_b + 2.0}]
-stack 4 6 [expr {$x_centre + 1.0}] [expr {$y_bus_b + 1.5}] [expr {$x_centre + 3.0}] [expr {$y_bus_b + 5.5}]
+stack 4 7 [expr {$x_centre + 1.0}] [expr {$y_bus_b + 0.25}] [expr {$x_centre + 3.0}] [expr {$y_bus_b + 4.25}]
 
 # nbias tap between the two centre segments, down to its pin
 set gate_y2 [expr {$gate_y1 + 0.4}]
@@ -361,7 +359,7 @@ stack 4 5 [expr {$x_centre - 0.4}] $y_nbias [expr {$x_centre + 0.4}] [expr {$y_n
 # test switches in slice 11, beside the array
 set xta [expr {[slice_x 11] + 14.4}]
 set xtb [expr {[slice_x 11] + 23.8}]
-foreach {xt bus_y gate_local} [list $xta [expr {$y_bus_a + 1.5}] 22.0 $xtb [expr {$y_bus_b + 1.5}] 31.4] {
+foreach {xt bus_y gate_local} [list $xta [expr {$y_bus_a + 0.25}] 22.0 $xtb [expr {$y_bus_b + 0.25}] 31.4] {
     place pi_switch $xt $y_tail
     strips $xt $y_tail 0.45 $switch_finger {1 3 5 7} up $xt [expr {$xt + 6.94}]
     strips $xt $y_tail 0.45 $switch_finger {0 2 4 6 8} down $xta [expr {[slice_x 11] + 33.8}]
@@ -374,7 +372,7 @@ foreach {xt bus_y gate_local} [list $xta [expr {$y_bus_a + 1.5}] 22.0 $xtb [expr
     set top [expr {$y_tail + $switch_finger + 0.87}]
     rect metal3 $s1 $top $s2 $bus_y
     rect via2 [expr {$s1 + 0.1}] [expr {$top + 0.1}] [expr {$s2 - 0.1}] [expr {$top + 0.5}]
-    stack 3 6 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
+    stack 3 7 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
 }
 set tbus_x [expr {[slice_x 11] + 33.0}]
 stack 2 4 $tbus_x [expr {$y_tail - 1.47}] [expr {$tbus_x + 0.8}] [expr {$y_tail - 0.87}]
@@ -440,8 +438,8 @@ for {set k 0} {$k < 16} {incr k} {
     set mid [expr {[slice_x $k] + 4 * $npn_pitch}]
     tag emitter$k metal2 [expr {$mid - 0.5}] [expr {$y_npn - 0.6}] [expr {$mid + 0.5}] [expr {$y_npn + 0.6}]
 }
-tag tail_a metal6 0 $y_bus_a 2.0 [expr {$y_bus_a + $bus_width}]
-tag tail_b metal6 0 $y_bus_b 2.0 [expr {$y_bus_b + $bus_width}]
+tag tail_a metal7 0 $y_bus_a 2.0 [expr {$y_bus_a + $bus_width}]
+tag tail_b metal7 0 $y_bus_b 2.0 [expr {$y_bus_b + $bus_width}]
 tag load_top metal1 [expr {$gx + 3.2}] [expr {$y_common - 0.43}] [expr {$gx + 10.8}] [expr {$y_common - 0.13}]
 
 # write the GDS
