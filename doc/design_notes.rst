@@ -120,3 +120,60 @@ The nbias filter has four cap_cmim plates, 72.6 pF at typical and 65 pF at cap_b
 the plan's 70 pF. Worked by hand from the corner values, with the rppd 10 % lower there too, the pole
 rises by about a quarter. The unit-tail noise at 1 MHz is 20.6 pA/rtHz at fast_hot (tailnoise, CI run)
 against the 60 pA/rtHz row.
+
+Core layout
+-----------
+The notes below come from drawing ``pi_core``. Each figure comes from ``make layout`` followed by
+``signoff run signoff/pi_core.toml --only drc,lvs,pex`` (DRC and LVS) or ``signoff extract
+signoff/pi_core.toml pi_core`` (capacitance, summed by net from ``build/extracted/pi_core.spice``), on
+the version of ``layout/pi_core.tcl`` that each note names. The extraction is of capacitance only, and
+a wire figure is the total of a net's capacitors, to vss and to other nets.
+
+Thick oxide in the tail array
+-----------------------------
+The first drawing failed DRC with 42 TGO.e and 22 TGO.b errors, all in the tail array. The 50u/2u
+segments sat at a 13.0 um pitch, which left their thick-oxide marks 0.26 um apart (TGO.e asks 0.86 um),
+and the substrate ties under the array came within 0.15 um of the marks (TGO.b asks 0.27 um). The
+segment pitch is now 13.6 um and the ties sit 0.13 um lower. The same run then gave zero DRC errors and
+an LVS match.
+
+Output wiring
+-------------
+In the first floorplan out_p and out_n were 7 um TopMetal1 tracks 2 um apart above the npn row, and
+each collector reached them through an 11 um M1 riser and an M4 jog. The extraction gave 289 fF on
+out_p and 283 fF on out_n, 82 fF of it between the two, so a differential edge saw about 360 fF of
+wire on top of the 64 collectors. The 874 um row makes every track long, and the narrow gap doubled the
+differential load. The outputs are now 4.5 um TopMetal2 tracks (1.47 ohm to the far slice at the worst
+sheet resistance). The lower track lies over the npn row, the upper one 8 um above it, every p-side
+collector goes to the lower track and every n-side collector to the upper one, and the tracks cross
+once in the centre gap, so the twins come out crossed. The final layout gives 179.8 fF on out_p and
+178.3 fF on out_n, 3.8 fF of it between them. That is still far more than the 40 fF a side that the
+schematic carried, so the output swing and the native-to-midpoint split must be checked on the
+extracted core.
+
+Phase input spread
+------------------
+In the first floorplan the sixteen phase tracks were packed at a 1 um pitch. Their wire ran from
+84.7 fF (ph_n7) to 108.9 fF (ph_p1), because the two tracks at each edge of the bundle had one
+neighbour instead of two and each inner track carried 36 fF to its neighbours. The same tracks made the
+emitter nodes differ, from 47.8 fF (emitter15) to 50.2 fF (emitter7), since each emitter strap crossed
+only the tracks that pass its slice. A vss shield now runs between every two tracks, a vss line fills
+each track position outside its own span, every base riser and pin line crosses the whole band, and
+the phase pins sit at the top edge at the same place in the pair's and the twin's slice. With a 2 um
+track pitch the final layout gives 118.1 to 121.0 fF on the sixteen phase nets and 56.02 to 56.04 fF
+on the sixteen emitter nodes. Note that each phase input now drives about 120 fF of wire behind the
+bench's 100 ohm source, where the benches had assumed 30 fF.
+
+Tail bus coupling
+-----------------
+With tail_a and tail_b as 7 um TopMetal1 buses 2 um apart, the extraction gave 532 fF on tail_a, 94 fF
+of it to tail_b, so a kick on one tail during a code change reached the other. The buses are now
+4.5 um TopMetal2 tracks 8 um apart (1.47 ohm from the centre taps to the far slice), and the final
+layout gives 437 fF on tail_a and 448 fF on tail_b with 25 fF between them.
+
+Load drawn in the wrong slice
+-----------------------------
+After the output tracks were crossed, LVS reported ph_n3 shorted to out_n and DRC found M4 and
+TopMetal1 spacing errors in slice 11. The test-switch loop had reused the variable that places the load,
+so the load resistors were drawn over slice 11 instead of the centre gap. The loop now has its own
+variable, and the next run gave zero DRC errors and an LVS match.
