@@ -37,7 +37,8 @@ set y_load [expr {$y_out_high + $out_width + 3.0}]
 # Bus resistance, worked from the kit's worst sheet resistance of TopMetal2 (15 mohm/sq).
 # out_p, out_n: 440 um from the load to slice 0 or 15 over 4.5 um is 98 squares, 1.47 ohm,
 # under 1.6 ohm (2 % of the 80 ohm load). The TopMetal1 jumper of the crossover adds 0.06 ohm
-# to out_p past the centre, and the M4 riser of each collector the same 2 ohm to every device.
+# to out_p past the centre. The M4 riser of a collector (0.4 ohm p side, 1.2 ohm n side) is in
+# series with that collector alone, where it changes no current.
 # tail_a, tail_b: the same 440 um over 4.5 um of TopMetal2 from the centre taps, 1.47 ohm.
 
 set kit_gds build/layout/pi_core_devices.gds
@@ -145,24 +146,19 @@ set x_centre [expr {[slice_x 8] - $gap_width / 2.0}]
 set x_right [expr {[slice_x 15] + $slice_pitch + $row_x0}]
 set y_top [expr {$y_load + 7.5}]
 set sides {p n n p p n n p}
-set quad {0 0 1 1 2 2 3 3}
 
 # place the branch slices
 for {set k 0} {$k < 16} {incr k} {
     set sx [slice_x $k]
     set phase [expr {$k % 8}]
-    set count(p) 0
-    set count(n) 0
 
-    # pair devices, interleaved p n n p p n n p
+    # place the pair devices, p n n p p n n p
     for {set i 0} {$i < 8} {incr i} {
         set side [lindex $sides $i]
         set cx [expr {$sx + 3.35 + $i * $npn_pitch}]
         place npn13G2 $cx $y_npn
-        identify xq${k}_$side$count($side)
-        incr count($side)
 
-        # base riser to its phase track, drawn through the whole band so all phases match
+        # take the base down to its phase track, through the whole band so all phases match
         set track [expr {$side eq "p" ? $phase : $phase + 8}]
         set ty [expr {$y_track + $track * $track_pitch}]
         rect metal1 [expr {$cx - 0.3}] [expr {$y_track - $track_pitch / 2.0}] [expr {$cx + 0.3}] [expr {$y_npn - 1.02}]
@@ -170,7 +166,7 @@ for {set k 0} {$k < 16} {incr k} {
         rect via1 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
         rect via2 [expr {$cx - 0.2}] [expr {$ty - 0.1}] [expr {$cx + 0.2}] [expr {$ty + 0.1}]
 
-        # collector up to M4 on its own strip, p side to the lower track, n side to the upper
+        # take the collector up to M4 on its own strip, p side to the lower track, n side to the upper
         set track_y [expr {$side eq "p" ? $y_out_low : $y_out_high}]
         set cy [expr {$y_npn + 1.03}]
         rect metal2 [expr {$cx - 0.55}] $cy [expr {$cx + 0.55}] [expr {$cy + 0.2}]
@@ -192,7 +188,7 @@ for {set k 0} {$k < 16} {incr k} {
     rect metal2 $first [expr {$y_npn - 0.6}] $last [expr {$y_npn + 0.6}]
     rect metal2 [expr {$mid - 0.5}] $y_emitter_bar [expr {$mid + 0.5}] $y_npn
 
-    # steering switches, dummies and keep-alive
+    # place the switches, dummies and keep-alive
     set xa [expr {$sx + 3.0}]
     set xda [expr {$sx + 14.0}]
     set xk [expr {$sx + 25.46}]
@@ -213,7 +209,7 @@ for {set k 0} {$k < 16} {incr k} {
     strips $xb $y_switch 0.45 $switch_finger {0 2 4 6 8} down $xb [expr {$xb + 6.94}]
     strips $xk $yk 2.0 $keep_finger {1} down [expr {$xk + 1.6}] [expr {$xk + 2.8}]
 
-    # gate bars out to their lines
+    # bring the gate bars out to their lines
     set gy1 [expr {$y_switch + $switch_finger + 0.22}]
     set gy2 [expr {$gy1 + 0.4}]
     gate_bar $xa $y_switch 8 0.45 $switch_finger [expr {$sx + 1.2}] [expr {$xa + 6.6}]
@@ -222,7 +218,7 @@ for {set k 0} {$k < 16} {incr k} {
     gate_bar $xdb $y_switch 4 0.45 $switch_finger [expr {$xdb + 0.3}] [expr {$sx + 41.2}]
     gate_bar $xb $y_switch 8 0.45 $switch_finger [expr {$xb + 0.3}] [expr {$sx + 52.4}]
 
-    # gate lines to the bottom edge in branch order
+    # run the gate lines to the bottom edge in branch order
     foreach {name local} [list ga$k 1.2 ga_off$k 12.4 gb_off$k 40.4 gb$k 51.6] {
         set lx [expr {$sx + $local}]
         stack 2 4 $lx $gy1 [expr {$lx + 0.8}] $gy2
@@ -230,16 +226,16 @@ for {set k 0} {$k < 16} {incr k} {
         set gate_pin($name) $lx
     }
 
-    # keep-alive gate down to the nbias line
+    # take the keep-alive gate down to the nbias line
     set lx [expr {$sx + 23.4}]
     stack 2 4 $lx $gy1 [expr {$lx + 0.8}] $gy2
     rect metal4 $lx $y_nbias [expr {$lx + 0.8}] $gy2
     stack 4 5 $lx $y_nbias [expr {$lx + 0.8}] [expr {$y_nbias + 1.0}]
 
-    # keep-alive source down to the vss line
+    # tie the keep-alive source to the vss line
     rect metal2 [expr {$xk + 2.0}] [expr {$y_vss + 1.0}] [expr {$xk + 2.8}] [expr {$yk - 0.87}]
 
-    # switch sources down to their tail buses
+    # drop the switch sources to their tail buses
     foreach {xs bus_y} [list $xa [expr {$y_bus_a + 0.25}] $xb [expr {$y_bus_b + 0.25}]] {
         set s1 [expr {$xs + 1.7}]
         set s2 [expr {$xs + 5.2}]
@@ -248,12 +244,12 @@ for {set k 0} {$k < 16} {incr k} {
         stack 3 7 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
     }
 
-    # substrate ties under the switch row
+    # tie the substrate under the switch row
     foreach local {1.2 6.0 15.3 21.0 26.3 32.0 37.8 47.1 51.6} {
         tap [expr {$sx + $local}] $y_vss
     }
 
-    # phase track of this pair, from its own slice to its twin's, with a pin line in both
+    # draw the phase track from the pair's slice to its twin's, with a pin line in both
     if {$k < 8} {
         foreach {name track local} [list ph_p$k $k 20.1 ph_n$k [expr {$k + 8}] 33.5] {
             set ty [expr {$y_track + $track * $track_pitch}]
@@ -271,7 +267,7 @@ for {set k 0} {$k < 16} {incr k} {
     }
 }
 
-# vss shields between the phase tracks, tied at both ends
+# shield the phase tracks with vss lines tied at both ends
 for {set t 0} {$t <= 16} {incr t} {
     set sy [expr {$y_track + ($t - 0.5) * $track_pitch}]
     rect metal3 0 [expr {$sy - 0.15}] $x_right [expr {$sy + 0.15}]
@@ -281,7 +277,7 @@ foreach edge [list 0.2 [expr {$x_right - 0.8}]] {
     rect via2 [expr {$edge + 0.1}] [expr {$y_vss + 0.2}] [expr {$edge + 0.5}] [expr {$y_vss + 0.8}]
 }
 
-# output tracks, crossed in the centre gap so that the twins' collectors are crossed
+# cross the output tracks once in the centre gap, which crosses the twins' collectors
 set gx [expr {$x_centre - $gap_width / 2.0}]
 set low_top [expr {$y_out_low + $out_width}]
 set high_top [expr {$y_out_high + $out_width}]
@@ -295,11 +291,11 @@ rect via6 [expr {$gx + 2.0}] $y_out_high [expr {$gx + 6.0}] $high_top
 rect via6 [expr {$gx + 12.0}] $y_out_low [expr {$gx + 14.0}] $low_top
 rect metal7 [expr {$gx + 12.0}] $y_out_low $x_right $low_top
 
-# tail buses
+# draw the tail buses
 rect metal7 0 $y_bus_b $x_right [expr {$y_bus_b + $bus_width}]
 rect metal7 0 $y_bus_a $x_right [expr {$y_bus_a + $bus_width}]
 
-# nbias and vss lines along the row
+# run the nbias and vss lines along the row
 rect metal5 0 $y_nbias $x_right [expr {$y_nbias + 1.0}]
 rect metal2 0 $y_vss $x_right [expr {$y_vss + 1.0}]
 
@@ -337,7 +333,7 @@ for {set j 1} {$j < $tail_segments - 1} {incr j} {
     gate_bar $ox $y_tail 5 2.0 $tail_finger $first_gate $last_gate
 }
 
-# local tail lines and their taps onto the buses at the centre
+# join each tail's segments and tap its bus at the centre
 set line_a_x1 [expr {$array_x0 + 0.7 + 1 * $tail_pitch + 5.6}]
 set line_a_x2 [expr {$array_x0 + 0.7 + 19 * $tail_pitch + 6.6}]
 set line_b_x1 [expr {$array_x0 + 0.7 + 2 * $tail_pitch + 5.6}]
@@ -350,13 +346,13 @@ stack 3 4 [expr {$x_centre + 1.5}] $y_line_b [expr {$x_centre + 2.5}] [expr {$y_
 rect metal4 [expr {$x_centre + 1.5}] $y_line_b [expr {$x_centre + 2.5}] [expr {$y_bus_b + 2.0}]
 stack 4 7 [expr {$x_centre + 1.0}] [expr {$y_bus_b + 0.25}] [expr {$x_centre + 3.0}] [expr {$y_bus_b + 4.25}]
 
-# nbias tap between the two centre segments, down to its pin
+# tap nbias between the two centre segments and take it down to its pin
 set gate_y2 [expr {$gate_y1 + 0.4}]
 stack 2 4 [expr {$x_centre - 0.4}] $gate_y1 [expr {$x_centre + 0.4}] $gate_y2
 rect metal4 [expr {$x_centre - 0.4}] 0 [expr {$x_centre + 0.4}] [expr {$y_nbias + 1.0}]
 stack 4 5 [expr {$x_centre - 0.4}] $y_nbias [expr {$x_centre + 0.4}] [expr {$y_nbias + 1.0}]
 
-# test switches in slice 11, beside the array
+# place the test switches in slice 11, beside the array
 set xta [expr {[slice_x 11] + 14.4}]
 set xtb [expr {[slice_x 11] + 23.8}]
 foreach {xt bus_y gate_local} [list $xta [expr {$y_bus_a + 0.25}] 22.0 $xtb [expr {$y_bus_b + 0.25}] 31.4] {
@@ -378,7 +374,7 @@ set tbus_x [expr {[slice_x 11] + 33.0}]
 stack 2 4 $tbus_x [expr {$y_tail - 1.47}] [expr {$tbus_x + 0.8}] [expr {$y_tail - 0.87}]
 rect metal4 $tbus_x 0 [expr {$tbus_x + 0.8}] [expr {$y_tail - 0.87}]
 
-# substrate ties under the test switches, on their own vss line
+# tie the substrate under the test switches on their own vss line
 rect metal2 [expr {$array_x1 - 0.5}] 0.4 [expr {$xtb + 8.0}] 1.4
 foreach local {15.0 18.5 22.0 26.0 29.5 31.0} {
     tap [expr {[slice_x 11] + $local}] 0.4
@@ -390,7 +386,7 @@ place pi_load_side [expr {$gx + 1.0}] $y_load
 place pi_load_side [expr {$gx + 8.6}] $y_load
 place pi_load_common [expr {$gx + 3.0}] $y_common
 
-# side resistors down to the upper track, xload_p on the crossover and xload_n past it
+# take the side resistors down to the upper track, xload_p onto the crossover, xload_n past it
 foreach rx [list [expr {$gx + 1.0}] [expr {$gx + 8.6}]] {
     set cx [expr {$rx + 2.0}]
     set drop_y [expr {$high_top + 1.0}]
@@ -401,12 +397,12 @@ foreach rx [list [expr {$gx + 1.0}] [expr {$gx + 8.6}]] {
     landing $cx [expr {$y_out_high + $out_width / 2.0}]
 }
 
-# load_top between the side resistors and the common one
+# join load_top between the side resistors and the common one
 rect metal1 [expr {$gx + 3.2}] [expr {$y_load + 1.13}] [expr {$gx + 4.8}] [expr {$y_common - 0.13}]
 rect metal1 [expr {$gx + 9.2}] [expr {$y_load + 1.13}] [expr {$gx + 10.8}] [expr {$y_common - 0.13}]
 rect metal1 [expr {$gx + 3.2}] [expr {$y_common - 0.43}] [expr {$gx + 10.8}] [expr {$y_common - 0.13}]
 
-# vddpi up to the top edge
+# take vddpi up to the top edge
 set vdd_y1 [expr {$y_common + 2.16}]
 rect via1 [expr {$gx + 3.5}] [expr {$vdd_y1 + 0.05}] [expr {$gx + 10.5}] [expr {$vdd_y1 + 0.25}]
 rect metal2 [expr {$gx + 3.1}] $vdd_y1 [expr {$gx + 10.9}] $y_top
