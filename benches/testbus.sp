@@ -76,22 +76,21 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * operating point hint
 .include benches/op_hint.inc
 
-* branch currents
-* No MOS inside the core is probed, because the extraction renumbers them. Branch 5 is idle and
-* carries only its keep-alive.
 .save i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
-+ @q.xdut.xcore.xq0_p0.qnpn13g2[ic] @q.xdut.xcore.xq0_p0.qnpn13g2[ib] @q.xdut.xcore.xq0_p1.qnpn13g2[ic] @q.xdut.xcore.xq0_p1.qnpn13g2[ib] @q.xdut.xcore.xq0_p2.qnpn13g2[ic] @q.xdut.xcore.xq0_p2.qnpn13g2[ib] @q.xdut.xcore.xq0_p3.qnpn13g2[ic] @q.xdut.xcore.xq0_p3.qnpn13g2[ib] @q.xdut.xcore.xq0_n0.qnpn13g2[ic] @q.xdut.xcore.xq0_n0.qnpn13g2[ib] @q.xdut.xcore.xq0_n1.qnpn13g2[ic] @q.xdut.xcore.xq0_n1.qnpn13g2[ib] @q.xdut.xcore.xq0_n2.qnpn13g2[ic] @q.xdut.xcore.xq0_n2.qnpn13g2[ib] @q.xdut.xcore.xq0_n3.qnpn13g2[ic] @q.xdut.xcore.xq0_n3.qnpn13g2[ib]
-+ @q.xdut.xcore.xq1_p0.qnpn13g2[ic] @q.xdut.xcore.xq1_p0.qnpn13g2[ib] @q.xdut.xcore.xq1_p1.qnpn13g2[ic] @q.xdut.xcore.xq1_p1.qnpn13g2[ib] @q.xdut.xcore.xq1_p2.qnpn13g2[ic] @q.xdut.xcore.xq1_p2.qnpn13g2[ib] @q.xdut.xcore.xq1_p3.qnpn13g2[ic] @q.xdut.xcore.xq1_p3.qnpn13g2[ib] @q.xdut.xcore.xq1_n0.qnpn13g2[ic] @q.xdut.xcore.xq1_n0.qnpn13g2[ib] @q.xdut.xcore.xq1_n1.qnpn13g2[ic] @q.xdut.xcore.xq1_n1.qnpn13g2[ib] @q.xdut.xcore.xq1_n2.qnpn13g2[ic] @q.xdut.xcore.xq1_n2.qnpn13g2[ib] @q.xdut.xcore.xq1_n3.qnpn13g2[ic] @q.xdut.xcore.xq1_n3.qnpn13g2[ib]
-+ @q.xdut.xcore.xq5_p0.qnpn13g2[ic] @q.xdut.xcore.xq5_p0.qnpn13g2[ib] @q.xdut.xcore.xq5_p1.qnpn13g2[ic] @q.xdut.xcore.xq5_p1.qnpn13g2[ib] @q.xdut.xcore.xq5_p2.qnpn13g2[ic] @q.xdut.xcore.xq5_p2.qnpn13g2[ib] @q.xdut.xcore.xq5_p3.qnpn13g2[ic] @q.xdut.xcore.xq5_p3.qnpn13g2[ib] @q.xdut.xcore.xq5_n0.qnpn13g2[ic] @q.xdut.xcore.xq5_n0.qnpn13g2[ib] @q.xdut.xcore.xq5_n1.qnpn13g2[ic] @q.xdut.xcore.xq5_n1.qnpn13g2[ib] @q.xdut.xcore.xq5_n2.qnpn13g2[ic] @q.xdut.xcore.xq5_n2.qnpn13g2[ib] @q.xdut.xcore.xq5_n3.qnpn13g2[ic] @q.xdut.xcore.xq5_n3.qnpn13g2[ib]
 
 .tran 10n {6*step} 0 1u
 
 .control
+* record every bipolar current in mission mode
+* The extraction renumbers the core's parallel devices, so the tails' mission currents are summed
+* by emitter net from this table and the simulated netlist, not probed by name.
+op
+show q : ic ib > mission.txt
 run
 echo "step $&step" > schedule.txt
 set wr_singlescale
 set wr_vecnames
-wrdata testbus.dat i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids] @q.xdut.xcore.xq0_p0.qnpn13g2[ic] @q.xdut.xcore.xq0_p0.qnpn13g2[ib] @q.xdut.xcore.xq0_p1.qnpn13g2[ic] @q.xdut.xcore.xq0_p1.qnpn13g2[ib] @q.xdut.xcore.xq0_p2.qnpn13g2[ic] @q.xdut.xcore.xq0_p2.qnpn13g2[ib] @q.xdut.xcore.xq0_p3.qnpn13g2[ic] @q.xdut.xcore.xq0_p3.qnpn13g2[ib] @q.xdut.xcore.xq0_n0.qnpn13g2[ic] @q.xdut.xcore.xq0_n0.qnpn13g2[ib] @q.xdut.xcore.xq0_n1.qnpn13g2[ic] @q.xdut.xcore.xq0_n1.qnpn13g2[ib] @q.xdut.xcore.xq0_n2.qnpn13g2[ic] @q.xdut.xcore.xq0_n2.qnpn13g2[ib] @q.xdut.xcore.xq0_n3.qnpn13g2[ic] @q.xdut.xcore.xq0_n3.qnpn13g2[ib] @q.xdut.xcore.xq1_p0.qnpn13g2[ic] @q.xdut.xcore.xq1_p0.qnpn13g2[ib] @q.xdut.xcore.xq1_p1.qnpn13g2[ic] @q.xdut.xcore.xq1_p1.qnpn13g2[ib] @q.xdut.xcore.xq1_p2.qnpn13g2[ic] @q.xdut.xcore.xq1_p2.qnpn13g2[ib] @q.xdut.xcore.xq1_p3.qnpn13g2[ic] @q.xdut.xcore.xq1_p3.qnpn13g2[ib] @q.xdut.xcore.xq1_n0.qnpn13g2[ic] @q.xdut.xcore.xq1_n0.qnpn13g2[ib] @q.xdut.xcore.xq1_n1.qnpn13g2[ic] @q.xdut.xcore.xq1_n1.qnpn13g2[ib] @q.xdut.xcore.xq1_n2.qnpn13g2[ic] @q.xdut.xcore.xq1_n2.qnpn13g2[ib] @q.xdut.xcore.xq1_n3.qnpn13g2[ic] @q.xdut.xcore.xq1_n3.qnpn13g2[ib] @q.xdut.xcore.xq5_p0.qnpn13g2[ic] @q.xdut.xcore.xq5_p0.qnpn13g2[ib] @q.xdut.xcore.xq5_p1.qnpn13g2[ic] @q.xdut.xcore.xq5_p1.qnpn13g2[ib] @q.xdut.xcore.xq5_p2.qnpn13g2[ic] @q.xdut.xcore.xq5_p2.qnpn13g2[ib] @q.xdut.xcore.xq5_p3.qnpn13g2[ic] @q.xdut.xcore.xq5_p3.qnpn13g2[ib] @q.xdut.xcore.xq5_n0.qnpn13g2[ic] @q.xdut.xcore.xq5_n0.qnpn13g2[ib] @q.xdut.xcore.xq5_n1.qnpn13g2[ic] @q.xdut.xcore.xq5_n1.qnpn13g2[ib] @q.xdut.xcore.xq5_n2.qnpn13g2[ic] @q.xdut.xcore.xq5_n2.qnpn13g2[ib] @q.xdut.xcore.xq5_n3.qnpn13g2[ic] @q.xdut.xcore.xq5_n3.qnpn13g2[ib]
+wrdata testbus.dat i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
 .endc
 
 .end

@@ -1,25 +1,18 @@
 """Test-bus readings against each branch's own mission current."""
 
-import numpy as np
+import math
+import re
 
 from meas.waves import MeasureError, main, mean_between, read_table, read_values
 
 REFERENCE = "@n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]"
 BUFFER = "@n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]"
+COLUMNS = ("i(vtbus)", REFERENCE, BUFFER)
 
 # In mission mode tail A runs alone in branch 0 and tail B alone in branch 1. Branch 5 is idle, so its
 # devices carry only the keep-alive that every emitter node also draws.
-TAIL_A_BRANCH, TAIL_B_BRANCH, IDLE_BRANCH = 0, 1, 5
-
-
-def branch_columns(branch):
-    """Collector and base current vectors of the eight npn13G2 instances of one branch."""
-    return tuple(f"@q.xdut.xcore.xq{branch}_{side}{index}.qnpn13g2[{terminal}]"
-                 for side in "pn" for index in range(4) for terminal in ("ic", "ib"))
-
-
-COLUMNS = ("i(vtbus)", REFERENCE, BUFFER) + tuple(
-    column for branch in (TAIL_A_BRANCH, TAIL_B_BRANCH, IDLE_BRANCH) for column in branch_columns(branch))
+TAIL_A_EMITTER, TAIL_B_EMITTER, IDLE_EMITTER = "emitter0", "emitter1", "emitter5"
+CORE, CORE_PATH = "pi_core", "q.xdut.xcore."
 
 # branch and the step that puts it on the bus, with the sign of the bus current
 STEPS = (("ref", 1, +1), ("tail_a", 2, -1), ("tail_b", 3, -1), ("buf", 4, -1))
@@ -28,36 +21,113 @@ STEPS = (("ref", 1, +1), ("tail_a", 2, -1), ("tail_b", 3, -1), ("buf", 4, -1))
 SETTLED = 1e-6
 
 
+def read_show(path):
+    """Each device's values from ngspice's 'show' table, as {device: {parameter: value}}.
+
+    The table comes in blocks of a few devices, one row a parameter. Names longer than a column are cut
+    short, so a device is kept by the start of its name, and names that two devices share map to None.
+    """
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    devices, names = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].endswith(":") or words[0] == "model":
+            continue
+        if words[0] == "device":
+            names = words[1:]
+            for name in names:
+                devices[name] = None if name in devices else {}
+        elif names is not None and len(words) == len(names) + 1:
+            for name, word in zip(names, words[1:]):
+                try:
+                    value = float(word)
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: {words[0]} of {name} is {word!r}, not a number") from None
+                if devices[name] is not None:
+                    devices[name][words[0]] = value
+        else:
+            raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}")
+    if not devices:
+        raise MeasureError(f"{path} lists no device")
+    return devices
+
+
+def core_emitters(path):
+    """Emitter net of each npn13G2 instance in the core's subcircuit of a netlist, by lower-case name."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    emitters, inside = {}, False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == CORE
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            models = [index for index, word in enumerate(words) if word.lower() == "npn13g2"]
+            if models:
+                if models[0] < 4:
+                    raise MeasureError(f"{path}: {words[0]} has too few nodes")
+                emitters[head] = words[3].lower()
+    if not emitters:
+        raise MeasureError(f"{path} has no npn13G2 in subcircuit {CORE}")
+    return emitters
+
+
+def branch_currents(devices, emitters):
+    """Sum of collector and base current of the core's devices, by emitter net."""
+    totals = {}
+    for device, values in devices.items():
+        if not device.startswith(CORE_PATH):
+            continue
+        instance = device[len(CORE_PATH):].split(".")[0]
+        if not device[len(CORE_PATH):].count(".") or instance not in emitters:
+            raise MeasureError(f"device {device} is not an npn13G2 of the core's netlist")
+        if values is None:
+            raise MeasureError(f"two devices of the core are both listed as {device}")
+        if "ic" not in values or "ib" not in values:
+            raise MeasureError(f"device {device} has no collector or base current")
+        net = emitters[instance]
+        totals[net] = totals.get(net, 0.0) + values["ic"] + values["ib"]
+    for net in (TAIL_A_EMITTER, TAIL_B_EMITTER, IDLE_EMITTER):
+        if net not in totals:
+            raise MeasureError(f"no device of the core on {net}")
+    return totals
+
+
+def tail_missions(devices, emitters):
+    """Each tail's mission current: its branch's emitter current less an idle branch's keep-alive."""
+    totals = branch_currents(devices, emitters)
+    keep_alive = totals[IDLE_EMITTER]
+    return {"tail_a": totals[TAIL_A_EMITTER] - keep_alive, "tail_b": totals[TAIL_B_EMITTER] - keep_alive}
+
+
 def step_mean(time, value, step, index):
     stop = (index + 1) * step
     return mean_between(time, value, stop - SETTLED, stop - 1e-9)
 
 
-def branch_current(table, branch):
-    """Emitter current of a branch, the sum of its devices' collector and base currents."""
-    return np.sum([table[column] for column in branch_columns(branch)], axis=0)
-
-
-def mission_currents(table):
-    """Each branch's own current in mission mode, as a waveform."""
-    keep_alive = branch_current(table, IDLE_BRANCH)
-    return {"ref": table[REFERENCE],
-            "tail_a": branch_current(table, TAIL_A_BRANCH) - keep_alive,
-            "tail_b": branch_current(table, TAIL_B_BRANCH) - keep_alive,
-            "buf": table[BUFFER]}
-
-
-def measure_table(table, schedule):
+def measure_table(table, schedule, tails):
     step = schedule["step"]
     time = table["time"]
     if time[-1] < 6 * step - step / 100:
         raise MeasureError("the record ends before the last step")
-    currents = mission_currents(table)
+    missions = {"ref": step_mean(time, table[REFERENCE], step, 0),
+                "buf": step_mean(time, table[BUFFER], step, 0), **tails}
     figures, errors = {}, []
     for name, index, sign in STEPS:
-        mission = step_mean(time, currents[name], step, 0)
+        mission = missions[name]
         reading = sign * step_mean(time, table["i(vtbus)"], step, index)
-        if mission <= 0:
+        if not math.isfinite(mission) or mission <= 0:
             raise MeasureError(f"{name} carries no current in mission mode")
         if reading <= 0:
             raise MeasureError(f"{name} reads {reading * 1e6:.3g} uA on the bus, of the wrong sign or none")
@@ -72,7 +142,8 @@ def measure_table(table, schedule):
 def measure(folder):
     schedule = read_values(folder / "schedule.txt", ("step",))
     table = read_table(folder / "testbus.dat", COLUMNS)
-    return measure_table(table, schedule)
+    tails = tail_missions(read_show(folder / "mission.txt"), core_emitters(folder / "cells.spice"))
+    return measure_table(table, schedule, tails)
 
 
 if __name__ == "__main__":

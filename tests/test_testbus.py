@@ -1,24 +1,18 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import testbus
 from meas.waves import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 STEP = 50e-6
-KEEP_ALIVE = 40e-6
 MISSION = {"ref": 100e-6, "tail_a": 1.0e-3, "tail_b": 1.01e-3, "buf": 2.0e-3}
+TAILS = {"tail_a": MISSION["tail_a"], "tail_b": MISSION["tail_b"]}
 
 
-def branch_table(total, time):
-    """Device currents of one branch that add up to total, spread unevenly, with beta 100."""
-    shares = np.array([0.4, 0.3, 0.2, 0.1, 0.0, 0.0, 0.0, 0.0])
-    table = {}
-    for column, share in zip(testbus.branch_columns(0), np.repeat(shares, 2)):
-        table[column] = np.full_like(time, share * total * (100 / 101 if column.endswith("[ic]") else 1 / 101))
-    return table
-
-
-def record(readings, mission=MISSION):
+def record(readings):
     """Mission currents throughout, and the bus carrying the given reading in each test step."""
     time = np.linspace(0, 6 * STEP, 6001)
     # a step holds its value up to and including its last sample
@@ -26,16 +20,9 @@ def record(readings, mission=MISSION):
     bus = np.zeros_like(time)
     for index, value in readings.items():
         bus[step == index] = value
-    table = {"time": time, "i(vtbus)": bus,
-             testbus.REFERENCE: np.full_like(time, mission["ref"]),
-             testbus.BUFFER: np.full_like(time, mission["buf"])}
-    for branch, total in ((testbus.TAIL_A_BRANCH, mission["tail_a"] + KEEP_ALIVE),
-                          (testbus.TAIL_B_BRANCH, mission["tail_b"] + KEEP_ALIVE),
-                          (testbus.IDLE_BRANCH, KEEP_ALIVE)):
-        own = branch_table(total, time)
-        for column, name in zip(testbus.branch_columns(0), testbus.branch_columns(branch)):
-            table[name] = own[column]
-    return table
+    return {"time": time, "i(vtbus)": bus,
+            testbus.REFERENCE: np.full_like(time, MISSION["ref"]),
+            testbus.BUFFER: np.full_like(time, MISSION["buf"])}
 
 
 def exact():
@@ -43,22 +30,15 @@ def exact():
 
 
 def test_exact_readings():
-    figures = testbus.measure_table(record(exact()), {"step": STEP})
+    figures = testbus.measure_table(record(exact()), {"step": STEP}, TAILS)
     assert figures["max_error_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["ref_mission_ua"] == pytest.approx(100)
-
-
-def test_tail_currents_from_branch_devices():
-    # each tail is its branch's collector and base current less the idle branch's keep-alive
-    figures = testbus.measure_table(record(exact()), {"step": STEP})
-    assert figures["tail_a_mission_ua"] == pytest.approx(1000, rel=1e-9)
-    assert figures["tail_b_mission_ua"] == pytest.approx(1010, rel=1e-9)
 
 
 def test_swapped_tails_read_wrong():
     readings = exact()
     readings[2], readings[3] = -1.01e-3, -1.0e-3
-    figures = testbus.measure_table(record(readings), {"step": STEP})
+    figures = testbus.measure_table(record(readings), {"step": STEP}, TAILS)
     assert figures["tail_a_error_pct"] == pytest.approx(1.0, rel=1e-6)
     assert figures["tail_b_error_pct"] == pytest.approx(100 / 101, rel=1e-6)
 
@@ -69,14 +49,14 @@ def test_worst_branch(step, value, expected):
     readings[step] = value
     other = 3 if step != 3 else 2
     readings[other] = readings[other] * 1.01
-    figures = testbus.measure_table(record(readings), {"step": STEP})
+    figures = testbus.measure_table(record(readings), {"step": STEP}, TAILS)
     assert figures["max_error_pct"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_reading_of_half_the_current():
     readings = exact()
     readings[2] = -0.5e-3
-    figures = testbus.measure_table(record(readings), {"step": STEP})
+    figures = testbus.measure_table(record(readings), {"step": STEP}, TAILS)
     assert figures["tail_a_error_pct"] == pytest.approx(50)
 
 
@@ -84,22 +64,19 @@ def test_wrong_sign_fails():
     readings = exact()
     readings[1] = -100e-6
     with pytest.raises(MeasureError, match="wrong sign"):
-        testbus.measure_table(record(readings), {"step": STEP})
+        testbus.measure_table(record(readings), {"step": STEP}, TAILS)
 
 
 def test_dead_branch_fails():
-    table = record(exact())
-    for column in testbus.branch_columns(testbus.TAIL_B_BRANCH):
-        table[column] = table[column.replace(f"xq{testbus.TAIL_B_BRANCH}_", f"xq{testbus.IDLE_BRANCH}_")]
     with pytest.raises(MeasureError, match="no current"):
-        testbus.measure_table(table, {"step": STEP})
+        testbus.measure_table(record(exact()), {"step": STEP}, {"tail_a": 1.0e-3, "tail_b": 0.0})
 
 
 def test_short_record_fails():
     table = record(exact())
     keep = table["time"] < 4 * STEP
     with pytest.raises(MeasureError):
-        testbus.measure_table({name: value[keep] for name, value in table.items()}, {"step": STEP})
+        testbus.measure_table({name: value[keep] for name, value in table.items()}, {"step": STEP}, TAILS)
 
 
 def test_missing_run_files_fail(tmp_path):
@@ -107,11 +84,78 @@ def test_missing_run_files_fail(tmp_path):
         testbus.measure(tmp_path)
 
 
-def test_missing_device_column_fails(tmp_path):
-    table = record(exact())
-    names = [name for name in table if name != testbus.branch_columns(testbus.IDLE_BRANCH)[3]]
-    lines = [" ".join(names)] + [" ".join(f"{table[name][row]:.9e}" for name in names) for row in range(0, 6001, 50)]
-    (tmp_path / "testbus.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "schedule.txt").write_text(f"step {STEP}\n")
-    with pytest.raises(MeasureError, match="no column"):
-        testbus.measure(tmp_path)
+
+
+def test_tail_missions_from_show_table():
+    devices = testbus.read_show(CASES / "mission_show.txt")
+    tails = testbus.tail_missions(devices, testbus.core_emitters(CASES / "mission_netlist.spice"))
+    assert tails["tail_a"] == pytest.approx(1.0e-3, rel=1e-5)
+    assert tails["tail_b"] == pytest.approx(1.01e-3, rel=1e-5)
+
+
+def test_show_table_reads_every_device():
+    devices = testbus.read_show(CASES / "mission_show.txt")
+    assert len(devices) == 13
+    assert devices["q.xdut.xcore.x529.qnp"]["ic"] == pytest.approx(1.005e-3 * 0.4 * 100 / 101, rel=1e-5)
+
+
+def test_garbled_show_table_fails(tmp_path):
+    text = (CASES / "mission_show.txt").read_text().replace("ib ", "ib 1.2e-06 ", 1)
+    (tmp_path / "show.txt").write_text(text)
+    with pytest.raises(MeasureError, match="cannot read"):
+        testbus.read_show(tmp_path / "show.txt")
+
+
+def test_value_that_is_no_number_fails(tmp_path):
+    lines = (CASES / "mission_show.txt").read_text().splitlines()
+    lines[3] = lines[3].replace(lines[3].split()[1], "n/a", 1)
+    (tmp_path / "show.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        testbus.read_show(tmp_path / "show.txt")
+
+
+def test_device_missing_from_netlist_fails(tmp_path):
+    text = (CASES / "mission_netlist.spice").read_text().replace("X530 ", "X930 ")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(MeasureError, match="not an npn13G2 of the core"):
+        testbus.tail_missions(testbus.read_show(CASES / "mission_show.txt"), testbus.core_emitters(tmp_path / "cells.spice"))
+
+
+def test_cut_instance_name_fails():
+    devices = testbus.read_show(CASES / "mission_show.txt")
+    devices["q.xdut.xcore.xq10_p0"] = {"ic": 1e-4, "ib": 1e-6}
+    with pytest.raises(MeasureError, match="not an npn13G2"):
+        testbus.tail_missions(devices, testbus.core_emitters(CASES / "mission_netlist.spice"))
+
+
+def test_netlist_without_the_core_fails(tmp_path):
+    text = (CASES / "mission_netlist.spice").read_text().replace("pi_core", "other_core")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(MeasureError, match="no npn13G2"):
+        testbus.core_emitters(tmp_path / "cells.spice")
+
+
+def test_idle_branch_missing_fails():
+    devices = {name: values for name, values in testbus.read_show(CASES / "mission_show.txt").items()
+               if not any(f".x{number}." in name for number in (537, 538, 539, 540))}
+    with pytest.raises(MeasureError, match="emitter5"):
+        testbus.tail_missions(devices, testbus.core_emitters(CASES / "mission_netlist.spice"))
+
+
+def test_shared_name_outside_the_core_is_ignored(tmp_path):
+    text = (CASES / "mission_show.txt").read_text()
+    text += ("     device q.xdut.xbias.xeight_1 q.xdut.xbias.xeight_1\n"
+             "         ic                 1e-05                 2e-05\n"
+             "         ib                 1e-07                 2e-07\n")
+    (tmp_path / "show.txt").write_text(text)
+    devices = testbus.read_show(tmp_path / "show.txt")
+    assert devices["q.xdut.xbias.xeight_1"] is None
+    tails = testbus.tail_missions(devices, testbus.core_emitters(CASES / "mission_netlist.spice"))
+    assert tails["tail_a"] == pytest.approx(1.0e-3, rel=1e-5)
+
+
+def test_shared_name_inside_the_core_fails(tmp_path):
+    text = (CASES / "mission_show.txt").read_text().replace("q.xdut.xcore.x530.qnp", "q.xdut.xcore.x529.qnp")
+    (tmp_path / "show.txt").write_text(text)
+    with pytest.raises(MeasureError, match="both listed"):
+        testbus.tail_missions(testbus.read_show(tmp_path / "show.txt"), testbus.core_emitters(CASES / "mission_netlist.spice"))
