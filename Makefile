@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout layout-plot
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -42,6 +42,10 @@ layout: ## draw the steered core into build/layout/pi_core.gds (kit PCells, then
 	$(MAGIC) layout/pi_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -E "^(wrote|Error)" build/layout/magic.log
 	@test -s build/layout/pi_core.gds
+
+extract: layout ## extract the drawn core and merge each MOS's fingers into build/extracted/pi_core.merged.spice
+	signoff extract signoff/pi_core.toml -D merged= pi_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/pi_core.spice build/extracted/pi_core.merged.spice
 
 layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
