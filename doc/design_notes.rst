@@ -148,8 +148,40 @@ sheet resistance). The lower track lies over the npn row, the upper one 8 um abo
 collector goes to the lower track and every n-side collector to the upper one, and the tracks cross
 once in the centre gap, so the twins come out crossed. The final layout gives 179.8 fF on out_p and
 178.3 fF on out_n, 3.8 fF of it between them. That is still far more than the 40 fF a side that the
-schematic carried, so the output swing and the native-to-midpoint split must be checked on the
-extracted core.
+schematic carried, so the whole circuit was run once at each corner on the extracted core, without
+mismatch samples. Each run was ``signoff sim CONFIG rotate --corner CORNER --samples 0`` with a copy of
+``signoff/privane.toml`` whose ``[[cell]]`` entry gives pi_core its layout (the copy is not kept). The
+schematic figures are those of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, extracted (schematic)
+     - slow_cold, extracted (schematic)
+     - fast_hot, extracted (schematic)
+   * - worst phase error, no mismatch (deg)
+     - 0.38 (0.40)
+     - 0.20
+     - 0.60
+   * - native-to-midpoint split (deg)
+     - -0.41 (-0.61)
+     - 0.04 (-0.42)
+     - -0.95 (-0.88)
+   * - smallest swing at the sampler (mVpp)
+     - 403 (404)
+     - 342 (346)
+     - 513
+   * - worst forward Vbc of the pairs (mV)
+     - 234 (278)
+     - 173 (212)
+     - 317 (360)
+   * - largest change between the last two periods of a code (deg)
+     - 0.12
+     - 0.26
+     - 0.09
+
+The phase-error row with its eight mismatch samples was not run on the extracted core.
 
 Phase input spread
 ------------------
