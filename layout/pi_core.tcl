@@ -22,6 +22,8 @@ set y_line_a 16.8
 set y_bus_b 22.0             ;# TopMetal2, see the bus resistance below
 set bus_width 4.5
 set y_bus_a [expr {$y_bus_b + $bus_width + 8.0}]   ;# 8 um apart keeps tail_a to tail_b coupling small
+set y_strap_turn 30.5         ;# source straps turn between the buses
+set strap_jog 3.8
 set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
@@ -236,12 +238,18 @@ for {set k 0} {$k < 16} {incr k} {
     rect metal2 [expr {$xk + 2.0}] [expr {$y_vss + 1.0}] [expr {$xk + 2.8}] [expr {$yk - 0.87}]
 
     # drop the switch sources to their tail buses
-    foreach {xs bus_y} [list $xa [expr {$y_bus_a + 0.25}] $xb [expr {$y_bus_b + 0.25}]] {
+    # Both straps run down to the same turn and jog toward the slice centre, so the strap to the
+    # nearer bus A doubles back up. Each is then 23.4 um of 3.5 um Metal3 with two corners.
+    foreach {xs bus_y jog} [list $xa [expr {$y_bus_a + 0.25}] $strap_jog $xb [expr {$y_bus_b + 0.25}] [expr {-$strap_jog}]] {
         set s1 [expr {$xs + 1.7}]
         set s2 [expr {$xs + 5.2}]
-        rect metal3 $s1 [expr {$bus_y + 1.0}] $s2 [expr {$y_switch - 0.87}]
+        set j1 [expr {$s1 + $jog}]
+        set j2 [expr {$s2 + $jog}]
+        rect metal3 $s1 [expr {$y_strap_turn - 1.75}] $s2 [expr {$y_switch - 0.87}]
         rect via2 [expr {$s1 + 0.1}] [expr {$y_switch - 1.37}] [expr {$s2 - 0.1}] [expr {$y_switch - 0.97}]
-        stack 3 7 $s1 $bus_y $s2 [expr {$bus_y + 4.0}]
+        rect metal3 [expr {min($s1, $j1)}] [expr {$y_strap_turn - 1.75}] [expr {max($s2, $j2)}] [expr {$y_strap_turn + 1.75}]
+        rect metal3 $j1 [expr {min($bus_y, $y_strap_turn - 1.75)}] $j2 [expr {max($bus_y + 4.0, $y_strap_turn + 1.75)}]
+        stack 3 7 $j1 $bus_y $j2 [expr {$bus_y + 4.0}]
     }
 
     # tie the substrate under the switch row
