@@ -27,9 +27,10 @@ set strap_jog 3.8
 set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
-set y_track 64.0             ;# centre of phase track 0
 set track_pitch 2.0          ;# 0.4 um track, 0.65 um gaps, 0.3 um vss shield
-set band_top [expr {$y_track + 15.5 * $track_pitch + 0.15}]
+set spare_tracks 2           ;# vss tracks below and above the sixteen phases
+set y_track [expr {64.0 + $spare_tracks * $track_pitch}]   ;# centre of phase track 0
+set band_top [expr {$y_track + (15.5 + $spare_tracks) * $track_pitch + 0.15}]
 set out_width 4.5            ;# TopMetal2
 set y_npn [expr {$band_top + 0.65 + $out_width}]
 set y_out_low [expr {$y_npn - $out_width}]   ;# over the npn row, out_n along the pairs, out_p along the twins
@@ -190,6 +191,20 @@ for {set k 0} {$k < 16} {incr k} {
     rect metal2 $first [expr {$y_npn - 0.6}] $last [expr {$y_npn + 0.6}]
     rect metal2 [expr {$mid - 0.5}] $y_emitter_bar [expr {$mid + 0.5}] $y_npn
 
+    # screen the base risers at the edges between two devices of the same side
+    # Run a vss line of Metal1 up the p p and n n edges, the slice edges included, where the p
+    # devices meet the next slice's. The centre edge has the emitter strap instead.
+    foreach local [list 0.0 [expr {2 * $npn_pitch}] [expr {6 * $npn_pitch}] $slice_pitch] {
+        set lx [expr {$sx + $local}]
+        rect metal1 [expr {$lx - 0.2}] [expr {$y_track - $track_pitch / 2.0 - 0.2}] [expr {$lx + 0.2}] [expr {$y_npn + 1.3}]
+        for {set t 0} {$t <= 16} {incr t} {
+            set sy [expr {$y_track + ($t - 0.5) * $track_pitch}]
+            rect metal2 [expr {$lx - 0.25}] [expr {$sy - 0.25}] [expr {$lx + 0.25}] [expr {$sy + 0.25}]
+            rect via1 [expr {$lx - 0.1}] [expr {$sy - 0.1}] [expr {$lx + 0.1}] [expr {$sy + 0.1}]
+            rect via2 [expr {$lx - 0.1}] [expr {$sy - 0.1}] [expr {$lx + 0.1}] [expr {$sy + 0.1}]
+        }
+    }
+
     # place the switches, dummies and keep-alive
     set xa [expr {$sx + 3.0}]
     set xda [expr {$sx + 14.0}]
@@ -276,9 +291,19 @@ for {set k 0} {$k < 16} {incr k} {
 }
 
 # shield the phase tracks with vss lines tied at both ends
-for {set t 0} {$t <= 16} {incr t} {
+for {set t -$spare_tracks} {$t <= 16 + $spare_tracks} {incr t} {
     set sy [expr {$y_track + ($t - 0.5) * $track_pitch}]
     rect metal3 0 [expr {$sy - 0.15}] $x_right [expr {$sy + 0.15}]
+}
+
+# fill the spare tracks with vss
+# The outermost phase tracks would otherwise see more of the switch row and the output tracks
+# than the inner ones.
+for {set i 1} {$i <= $spare_tracks} {incr i} {
+    foreach t [list [expr {-$i}] [expr {15 + $i}]] {
+        set ty [expr {$y_track + $t * $track_pitch}]
+        rect metal3 0 [expr {$ty - 0.2}] $x_right [expr {$ty + 0.2}]
+    }
 }
 foreach edge [list 0.2 [expr {$x_right - 0.8}]] {
     rect metal3 $edge $y_vss [expr {$edge + 0.6}] $band_top
