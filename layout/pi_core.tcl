@@ -28,7 +28,7 @@ set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
 set track_pitch 2.0          ;# 0.4 um track, 0.65 um gaps, 0.3 um vss shield
-set spare_tracks 2           ;# vss tracks below and above the sixteen phases
+set spare_tracks 1           ;# vss tracks below and above the sixteen phases
 set y_track [expr {64.0 + $spare_tracks * $track_pitch}]   ;# centre of phase track 0
 set band_top [expr {$y_track + (15.5 + $spare_tracks) * $track_pitch + 0.15}]
 set out_width 4.5            ;# TopMetal2
