@@ -22,8 +22,8 @@ set y_line_a 16.8
 set y_bus_b 22.0             ;# TopMetal2, see the bus resistance below
 set bus_width 4.5
 set y_bus_a [expr {$y_bus_b + $bus_width + 8.0}]   ;# 8 um apart keeps tail_a to tail_b coupling small
-set y_strap_turn 30.5         ;# source straps turn between the buses
-set strap_jog 3.8
+set y_strap_turn 30.5        ;# source straps turn between the buses
+set strap_jog 3.8            ;# toward the slice centre, clear of the gate lines
 set y_nbias 40.0
 set y_vss 42.1               ;# switch-row vss line with its substrate ties
 set y_switch 45.0
@@ -191,12 +191,16 @@ for {set k 0} {$k < 16} {incr k} {
     rect metal2 $first [expr {$y_npn - 0.6}] $last [expr {$y_npn + 0.6}]
     rect metal2 [expr {$mid - 0.5}] $y_emitter_bar [expr {$mid + 0.5}] $y_npn
 
-    # screen the base risers at the edges between two devices of the same side
-    # Run a vss line of Metal1 up the p p and n n edges, the slice edges included, where the p
-    # devices meet the next slice's. The centre edge has the emitter strap instead.
+    # screen the base risers
+    # Run a vss line of Metal1 up each edge where two devices of the same side meet, the slice
+    # edges included, but not the centre edge under the emitter strap. This stops the p risers at
+    # the slice edges from coupling to the next slice's, and the screens beside the n risers
+    # offset the p risers' coupling to the emitter strap and to the collector landings.
     foreach local [list 0.0 [expr {2 * $npn_pitch}] [expr {6 * $npn_pitch}] $slice_pitch] {
         set lx [expr {$sx + $local}]
         rect metal1 [expr {$lx - 0.2}] [expr {$y_track - $track_pitch / 2.0 - 0.2}] [expr {$lx + 0.2}] [expr {$y_npn + 1.3}]
+
+        # tie it to every shield line
         for {set t 0} {$t <= 16} {incr t} {
             set sy [expr {$y_track + ($t - 0.5) * $track_pitch}]
             rect metal2 [expr {$lx - 0.25}] [expr {$sy - 0.25}] [expr {$lx + 0.25}] [expr {$sy + 0.25}]
@@ -253,8 +257,9 @@ for {set k 0} {$k < 16} {incr k} {
     rect metal2 [expr {$xk + 2.0}] [expr {$y_vss + 1.0}] [expr {$xk + 2.8}] [expr {$yk - 0.87}]
 
     # drop the switch sources to their tail buses
-    # Both straps run down to the same turn and jog toward the slice centre, so the strap to the
-    # nearer bus A doubles back up. Each is then 23.4 um of 3.5 um Metal3 with two corners.
+    # Run both straps down to the same turn and jog them toward the slice centre, and let the
+    # strap to the nearer bus A double back up to it. A and B then have the same 23.4 um of
+    # 3.5 um Metal3 with two corners.
     foreach {xs bus_y jog} [list $xa [expr {$y_bus_a + 0.25}] $strap_jog $xb [expr {$y_bus_b + 0.25}] [expr {-$strap_jog}]] {
         set s1 [expr {$xs + 1.7}]
         set s2 [expr {$xs + 5.2}]
@@ -295,6 +300,10 @@ for {set t -$spare_tracks} {$t <= 16 + $spare_tracks} {incr t} {
     set sy [expr {$y_track + ($t - 0.5) * $track_pitch}]
     rect metal3 0 [expr {$sy - 0.15}] $x_right [expr {$sy + 0.15}]
 }
+foreach edge [list 0.2 [expr {$x_right - 0.8}]] {
+    rect metal3 $edge $y_vss [expr {$edge + 0.6}] $band_top
+    rect via2 [expr {$edge + 0.1}] [expr {$y_vss + 0.2}] [expr {$edge + 0.5}] [expr {$y_vss + 0.8}]
+}
 
 # fill the spare tracks with vss
 # The outermost phase tracks would otherwise see more of the switch row and the output tracks
@@ -304,10 +313,6 @@ for {set i 1} {$i <= $spare_tracks} {incr i} {
         set ty [expr {$y_track + $t * $track_pitch}]
         rect metal3 0 [expr {$ty - 0.2}] $x_right [expr {$ty + 0.2}]
     }
-}
-foreach edge [list 0.2 [expr {$x_right - 0.8}]] {
-    rect metal3 $edge $y_vss [expr {$edge + 0.6}] $band_top
-    rect via2 [expr {$edge + 0.1}] [expr {$y_vss + 0.2}] [expr {$edge + 0.5}] [expr {$y_vss + 0.8}]
 }
 
 # cross the output tracks once in the centre gap, which crosses the twins' collectors
