@@ -146,7 +146,7 @@ wire on top of the 64 collectors. The 874 um row makes every track long, and the
 differential load. The outputs are now 4.5 um TopMetal2 tracks (1.47 ohm to the far slice at the worst
 sheet resistance). The lower track lies over the npn row, the upper one 8 um above it, every p-side
 collector goes to the lower track and every n-side collector to the upper one, and the tracks cross
-once in the centre gap, so the twins come out crossed. The final layout gives 179.8 fF on out_p and
+once in the centre gap, so the twins come out crossed. That layout gave 179.8 fF on out_p and
 178.3 fF on out_n, 3.8 fF of it between them. That is still far more than the 40 fF a side that the
 schematic carried, so the whole circuit was run once at each corner on the extracted core, without
 mismatch samples. Each run was ``signoff sim CONFIG rotate --corner CORNER --samples 0`` with a copy of
@@ -192,7 +192,7 @@ emitter nodes differ, from 47.8 fF (emitter15) to 50.2 fF (emitter7), since each
 only the tracks that pass its slice. A vss shield now runs between every two tracks, a vss line fills
 each track position outside its own span, every base riser and pin line crosses the whole band, and
 the phase pins sit at the top edge at the same place in the pair's and the twin's slice. With a 2 um
-track pitch the final layout gives 118.1 to 121.0 fF on the sixteen phase nets and 56.02 to 56.04 fF
+track pitch that layout gave 118.1 to 121.0 fF on the sixteen phase nets and 55.98 to 56.04 fF
 on the sixteen emitter nodes. Note that each phase input now drives about 120 fF of wire behind the
 bench's 100 ohm source, where the benches had assumed 30 fF.
 
@@ -200,8 +200,8 @@ Tail bus coupling
 -----------------
 With tail_a and tail_b as 7 um TopMetal1 buses 2 um apart, the extraction gave 532 fF on tail_a, 94 fF
 of it to tail_b, so a kick on one tail during a code change reached the other. The buses are now
-4.5 um TopMetal2 tracks 8 um apart (1.47 ohm from the centre taps to the far slice), and the final
-layout gives 437 fF on tail_a and 448 fF on tail_b with 25 fF between them.
+4.5 um TopMetal2 tracks 8 um apart (1.47 ohm from the centre taps to the far slice), and that
+layout gave 437 fF on tail_a and 448 fF on tail_b with 25 fF between them.
 
 Load drawn in the wrong slice
 -----------------------------
@@ -209,3 +209,38 @@ After the output tracks were crossed, LVS reported ph_n3 shorted to out_n and DR
 TopMetal1 spacing errors in slice 11. The test-switch loop had reused the variable that places the load,
 so the load resistors were drawn over slice 11 instead of the centre gap. The loop now has its own
 variable, and the next run gave zero DRC errors and an LVS match.
+
+Source straps
+-------------
+Along the TopMetal2 buses the two tails were equal, but the Metal3 strap from each switch_b source ran
+21.9 um down to tail_b against 9.4 um from switch_a to tail_a, both 3.5 um wide (0.64 and 0.28 ohm). The
+B strap is longer because tail_b is the lower bus. Both straps now run down to the same turn between the
+buses and jog 3.8 um toward the slice centre. The B strap then continues down to tail_b, and the A strap
+doubles back up to tail_a. Each is 23.4 um from the source via to the centre of its via stack (19.9 um
+for B and 7.4 um for A before), 3.5 um wide, with two corners, the same in every slice. The extraction
+gives 470.6 fF on tail_a and 469.2 fF on tail_b (437.2 and 448.5 fF before), 27.0 fF of it between them
+(25.1 fF before), and the emitter nodes are unchanged.
+
+Phase track balance
+-------------------
+The sixteen phase nets ran from 118.1 fF (ph_n0 to ph_n3) to 121.0 fF (ph_p0). Three causes were found
+in the extraction. The p risers at the slice edges coupled to the next slice's p risers, which gave each
+ph_p net 0.7 fF more to the other phases than each ph_n net. The p risers beside the emitter strap and
+below the p collector landings gave each ph_p net a further 0.4 fF to the emitter nodes and 0.4 fF to
+the outputs. The tracks at the edges of the band saw more of what lies beyond it. On the bottom
+track, ph_p0 had 1.2 fF more to the emitter nodes, and ph_n4 to ph_n7 near the top had up to 0.7 fF more to the
+outputs. A Metal1 vss screen now runs up every edge where two devices of the same side meet, the slice
+edges included, and is tied to each shield line. The centre edge, under the emitter strap, has none. The
+n risers therefore get two more screened sides a slice than the p risers, which makes up for the p
+risers' extra coupling to the emitter strap and the outputs. A spare vss track below track 0 and another
+above track 15 keep the outer phase tracks away from the switch row and the output tracks. The sixteen
+phase nets now carry 121.96 to 122.63 fF and the sixteen emitter nodes 56.84 to 56.88 fF. Two spare
+tracks at each edge gave 124.37 to 124.87 fF and 57.57 to 57.62 fF, so one is kept. Without the spare
+tracks the screens alone gave 119.67 to 121.25 fF.
+
+Each wire figure in these two notes is the sum by net from ``build/extracted/pi_core.spice`` after
+``make extract`` at the nominal extraction, and ``signoff run signoff/pi_core.toml --only drc,lvs,pex``
+gave zero DRC errors and an LVS match on the final script. Together the repairs add 0.2 fF to each
+output, 1.6 to 3.8 fF to each phase net and 0.9 fF to each emitter node, and the core grows from 1.077e5
+to 1.112e5 um2. The whole-circuit runs in the table under Output wiring were made on the layout before
+these two repairs and have not been repeated.
