@@ -227,8 +227,8 @@ The sixteen phase nets ran from 118.1 fF (ph_n0 to ph_n3) to 121.0 fF (ph_p0). T
 in the extraction. The p risers at the slice edges coupled to the next slice's p risers, which gave each
 ph_p net 0.7 fF more to the other phases than each ph_n net. The p risers beside the emitter strap and
 below the p collector landings gave each ph_p net a further 0.4 fF to the emitter nodes and 0.4 fF to
-the outputs. The tracks at the edges of the band saw more of what lies beyond it. On the bottom
-track, ph_p0 had 1.2 fF more to the emitter nodes, and ph_n4 to ph_n7 near the top had up to 0.7 fF more to the
+the outputs. The tracks at the edges of the band saw more of what lies beyond it. On the bottom track,
+ph_p0 had 1.2 fF more to the emitter nodes, and ph_n4 to ph_n7 near the top had up to 0.7 fF more to the
 outputs. A Metal1 vss screen now runs up every edge where two devices of the same side meet, the slice
 edges included, and is tied to each shield line. The centre edge, under the emitter strap, has none. The
 n risers therefore get two more screened sides a slice than the p risers, which makes up for the p
