@@ -242,5 +242,7 @@ Each wire figure in these two notes is the sum by net from ``build/extracted/pi_
 ``make extract`` at the nominal extraction, and ``signoff run signoff/pi_core.toml --only drc,lvs,pex``
 gave zero DRC errors and an LVS match on the final script. Together the repairs add 0.2 fF to each
 output, 1.6 to 3.8 fF to each phase net and 0.9 fF to each emitter node, and the core grows from 1.077e5
-to 1.112e5 um2. The whole-circuit runs in the table under Output wiring were made on the layout before
-these two repairs and have not been repeated.
+to 1.112e5 um2. On the core alone, ``signoff sim signoff/pi_core.toml core --corner tt --samples 0``
+gives a worst phase error of 0.47 deg over the 32 codes and a native-to-midpoint split of -0.63 deg,
+against 0.53 and -0.62 deg on the layout before. The whole-circuit runs in the table under Output wiring
+were made on the layout before these two repairs and have not been repeated.
