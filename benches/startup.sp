@@ -6,7 +6,9 @@
 * ramp
 * Every supply and input rises together from 0 over ramp_us. The operating point takes the DC
 * values, so it gives the final current in the conducting state at the same corner and supply.
-.param ramp={ramp_us*1u} stop={ramp*1.71/vdd+3u}
+* The record runs 5.5 us past the moment vdda reaches 1.71 V, so the reference is watched for 3.5 us
+* after its 2 us to settle.
+.param ramp={ramp_us*1u} stop={ramp*1.71/vdd+5.5u}
 .param vcm={vdd-0.25} vlow={vcm-0.1} vhigh={vcm+0.1}
 .csparam ramp={ramp}
 

@@ -120,3 +120,182 @@ The nbias filter has four cap_cmim plates, 72.6 pF at typical and 65 pF at cap_b
 the plan's 70 pF. Worked by hand from the corner values, with the rppd 10 % lower there too, the pole
 rises by about a quarter. The unit-tail noise at 1 MHz is 20.6 pA/rtHz at fast_hot (tailnoise, CI run)
 against the 60 pA/rtHz row.
+
+Rotate run time
+---------------
+A plain rotate run took 357 s of CPU at tt, 365 s at slow_cold and 342 s at fast_hot (``signoff sim
+signoff/privane.toml rotate --corner CORNER --samples 0``, old deck), and the 27 runs of a sign-off take
+most of the CI budget. The step sat at the 5 ps limit nearly everywhere, 85 % of the time went into
+loading the devices, and each step took about 3.8 Newton iterations (38251 over 9976 steps at tt). Each
+change below was made in a copy of the deck that ``signoff sim`` wrote at tt, run alone in ngspice, and
+compared code by code with the old deck. The iteration counts come from ngspice's own accounting, and
+the CPU times vary by about 10 % with the load on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change at tt
+     - Newton iterations
+     - CPU (s)
+     - largest change of a code's phase (deg)
+   * - none (old deck)
+     - 38251
+     - 357 to 367
+     - 0
+   * - step limit 10 ps
+     - 36339
+     - 341
+     - settle check fails (window 24, 0.55 deg)
+   * - step limit 6 ps and reltol 1e-3
+     - 29210
+     - 280
+     - 0.42
+   * - trapezoidal integration and reltol 1e-3
+     - 33880
+     - 325
+     - 0.81
+   * - reltol 1e-3
+     - 33973
+     - 296
+     - 0.035
+   * - reltol 3e-3
+     - 33224
+     - 298
+     - 0.035
+   * - reltol 1e-3, abstol 1e-9, vntol 1e-5
+     - 33354
+     - 311
+     - 0.036
+
+The deck now sets reltol 1e-3 for itself, while every other bench keeps the 1e-4 of the ``[spice]``
+options, and code 0 gets a 1.4 ns window instead of 2 ns. The table compares the old deck with the new
+one, both run with ``signoff sim`` at each corner. The phases are read with the cubic crossings of the
+next note on both runs, and the mismatch sample is sample 1 of ``--samples 2`` at tt, with the old deck
+run on the same draw.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU old / new (s)
+     - largest change of a code's phase (deg)
+     - max_error_deg old / new
+     - split_deg old / new
+     - swing_min_mvpp old / new
+   * - tt
+     - 357 / 324
+     - 0.035
+     - 0.419 / 0.430
+     - -0.579 / -0.583
+     - 403.5 / 403.6
+   * - slow_cold
+     - 365 / 326
+     - 0.051
+     - 0.426 / 0.404
+     - -0.365 / -0.352
+     - 345.8 / 346.1
+   * - fast_hot
+     - 342 / 298
+     - 0.022
+     - 0.497 / 0.497
+     - -0.874 / -0.885
+     - 513.4 / 513.4
+   * - tt, sample 1
+     - 313 / not timed alone
+     - 0.034
+     - 0.560 / 0.564
+     - -0.585 / -0.588
+     - 404.9 / 405.0
+
+Run side by side in ngspice under the same load at tt, the old deck took 367 s and the new one 324 s.
+A copy of the old deck at slow_cold moves by up to 0.057 deg when only its step limit goes from 5 ps to
+4.99 ps,
+at the same code 23 where the new deck differs most. The differences repeat every 16 codes, which
+points to where the steps fall on the edges. About 0.05 deg is therefore as close as two runs with
+different step placement agree.
+
+The window stays at 1.4 ns. Measuring the periods that end earlier in the old runs, the settle check
+alone would pass with 1.2 ns at tt and fast_hot and with 1.3 ns at slow_cold. Phases within 0.05 deg
+of the 1.4 ns window need 1.3 ns at tt and fast_hot, and 1.4 ns at slow_cold, where 1.3 ns moves
+code 9 by 0.065 deg. Code 0 starts from the operating point and moves by at most 0.013 deg with 1.4 ns.
+
+The saving is 9 to 13 % over the corners, far short of what rotate needs once the core is extracted.
+The step limit and the window hold the rest. Each 0.1 ns taken off the window saves about 7 %, so the
+next saving waits for the faster select driver of review finding T7.
+
+Edge crossings between samples
+------------------------------
+The crossings of the rotate record were found on a straight line between the two samples either side.
+On 5 ps steps this places a 30 ps edge up to 0.1 ps off, and when the same deck was rerun with its
+steps placed differently, the per-code phases moved by up to 0.15 deg with nothing changed in the
+circuit. The rotate measurement now fits a cubic through the two samples on each side of a crossing,
+which finds the crossings of a sampled tanh clock within 5 fs (tests/test_waves.py). The old runs,
+measured both ways, give these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest change of a code's phase (deg)
+     - max_error_deg line / cubic
+     - split_deg line / cubic
+     - settle_deg line / cubic
+   * - tt
+     - 0.13
+     - 0.402 / 0.419
+     - -0.609 / -0.579
+     - 0.080 / 0.077
+   * - slow_cold
+     - 0.15
+     - 0.463 / 0.426
+     - -0.419 / -0.365
+     - 0.112 / 0.113
+   * - fast_hot
+     - 0.10
+     - 0.488 / 0.497
+     - -0.878 / -0.874
+     - 0.081 / 0.082
+
+Duty cycle
+----------
+rotate prints ``duty_error_pct``, the worst departure from 50 % of the sampler's differential input
+over the 32 codes, read in the two periods that give each code's phase. In the plain runs the worst
+code is code 0, measured 1.4 ns after the operating point (49.17 % at tt, new deck). The duty cycle then
+creeps to 50.0 % by about code 25, so at the plain corners the figure (0.83 % at tt, 0.82 % at
+slow_cold, 0.77 % at fast_hot) shows a slow node still settling from the operating point rather than a
+code. With mismatch the duty cycle varies with the code, from 48.40 % to 49.94 % in sample 1 and from
+49.26 % to 50.92 % in sample 2 (tt, ``--samples 2``). No limit applies to it yet.
+
+Start-up over the whole interval
+--------------------------------
+The start-up bench read the reference once, 2 us after vdda reached 1.71 V, so a reference that rang
+through its final value at that moment passed. It now takes the worst departure from that moment to
+the end of the record, which runs 5.5 us past the crossing. The test case
+tests/cases/startup_ringing.dat rings 4 % about its final value and crosses it exactly at the 2 us
+mark, and reads 3.7 %.
+
+The new reading at each corner, from ``signoff sim signoff/privane.toml startup --corner CORNER
+--samples 0``, which runs both ramps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_err_pct, 1 us ramp
+     - settle_err_pct, 100 us ramp
+     - worst moment after vdda reaches 1.71 V
+   * - tt
+     - 0.0006
+     - 0.080
+     - 2 us, both ramps
+   * - slow_cold
+     - 0.0008
+     - 0.00004
+     - 2 us (1 us ramp), the end of the record (100 us ramp)
+   * - fast_hot
+     - 0.0011
+     - 0.236
+     - 2 us, both ramps
+
+The worst moment is the 2 us mark in five of the six runs. In the sixth (slow_cold, 100 us ramp) the
+reference stays within 0.0001 % of its final value over the whole interval.

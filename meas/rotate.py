@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas.waves import MeasureError, crossings, main, mean_between, read_table, read_values, wrap180
+from meas.waves import MeasureError, cubic_crossings, main, mean_between, read_table, read_values, wrap180
 
 STEP_DEG = 11.25
 CODES = 32
@@ -33,15 +33,16 @@ def circular_mean(degrees, axis=None):
 
 
 def code_phases(time, reference, output, period, spans):
-    """Phase of each window's last two periods, and how far the two periods disagree.
+    """Phase of each window's last two periods, how far the two periods disagree, and the duty cycle.
 
     Each period's phase is the mean of its rising edge and its falling edge less 180 degrees, so a
-    duty-cycle error does not move it.
+    duty-cycle error does not move it. The falling edge's lead or lag on that half-period gives the
+    duty cycle in percent.
     """
-    ref_edges = crossings(time, reference)
-    rising = crossings(time, output, rising=True)
-    falling = crossings(time, output, rising=False)
-    phases, settle = [], []
+    ref_edges = cubic_crossings(time, reference)
+    rising = cubic_crossings(time, output, rising=True)
+    falling = cubic_crossings(time, output, rising=False)
+    phases, settle, duty = [], [], []
     for number, (start, stop) in enumerate(spans):
         late = []
         for edges, shift in ((rising, 0.0), (falling, 180.0)):
@@ -53,7 +54,9 @@ def code_phases(time, reference, output, period, spans):
         gap = float(wrap180(per_period[1] - per_period[0]))
         phases.append(float(per_period[0] + gap / 2) % 360.0)
         settle.append(abs(gap))
-    return np.array(phases), np.array(settle)
+        high_excess = circular_mean(wrap180(late[1] - late[0]))
+        duty.append(50.0 + float(wrap180(high_excess)) / 360.0 * 100.0)
+    return np.array(phases), np.array(settle), np.array(duty)
 
 
 def grid_error(phases):
@@ -102,14 +105,15 @@ def analyse(table, schedule):
         raise MeasureError("the record ends before the last window")
     reference = table["v(xphase0.src_p)"] - table["v(xphase0.src_n)"]
     output = table["v(out_p)"] - table["v(out_n)"]
-    phases, settle = code_phases(time, reference, output, period, spans)
+    phases, settle, duty = code_phases(time, reference, output, period, spans)
     if np.max(settle) > SETTLE_DEG:
         worst = int(np.argmax(settle))
         raise MeasureError(f"window {worst} has not settled: its last two periods differ by {settle[worst]:.2f} deg")
     figures = phase_figures(phases)
     swings = code_swings(time, output, period, spans)
     figures.update(swing_figures(swings))
-    codes = list(zip(range(CODES), phases[:CODES], grid_error(phases), swings))
+    figures["duty_error_pct"] = float(np.max(np.abs(duty[:CODES] - 50.0)))
+    codes = list(zip(range(CODES), phases[:CODES], grid_error(phases), swings, duty[:CODES]))
 
     start, stop = spans[1][0], spans[-1][1]
     supply = -(table["i(vpi)"] + table["i(vbuf)"] + table["i(vana)"] + table["i(vdig)"])
@@ -143,9 +147,9 @@ def measure(folder):
     schedule = read_values(folder / "schedule.txt", ("first", "code", "period"))
     table = read_table(folder / "rotate.dat", COLUMNS)
     figures, codes = analyse(table, schedule)
-    print("code  phase_deg  error_deg  swing_mVpp")
-    for code, phase, error, swing in codes:
-        print(f"{code:4d}  {phase:9.2f}  {error:+9.2f}  {1e3 * swing:10.1f}")
+    print("code  phase_deg  error_deg  swing_mVpp  duty_pct")
+    for code, phase, error, swing, duty in codes:
+        print(f"{code:4d}  {phase:9.2f}  {error:+9.2f}  {1e3 * swing:10.1f}  {duty:8.2f}")
     return figures
 
 

@@ -83,6 +83,36 @@ def crossings(time, value, level=0.0, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def cubic_crossings(time, value, level=0.0, rising=True):
+    """Crossing times refined on a cubic through the two samples either side of each crossing.
+
+    A straight line through the two nearest samples puts a 30 ps edge up to 0.1 ps off on 5 ps
+    steps, which is 0.15 degrees at 5 GHz.
+    """
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    linear = crossings(time, value, level, rising)
+    refined = []
+    for i, guess in zip(index, linear):
+        if i < 1 or i + 2 >= len(time):
+            refined.append(guess)
+            continue
+        # fit on the scaled interval so that the root lies between 0 and 1
+        t0, span = time[i], time[i + 1] - time[i]
+        x = (time[i - 1:i + 3] - t0) / span
+        poly = np.polyfit(x, value[i - 1:i + 3] - level, 3)
+        roots = np.roots(poly)
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if len(inside) != 1:
+            refined.append(guess)
+            continue
+        refined.append(t0 + inside[0] * span)
+    return np.array(refined)
+
+
 def sample(time, value, at):
     """Value at the given times, by linear interpolation, inside the record only."""
     at = np.asarray(at, dtype=float)

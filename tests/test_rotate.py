@@ -1,14 +1,18 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import rotate
 from meas.waves import MeasureError
 
+CASES = Path(__file__).parent / "cases"
 PERIOD = 200e-12
 SCHEDULE = {"first": 2e-9, "code": 1.4e-9, "period": PERIOD}
 
 
-def synthetic(phases, swings, supply=4.7e-3, step=0.5e-12, shift=None):
+def synthetic(phases, swings, supply=4.7e-3, step=0.5e-12, shift=None, offsets=None):
     """A rotate record whose windows hold the given phases (degrees) and swings (volts)."""
     spans = rotate.windows(SCHEDULE["first"], SCHEDULE["code"])
     time = np.arange(0, spans[-1][1] + 1e-12, step)
@@ -21,6 +25,8 @@ def synthetic(phases, swings, supply=4.7e-3, step=0.5e-12, shift=None):
     swing = np.asarray(swings)[which]
     reference = np.sin(2 * np.pi * time / PERIOD)
     output = swing / 2 * np.sin(2 * np.pi * (time / PERIOD - phase / 360))
+    if offsets is not None:
+        output = output + np.asarray(offsets)[which]
     vdd = np.full_like(time, 1.8)
     common = 1.55
     return {
@@ -143,3 +149,62 @@ def test_duty_cycle_error_does_not_move_the_phase():
     figures = rotate.measure_table(record, SCHEDULE)
     assert figures["max_error_deg"] < 0.05
     assert figures["codes_ok"] == 32
+
+
+def duty_offset(duty_pct, swing=0.4):
+    """Differential offset that makes a sine of the given swing spend duty_pct of each period above zero."""
+    return swing / 2 * np.sin(np.pi * (duty_pct / 100 - 0.5))
+
+
+def test_known_duty_cycle():
+    offsets = np.zeros(33)
+    offsets[12] = duty_offset(45.0)
+    figures, codes = rotate.analyse(synthetic(ideal_phases(), np.full(33, 0.4), offsets=offsets), SCHEDULE)
+    assert figures["duty_error_pct"] == pytest.approx(5.0, abs=0.02)
+    assert codes[12][4] == pytest.approx(45.0, abs=0.02)
+    assert codes[11][4] == pytest.approx(50.0, abs=0.02)
+    assert figures["max_error_deg"] < 0.05
+
+
+def test_offset_on_out_p_gives_a_long_high_time():
+    record = synthetic(ideal_phases(), np.full(33, 0.4))
+    record["v(out_p)"] = record["v(out_p)"] + 0.02
+    figures = rotate.measure_table(record, SCHEDULE)
+    # 20 mV on a 200 mV amplitude holds the difference high for asin(0.1) / pi past half a period
+    assert figures["duty_error_pct"] == pytest.approx(100 * np.arcsin(0.1) / np.pi, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_duty_in_either_order(order):
+    offsets = np.zeros(33)
+    offsets[5], offsets[20] = duty_offset(50 + 4.0 * order), duty_offset(50 - 1.5 * order)
+    figures = rotate.measure_table(synthetic(ideal_phases(), np.full(33, 0.4), offsets=offsets), SCHEDULE)
+    assert figures["duty_error_pct"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_duty_of_the_repeated_code_zero_is_not_counted():
+    offsets = np.zeros(33)
+    offsets[32] = duty_offset(40.0)
+    figures = rotate.measure_table(synthetic(ideal_phases(), np.full(33, 0.4), offsets=offsets), SCHEDULE)
+    assert figures["duty_error_pct"] < 0.02
+
+
+def test_output_stuck_high_in_a_window_fails():
+    offsets = np.zeros(33)
+    offsets[7] = 0.3
+    with pytest.raises(MeasureError, match="window 7"):
+        rotate.measure_table(synthetic(ideal_phases(), np.full(33, 0.4), offsets=offsets), SCHEDULE)
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "schedule.txt").write_text("first 2E-09 code 1.4E-09 period 2E-10\n")
+    shutil.copy(CASES / "rotate_garbled.dat", tmp_path / "rotate.dat")
+    with pytest.raises(MeasureError, match="values under"):
+        rotate.measure(tmp_path)
+
+
+def test_record_without_the_output_fails(tmp_path):
+    (tmp_path / "schedule.txt").write_text("first 2E-09 code 1.4E-09 period 2E-10\n")
+    shutil.copy(CASES / "rotate_no_output.dat", tmp_path / "rotate.dat")
+    with pytest.raises(MeasureError, match="no column v\\(xphase0.src_p\\)|no column .*v\\(out_p\\)"):
+        rotate.measure(tmp_path)

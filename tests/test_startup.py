@@ -1,3 +1,4 @@
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 
 def record(ramp, settle, final=100e-6, vdd=1.8, stop=None):
     """Supply ramping from 0 over ramp; the reference follows and then settles exponentially."""
-    stop = stop or ramp * 1.71 / vdd + 3e-6
+    stop = stop or ramp * 1.71 / vdd + 5.5e-6
     time = np.linspace(0, stop, 20001)
     vdda = np.minimum(time / ramp, 1) * vdd
     current = final * (1 - np.exp(-time / settle))
@@ -48,10 +49,63 @@ def test_supply_that_stops_short_fails():
         startup.measure_table(short, {"final": 100e-6, "ramp": 1e-6})
 
 
-def test_record_too_short_fails():
-    short = record(1e-6, 0.1e-6, stop=2e-6)
-    with pytest.raises(MeasureError, match="2 us"):
+@pytest.mark.parametrize("stop", [2e-6, 5.9e-6])
+def test_record_too_short_fails(stop):
+    # ready at 0.95 us, so the record must reach 5.95 us
+    short = record(1e-6, 0.1e-6, stop=stop)
+    with pytest.raises(MeasureError, match="5 us"):
         startup.measure_table(short, {"final": 100e-6, "ramp": 1e-6})
+
+
+def test_record_just_long_enough_passes():
+    figures = startup.measure_table(record(1e-6, 0.1e-6, stop=5.96e-6), {"final": 100e-6, "ramp": 1e-6})
+    assert figures["settle_err_pct"] < 1e-3
+
+
+def ringing_peak_pct(amplitude=0.04, decay=3e-6, period=1e-6, hold=3.5e-6):
+    x = np.linspace(0, hold, 350001)
+    return 100 * np.max(np.abs(amplitude * np.exp(-x / decay) * np.sin(2 * np.pi * x / period)))
+
+
+def test_ringing_through_the_final_value_fails(tmp_path):
+    # The reference crosses its final value exactly 2 us after vdda reaches 1.71 V, and rings 4 % about it.
+    shutil.copy(CASES / "startup_ringing.dat", tmp_path / "startup.dat")
+    shutil.copy(CASES / "final_ringing.txt", tmp_path / "final.txt")
+    figures = startup.measure(tmp_path)
+    assert figures["settle_err_pct"] == pytest.approx(ringing_peak_pct(), rel=0.01)
+    assert figures["settle_err_pct"] > 1
+    assert figures["settle_worst_us"] == pytest.approx(2.24, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_worst_departure_in_either_order(late):
+    table = record(1e-6, 0.1e-6)
+    time = table["time"]
+    # a 3 % dip and a 1.5 % bump, one early in the interval and one late
+    early_time, late_time = 3.2e-6, 6.0e-6
+    big, small = (late_time, early_time) if late else (early_time, late_time)
+    table[startup.REFERENCE] = table[startup.REFERENCE] * (1 - 0.03 * (np.abs(time - big) < 20e-9)
+                                                          + 0.015 * (np.abs(time - small) < 20e-9))
+    figures = startup.measure_table(table, {"final": 100e-6, "ramp": 1e-6})
+    assert figures["settle_err_pct"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["settle_worst_us"] == pytest.approx(1e6 * big - 0.95, abs=0.03)
+
+
+def test_disturbance_before_the_settle_point_is_not_counted():
+    table = record(1e-6, 0.1e-6)
+    time = table["time"]
+    table[startup.REFERENCE] = table[startup.REFERENCE] * (1 - 0.2 * (np.abs(time - 2.5e-6) < 20e-9))
+    figures = startup.measure_table(table, {"final": 100e-6, "ramp": 1e-6})
+    assert figures["settle_err_pct"] < 1e-3
+
+
+def test_garbled_record_fails(tmp_path):
+    lines = (CASES / "startup_ringing.dat").read_text().splitlines()
+    lines[300] = lines[300].split()[0] + " 1.8 timestep"
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    shutil.copy(CASES / "final_ringing.txt", tmp_path / "final.txt")
+    with pytest.raises(MeasureError, match="not a number"):
+        startup.measure(tmp_path)
 
 
 def test_missing_run_files_fail(tmp_path):

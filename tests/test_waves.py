@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas.waves import MeasureError, crossings, mean_between, read_table, read_values, wrap180
+from meas.waves import MeasureError, crossings, cubic_crossings, mean_between, read_table, read_values, wrap180
 
 CASES = Path(__file__).parent / "cases"
 
@@ -22,6 +22,43 @@ def test_crossings_find_rising_and_falling_edges():
     falling = crossings(time, value, rising=False)
     assert np.allclose(rising, [200e-12, 400e-12, 600e-12, 800e-12], atol=1e-15)
     assert np.allclose(falling, [100e-12, 300e-12, 500e-12, 700e-12, 900e-12], atol=1e-15)
+
+
+def clock_edges(step, offset):
+    """A 5 GHz clock with 32 ps tanh edges sampled every step, and its true crossing times."""
+    period = 200e-12
+    time = np.arange(0, 1.95e-9, step) + offset
+    value = np.tanh(2.19 * np.sin(2 * np.pi * time / period))
+    rising = np.arange(1, 11) * period
+    falling = rising - period / 2
+    inside = lambda edges: edges[(edges > time[0]) & (edges < time[-1])]
+    return time, value, inside(rising), inside(falling)
+
+
+@pytest.mark.parametrize("offset", [0.0, 1.3e-12, 3.7e-12])
+def test_cubic_crossings_on_a_coarse_grid(offset):
+    time, value, rising, falling = clock_edges(5e-12, offset)
+    up = cubic_crossings(time, value, rising=True)
+    down = cubic_crossings(time, value, rising=False)
+    assert len(up) == len(rising) and len(down) == len(falling)
+    assert np.allclose(up, rising, atol=5e-15, rtol=0)
+    assert np.allclose(down, falling, atol=5e-15, rtol=0)
+
+
+def test_straight_line_is_coarser_than_the_cubic():
+    time, value, rising, _ = clock_edges(5e-12, 1.3e-12)
+    linear_error = np.max(np.abs(crossings(time, value) - rising))
+    cubic_error = np.max(np.abs(cubic_crossings(time, value) - rising))
+    assert linear_error > 15e-15
+    assert cubic_error < 5e-15
+
+
+def test_cubic_crossing_at_a_level_and_at_the_record_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = time ** 3
+    # the crossing of 8 lies in the last interval, where no cubic fits, so the line is used
+    assert cubic_crossings(time, value, level=8.0)[0] == pytest.approx(2.0, abs=1e-12)
+    assert cubic_crossings(time, value, level=1.5)[0] == pytest.approx(1.5 ** (1 / 3), abs=1e-9)
 
 
 def test_crossings_at_a_level():
