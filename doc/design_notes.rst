@@ -145,7 +145,7 @@ the CPU times vary by about 10 % with the load on the machine.
    * - step limit 10 ps
      - 36339
      - 341
-     - settle check fails (window 24, 0.55 deg)
+     - 0.56
    * - step limit 6 ps and reltol 1e-3
      - 29210
      - 280
@@ -170,8 +170,8 @@ the CPU times vary by about 10 % with the load on the machine.
 The deck now sets reltol 1e-3 for itself, while every other bench keeps the 1e-4 of the ``[spice]``
 options, and code 0 gets a 1.4 ns window instead of 2 ns. The table compares the old deck with the new
 one, both run with ``signoff sim`` at each corner. The phases are read with the cubic crossings of the
-next note on both runs, and the mismatch sample is sample 1 of ``--samples 2`` at tt, with the old deck
-run on the same draw.
+next note on both runs. The mismatch sample is sample 1 of ``--samples 2`` at tt, and both decks were
+run on it in ngspice from copies of the deck that ``signoff sim`` wrote for it.
 
 .. list-table::
    :header-rows: 1
@@ -201,13 +201,14 @@ run on the same draw.
      - -0.874 / -0.885
      - 513.4 / 513.4
    * - tt, sample 1
-     - 313 / not timed alone
+     - 349 / 313
      - 0.034
      - 0.560 / 0.564
      - -0.585 / -0.588
      - 404.9 / 405.0
 
-Run side by side in ngspice under the same load at tt, the old deck took 367 s and the new one 324 s.
+Run side by side in ngspice under the same load, the old deck took 367 s and the new one 324 s at tt
+(38251 and 33561 iterations), and 349 s and 313 s on sample 1 (38250 and 33572 iterations).
 A copy of the old deck at slow_cold moves by up to 0.057 deg when only its step limit goes from 5 ps to
 4.99 ps,
 at the same code 23 where the new deck differs most. The differences repeat every 16 codes, which
@@ -219,7 +220,8 @@ alone would pass with 1.2 ns at tt and fast_hot and with 1.3 ns at slow_cold. Ph
 of the 1.4 ns window need 1.3 ns at tt and fast_hot, and 1.4 ns at slow_cold, where 1.3 ns moves
 code 9 by 0.065 deg. Code 0 starts from the operating point and moves by at most 0.013 deg with 1.4 ns.
 
-The saving is 9 to 13 % over the corners, far short of what rotate needs once the core is extracted.
+The saving is 9 to 13 % of the CPU time over the corners and 12 % of the iterations, far short of what
+rotate needs once the core is extracted.
 The step limit and the window hold the rest. Each 0.1 ns taken off the window saves about 7 %, so the
 next saving waits for the faster select driver of review finding T7.
 

@@ -206,5 +206,5 @@ def test_garbled_record_fails(tmp_path):
 def test_record_without_the_output_fails(tmp_path):
     (tmp_path / "schedule.txt").write_text("first 2E-09 code 1.4E-09 period 2E-10\n")
     shutil.copy(CASES / "rotate_no_output.dat", tmp_path / "rotate.dat")
-    with pytest.raises(MeasureError, match="no column v\\(xphase0.src_p\\)|no column .*v\\(out_p\\)"):
+    with pytest.raises(MeasureError, match="no column .*v\\(out_p\\)"):
         rotate.measure(tmp_path)

@@ -75,8 +75,8 @@ project's sign-off tool. `signoff` judges every row of the specification. Its la
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 in `signoff/pending`.
 
-Run the whole circuit through all 32 codes at the typical corner, printing each code's phase, error and
-swing:
+Run the whole circuit through all 32 codes at the typical corner, printing each code's phase, error,
+swing and duty cycle:
 
     make demo
 
