@@ -14,7 +14,7 @@ def analyse(table, schedule):
         raise MeasureError("the record ends before the last window")
     reference = table["v(xphase0.src_p)"] - table["v(xphase0.src_n)"]
     output = table["v(pi_p)"] - table["v(pi_n)"]
-    phases, settle = code_phases(time, reference, output, period, spans)
+    phases, settle, _ = code_phases(time, reference, output, period, spans)
     if max(settle) > SETTLE_DEG:
         worst = int(settle.argmax())
         raise MeasureError(f"window {worst} has not settled: its last two periods differ by {settle[worst]:.2f} deg")
