@@ -120,3 +120,82 @@ The nbias filter has four cap_cmim plates, 72.6 pF at typical and 65 pF at cap_b
 the plan's 70 pF. Worked by hand from the corner values, with the rppd 10 % lower there too, the pole
 rises by about a quarter. The unit-tail noise at 1 MHz is 20.6 pA/rtHz at fast_hot (tailnoise, CI run)
 against the 60 pA/rtHz row.
+
+Late dummy gate
+---------------
+The phase of a midpoint code kept moving after ``rotate`` had measured it. A development run that
+stepped codes 4, 5, 6, 5, 4 with 7 ns a code (a deck kept out of the tree, tt) found code 5 moving by
+-0.41 degrees between 1.4 and 6.4 ns after its change when it was reached from below, and by +0.53
+degrees when it was reached from above. At slow_cold it moved by -0.42 and +0.63 degrees. ``steps``
+read a direction gap of 1.45 degrees at tt, 1.72 at slow_cold and 1.00 at fast_hot. The driver's out_b,
+which turns on the half-size dummy on the old branch, was the level shifter's own node. Only the small
+outb_p pulled it up, so it rose over about 0.9 ns after the old switch was off, into an emitter node that
+still carried the other tail.
+
+out_b is now an inverter on out. In the development run at tt the dummy gate reaches 1.5 V about 150 ps
+after the old switch's gate passes 0.85 vdda, and code 5 moves by -0.10 and +0.11 degrees, while the
+native codes move by 0.03 degrees at most. At slow_cold code 5 still moves by -0.24 and +0.43 degrees,
+because the whole hand-over comes later there. The figures of ``signoff sim signoff/privane.toml BENCH
+--corner CORNER --samples 0`` before and after the change are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - slow_cold before
+     - slow_cold after
+     - fast_hot before
+     - fast_hot after
+   * - ``steps`` direction_gap_deg
+     - 1.45
+     - 0.61
+     - 1.72
+     - 1.33
+     - 1.00
+     - 0.21
+   * - ``steps`` load_dip_pct
+     - 11.5
+     - 9.9
+     - 13.1
+     - 11.7
+     - 7.9
+     - 7.7
+   * - ``steps`` overlap_ps
+     - 273
+     - 252
+     - 188
+     - 181
+     - 293
+     - 269
+   * - ``rotate`` max_error_deg
+     - 0.40
+     - 0.46
+     - 0.46
+     - 0.30
+     - 0.49
+     - 0.56
+   * - ``rotate`` settle_deg
+     - 0.08
+     - 0.20
+     - 0.11
+     - 0.49
+     - 0.08
+     - 0.10
+
+The goal of 0.2 degrees on the direction gap is not met, and stands on the pending list. Three
+things remain. First, a larger inverter, one skewed towards its PMOS, and a precharge of out_b from in_b
+all left code 5 moving by 0.09 to 0.15 degrees at tt in the development run, and with every dummy held
+on code 5 settled within 0.03 degrees while the native codes moved by up to 0.29 degrees. What is left
+at tt therefore comes from the dummy switching on an emitter node that keeps its tail. Second, at
+slow_cold both the new switch's turn-on and the old one's turn-off come later, and the old one can turn
+off only about 80 ps earlier before the overlap falls to 100 ps. Third, in ``steps``, where each code
+lasts only 1.41 ns, the native codes still differ by 0.23 degrees on average between the two directions
+at tt, although they settle within 0.03 degrees in the development run. Its cause is not traced yet. Two
+slow effects could carry one change into the next: the kit's npn13G2 heats itself with a time constant
+of about 5 ns (rth times cth), and an idle emitter node drains through its keep-alive over several ns.
+
+Note that ``rotate`` now reads a larger settle_deg, because the last two periods of each window see the
+end of the settling instead of a flat stretch before the drift. At slow_cold it is 0.49 degrees, just
+under the 0.5 degrees at which ``meas/rotate.py`` refuses a window, and the mismatch samples were not run.
