@@ -134,9 +134,9 @@ still carried the other tail.
 
 out_b is now an inverter on out. In the development run at tt the dummy gate reaches 1.5 V about 150 ps
 after the old switch's gate passes 0.85 vdda, and code 5 moves by -0.10 and +0.11 degrees, while the
-native codes move by 0.03 degrees at most. At slow_cold code 5 still moves by -0.24 and +0.43 degrees,
-because the whole hand-over comes later there. The figures of ``signoff sim signoff/privane.toml BENCH
---corner CORNER --samples 0`` before and after the change are below.
+native codes move by 0.03 degrees at most. At slow_cold code 5 still moves by -0.24 and +0.43 degrees.
+The figures of ``signoff sim signoff/privane.toml BENCH --corner CORNER --samples 0`` before and after
+the change are below.
 
 .. list-table::
    :header-rows: 1
@@ -184,17 +184,18 @@ because the whole hand-over comes later there. The figures of ``signoff sim sign
      - 0.08
      - 0.10
 
-The goal of 0.2 degrees on the direction gap is not met, and stands on the pending list. Three
-things remain. First, a larger inverter, one skewed towards its PMOS, and a precharge of out_b from in_b
-all left code 5 moving by 0.09 to 0.15 degrees at tt in the development run, and with every dummy held
-on code 5 settled within 0.03 degrees while the native codes moved by up to 0.29 degrees. What is left
-at tt therefore comes from the dummy switching on an emitter node that keeps its tail. Second, at
-slow_cold both the new switch's turn-on and the old one's turn-off come later, and the old one can turn
-off only about 80 ps earlier before the overlap falls to 100 ps. Third, in ``steps``, where each code
-lasts only 1.41 ns, the native codes still differ by 0.23 degrees on average between the two directions
-at tt, although they settle within 0.03 degrees in the development run. Its cause is not traced yet. Two
-slow effects could carry one change into the next: the kit's npn13G2 heats itself with a time constant
-of about 5 ns (rth times cth), and an idle emitter node drains through its keep-alive over several ns.
+The goal of 0.2 degrees on the direction gap is not met, and stands on the pending list. Two things
+remain. First, the dummy's own switching still moves a midpoint code after the window. In the development
+run a larger inverter, one skewed towards its PMOS, and a precharge of out_b from in_b all left code 5
+moving by 0.09 to 0.15 degrees at tt, and a larger inverter left it at 0.25 and 0.44 degrees at
+slow_cold. With every dummy held on, code 5 settled within 0.03 degrees at both corners, while the native
+codes moved by up to 0.29 degrees at tt and 0.46 at slow_cold. So the remainder comes from a dummy turning
+on at an emitter node that keeps its other tail, and none of the driver edges tried removed it. Second, in
+``steps``, where each code lasts only 1.41 ns, the native codes still differ by 0.23 degrees on average
+between the two directions at tt, although they settle within 0.03 degrees in the development run. Its
+cause is not traced yet. Two slow effects could carry one change into the next: the kit's npn13G2 heats
+itself with a time constant of about 5 ns (rth times cth), and an idle emitter node drains through its
+keep-alive over several ns.
 
 Note that ``rotate`` now reads a larger settle_deg, because the last two periods of each window see the
 end of the settling instead of a flat stretch before the drift. At slow_cold it is 0.49 degrees, just

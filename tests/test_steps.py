@@ -144,7 +144,7 @@ def test_direction_gap_known_answer():
 
 
 def test_direction_gap_sees_a_late_drift():
-    # code 23 reached from above (change 40) drifts 0.7 deg late in its window, and code 0 from below (change 31) 0.4 deg
+    # the phase moves once more late in the window of code 23 from above (change 40), or of code 0 from below (change 31)
     assert steps.measure_table(synthetic(drift=(40, 0.7)), SCHEDULE)["direction_gap_deg"] == pytest.approx(0.7, abs=0.01)
     assert steps.measure_table(synthetic(drift=(31, -0.4)), SCHEDULE)["direction_gap_deg"] == pytest.approx(0.4, abs=0.01)
 
