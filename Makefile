@@ -17,18 +17,19 @@ setup: ## install the Python packages the measurements and tests use
 
 DEMO_RUN := build/signoff/privane.sim.rotate/spec/rotate/tt
 
-demo: setup ## run the whole circuit through all 32 codes at tt and print each code's phase
+demo: setup extract ## run the whole circuit through all 32 codes at tt and print each code's phase
 	signoff sim $(CONFIG) rotate --corner tt --samples 0
 	@cat $(DEMO_RUN)/post.log
 
 test: setup ## run the measurement tests
 	$(PYTHON) -m pytest -q tests
 
-bench: setup ## run one bench at one corner (make bench BENCH=steps CORNER=slow_cold)
+bench: setup extract ## run one bench at one corner (make bench BENCH=steps CORNER=slow_cold)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup ## run the whole sign-off and print what is still pending
+signoff: setup extract ## run the whole sign-off, both configurations, and print what is still pending
 	signoff run $(CONFIG)
+	signoff run signoff/pi_core.toml
 	@echo "Pending:"
 	@cat signoff/pending
 
