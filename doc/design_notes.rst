@@ -505,5 +505,51 @@ itself with a time constant of about 5 ns (rth times cth), and an idle emitter n
 keep-alive over several ns.
 
 Note that ``rotate`` now reads a larger settle_deg, because the last two periods of each window see the
-end of the settling instead of a flat stretch before the drift. At slow_cold it is 0.49 degrees, just
-under the 0.5 degrees at which ``meas/rotate.py`` refuses a window, and the mismatch samples were not run.
+end of the settling instead of a flat stretch before the drift. On the schematic it read 0.49 degrees at
+slow_cold, and of two mismatch samples (``--samples 2``) the second stopped the measurement, with window
+25 at 0.55 degrees, over the 0.5 degrees at which ``meas/rotate.py`` refuses a window. On the extracted
+core, whose emitter nodes carry about 57 fF of wire, the same corner reads 0.14 degrees plain and 0.14 to
+0.24 degrees over eight samples (``signoff sim signoff/privane.toml rotate --corner slow_cold --samples
+8`` and ``--samples 3``, with the operating-point hints below). The inverter is therefore kept, and
+every locked row is judged with it on the extracted core.
+
+Operating points on the extracted core
+--------------------------------------
+The first rotate run on the extracted core at slow_cold with eight samples lost samples 2 and 3: the
+operating point failed (gmin and source stepping, then "timestep too small"), with singular-matrix
+warnings at the buffer's loads and pair collectors and at the sampler's base (``signoff sim
+signoff/privane.toml rotate --corner slow_cold --samples 8``). The earlier hints set only the core's
+nodes and nbias. ``benches/op_hint.inc`` now also sets the outputs, the buffer's emitter, tail and load
+node, the sampler's tail and three bias nodes, at values read from a converged operating point at
+slow_cold. An operating point alone, with the hints, then converged for seeds 1 to 8 of rotate and 1 to
+16 of testbus at each of the three corners (decks copied from ``signoff sim`` runs, ``op`` only), and the
+rotate run of samples 1 to 3 at slow_cold completed.
+
+Extracted MOS fingers
+---------------------
+Magic's extraction writes every finger of a MOS as a device of its own, 526 in the core against 85 on
+the schematic. The first rotate run at tt on that netlist took 8.7 minutes against 5.6 on the schematic
+(``signoff sim signoff/privane.toml rotate --corner tt --samples 0``, both with other runs on the
+machine), because device evaluation takes most of the time. ``layout/merge_fingers.py`` joins the fingers
+that share gate, bulk, length and their pair of drain and source nets into one device of ng fingers, with
+the widths, junction areas and perimeters summed, and ``make extract`` writes the result to
+``build/extracted/pi_core.merged.spice``, which both configurations name as the core's extracted netlist.
+signoff checks that it matches the schematic and holds Magic's wire capacitance. The same rotate run then
+took 6.5 minutes. Its worst error was 0.42 degrees and its split -0.52 degrees, against 0.38 and -0.41
+with every finger apart, so the merge moves the offset-removed errors by about 0.1 degree. Every locked
+row is judged on the merged netlist.
+
+Test-bus mission currents
+-------------------------
+The test-bus bench first read each tail's mission current through the tail device and then, once the
+core was drawn, through the npn13G2 instances of the branch that carries it alone. Neither name survives
+extraction: the MOS devices are renumbered, and signoff keeps an npn13G2's name only where it is alone
+on its nets, while every side of a pair here is four instances in parallel (``signoff extract`` wrote
+X529 and onward). The bench now takes an operating point in mission mode (code 1, tail A alone on branch
+0, tail B on branch 1) and writes ngspice's table of every bipolar's collector and base current.
+``meas/testbus.py`` sums them by emitter net, which it reads from the simulated netlist, and subtracts the
+idle branch 5 as the keep-alive. On the extracted core at tt that gives 992.73 uA for each tail and a
+worst reading of 0.91 % (``signoff sim signoff/privane.toml testbus --corner tt --samples 0``), the same
+as the direct device probe on the schematic gave (992.74 uA, 0.91 %). The bench's maximum step went
+from 200 ns to 1 us at the same time, which took a tt run from 98 to 59 s of CPU with every reading
+unchanged to six digits (ngspice on a copy of the deck, run alone).
