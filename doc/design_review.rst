@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers with no part in it, working from the
 requirements and the plan alone. Each case below was worked through by hand and then fixed in the plan
-or in the benches. Cases R1 to R11 come from the first review, and S1 and S2 from a second reading of the
-plan and the specification. Every figure is from the ``signoff run signoff/privane.toml`` that
-``.ci/run`` makes on a clean clone of this tree, on the schematic, unless the row names another run.
+or in the benches. Cases R1 to R11 come from the first review, S1 and S2 from a second reading of the
+plan and the specification, and T1 to T7 from a review of the core's floorplan, the model, the sequencer
+and the first cut's recorded figures. Every figure is from the ``signoff run`` of
+``signoff/privane.toml`` and ``signoff/pi_core.toml`` that ``.ci/run`` makes on a clean clone of this
+tree, with the steered core as its extracted layout and the other blocks as schematics, unless the row
+names another run.
 
 .. list-table::
    :header-rows: 1

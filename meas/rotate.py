@@ -97,18 +97,30 @@ def swing_figures(swings):
             "swing_spread_db": float(20 * np.log10(np.max(swings) / np.min(swings)))}
 
 
-def analyse(table, schedule):
-    """Figures of a rotate record, and each code's phase, error and swing."""
+def settled_phases(table, schedule, positive, negative):
+    """Each window's phase, settling and duty cycle of the output positive - negative.
+
+    A window whose last two periods disagree by more than SETTLE_DEG fails the measurement.
+    """
     period, spans = schedule["period"], windows(schedule["first"], schedule["code"])
     time = table["time"]
     if time[-1] < spans[-1][1] - period / 100:
         raise MeasureError("the record ends before the last window")
     reference = table["v(xphase0.src_p)"] - table["v(xphase0.src_n)"]
-    output = table["v(out_p)"] - table["v(out_n)"]
+    output = table[positive] - table[negative]
     phases, settle, duty = code_phases(time, reference, output, period, spans)
     if np.max(settle) > SETTLE_DEG:
         worst = int(np.argmax(settle))
         raise MeasureError(f"window {worst} has not settled: its last two periods differ by {settle[worst]:.2f} deg")
+    return phases, settle, duty
+
+
+def analyse(table, schedule):
+    """Figures of a rotate record, and each code's phase, error and swing."""
+    period, spans = schedule["period"], windows(schedule["first"], schedule["code"])
+    time = table["time"]
+    phases, settle, duty = settled_phases(table, schedule, "v(out_p)", "v(out_n)")
+    output = table["v(out_p)"] - table["v(out_n)"]
     figures = phase_figures(phases)
     swings = code_swings(time, output, period, spans)
     figures.update(swing_figures(swings))
