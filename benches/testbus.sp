@@ -78,7 +78,7 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 
 .save i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
 
-.tran 10n {6*step} 0 1u
+.tran 10n {6*step} 0 5u
 
 .control
 * record every bipolar current in mission mode

@@ -519,11 +519,15 @@ The first rotate run on the extracted core at slow_cold with eight samples lost 
 operating point failed (gmin and source stepping, then "timestep too small"), with singular-matrix
 warnings at the buffer's loads and pair collectors and at the sampler's base (``signoff sim
 signoff/privane.toml rotate --corner slow_cold --samples 8``). The earlier hints set only the core's
-nodes and nbias. ``benches/op_hint.inc`` now also sets the outputs, the buffer's emitter, tail and load
+nodes and nbias. ``benches/op_hint.inc`` then also set the outputs, the buffer's emitter, tail and load
 node, the sampler's tail and three bias nodes, at values read from a converged operating point at
-slow_cold. An operating point alone, with the hints, then converged for seeds 1 to 8 of rotate and 1 to
-16 of testbus at each of the three corners (decks copied from ``signoff sim`` runs, ``op`` only), and the
-rotate run of samples 1 to 3 at slow_cold completed.
+slow_cold, and those two samples ran. The next whole CI run lost rotate's tt sample 2 instead, after the
+HBT temperature function received NaN at the first iteration. An operating point alone, on copies of the
+72 sample decks of that run, showed the failures moving from sample to sample with every change of the
+hints: without the bias hints slow_cold sample 2 failed, with the base hint alone slow_cold sample 8,
+with the old hints alone six samples. A gmin factor of 2 in place of ngspice's 10, with every hint kept,
+found all 72 and the 15 plain runs, and the hint file now sets it. Note that the fix rests on these seeds,
+so a new sample or corner may need the same treatment.
 
 Extracted MOS fingers
 ---------------------
@@ -552,4 +556,6 @@ idle branch 5 as the keep-alive. On the extracted core at tt that gives 992.73 u
 worst reading of 0.91 % (``signoff sim signoff/privane.toml testbus --corner tt --samples 0``), the same
 as the direct device probe on the schematic gave (992.74 uA, 0.91 %). The bench's maximum step went
 from 200 ns to 1 us at the same time, which took a tt run from 98 to 59 s of CPU with every reading
-unchanged to six digits (ngspice on a copy of the deck, run alone).
+unchanged to six digits (ngspice on a copy of the deck, run alone), and then to 5 us, which took tt
+sample 1 from 48 to 43 s with every reading within 0.0003 % of its value (copies of the deck of the
+first whole CI run on the extracted core).
