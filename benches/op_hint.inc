@@ -8,9 +8,3 @@
 .nodeset v(xdut.xcore.emitter8)={vdd-1} v(xdut.xcore.emitter9)={vdd-1} v(xdut.xcore.emitter10)={vdd-1} v(xdut.xcore.emitter11)={vdd-1} v(xdut.xcore.emitter12)={vdd-1} v(xdut.xcore.emitter13)={vdd-1} v(xdut.xcore.emitter14)={vdd-1} v(xdut.xcore.emitter15)={vdd-1}
 .nodeset v(out_p)={vdd-0.21} v(out_n)={vdd-0.21} v(xdut.xbuf.emitter)={vdd-1.01} v(xdut.xbuf.tail)={vdd-1.22} v(xdut.xbuf.load_top)={vdd-0.13}
 .nodeset v(xdut.xcore.load_top)={vdd-0.13} v(xsampler.tail)={vdd-0.99} v(xdut.xbias.base)=0.8 v(xdut.xbias.pgate)={vdd-0.99} v(xdut.xbias.ref_out)={vdd-0.45}
-
-* Slower gmin stepping
-* With the extracted core, one mismatch sample in a few found no operating point with the default
-* gmin factor of 10, and which one moved with every change of the hints above. A factor of 2 found
-* every one of the 72 samples and 15 plain runs of a sign-off.
-.option gminfactor=2

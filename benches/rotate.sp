@@ -115,7 +115,9 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * reltol 1e-3 in this deck, which saves an eighth of the iterations and moves each code's phase by
 * about 0.05 deg at most, as far as a 4.99 ps step limit moves it. Keep the 5 ps limit and the gear
 * method, because a 6 ps limit or trapezoidal integration moves the phases by 0.4 to 0.8 deg.
-.option klu reltol=1e-3
+* A gmin factor of 2 in place of ngspice's 10 finds the operating point of every mismatch sample of the
+* extracted core, where the default lost one sample in 24 and the hints alone only moved the loss.
+.option klu reltol=1e-3 gminfactor=2
 .tran 1p {stop} 0 5p
 
 .control

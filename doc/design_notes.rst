@@ -526,8 +526,11 @@ HBT temperature function received NaN at the first iteration. An operating point
 72 sample decks of that run, showed the failures moving from sample to sample with every change of the
 hints: without the bias hints slow_cold sample 2 failed, with the base hint alone slow_cold sample 8,
 with the old hints alone six samples. A gmin factor of 2 in place of ngspice's 10, with every hint kept,
-found all 72 and the 15 plain runs, and the hint file now sets it. Note that the fix rests on these seeds,
-so a new sample or corner may need the same treatment.
+found all 72 and the 15 plain runs. Set in the hint file, it then lost both tt start-up runs in the
+next whole CI run: the operating point for the final value converged, and the transient's own one did
+not. The rotate deck alone now sets the factor of 2, and every other bench keeps the default, as in the
+run before, where only rotate lost a sample. Note that the fix rests on these seeds, so a new sample or
+corner may need the same treatment.
 
 Extracted MOS fingers
 ---------------------

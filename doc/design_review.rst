@@ -101,6 +101,57 @@ names another run.
        supply, and a final value under 10 uA fails the run.
      - ``startup``: worst 0.24 % at fast_hot, 100 us ramp. The planted fault ``dead_startup`` (kick
        device gated off) fails the row at slow_cold, 100 % off, in the faults check.
+   * - T1
+     - Pair k and twin k+8 placed mirror-symmetric about the centre put phase 0's net over one slice and
+       phase 7's over fifteen, about 2.4 degrees at codes 14 and 16 from wire alone.
+     - serious
+     - Branches in natural order, pair k in slice k and twin k+8 in slice k+8, so every phase net spans
+       eight slices. A vss shield runs between the phase tracks and a vss line fills each track outside
+       its span.
+     - ``make extract``: the sixteen phase nets carry «phase_nets» fF. ``core`` (row
+       core_phase_error, extracted core alone): «core_row». ``rotate`` on the extracted core: row
+       phase_error «phase_error».
+   * - T2
+     - The test-bus bench probed the tail devices inside the core, whose names the extraction changes, so
+       every run would lose its mission current.
+     - serious
+     - No MOS inside the core is probed. npn13G2 names do not survive either, because each side of a
+       pair is four parallel instances, so the bench writes an operating-point table of every bipolar in
+       mission mode and sums each branch by emitter net from the simulated netlist.
+     - ``testbus`` on the extracted core, 16 samples a corner: row testbus «testbus».
+   * - T3
+     - The CPU table priced rotate too low, and the model, sequencer, core configuration and faults were
+       still to come, so CI would overrun the 120 minutes of a 2-core machine.
+     - serious
+     - rotate cheaper without easing anything (tolerance, first window), the test-bus bench on a longer
+       maximum step, each MOS's extracted fingers merged into one device, and the two configurations run
+       side by side.
+     - The whole CI: «cpu_total» CPU minutes, over the 180-minute budget (pending list). The table below.
+   * - T4
+     - The 32 kill inputs load tm with 13 to 18 pF, which a standard cell cannot drive through 1 kohm.
+     - serious
+     - tm_buf, an inverter chain sized for 18 pF.
+     - Not built yet: the sequencer and tm_buf are on the pending list.
+   * - T5
+     - Start-up with the sequencer register at "ref" had no bench.
+     - minor
+     - startup runs with the register preset to ref and test_en low.
+     - Not built yet: the sequencer is on the pending list.
+   * - T6
+     - A model that predicted no error at all would still meet the 1 degree agreement row.
+     - minor
+     - The model bench also prints split_gap_deg, held to 0.25 degrees by a goal.
+     - Not built yet: the model is on the pending list.
+   * - T7
+     - A midpoint code's phase still moved by up to 0.45 degrees after rotate had measured it, with a sign
+       that followed the direction of the change, because the dummy gate of the old switch rose over
+       about 0.9 ns.
+     - serious
+     - The dummy gate is driven by an inverter on the driver's output, and rises about 150 ps after the
+       old switch is off. The remaining drift is not removed by any driver edge tried (design notes, "Late
+       dummy gate").
+     - ``steps`` prints ``direction_gap_deg``: «direction_gap», against the 0.2 degree goal (pending
+       list). ``rotate`` prints ``settle_deg``: «settle».
 
 CPU time
 --------

@@ -68,6 +68,21 @@ forward Vbc at fast_hot (360 mV against 300 mV), the swing target at slow_cold (
 the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at cap_bcs
 (65 against 70 pF). They stand on the pending list, and `doc/design_notes.rst` gives their causes.
 
+## The drawn core
+
+![pi_core layout](doc/pi_core_layout.png)
+
+The steered stage, its tails and its load are drawn (874 by 127 um). Sixteen identical branch slices sit
+in one row in natural order, pair k in slice k and twin k+8 in slice k+8, so every phase net spans eight
+slices. Each slice holds its eight npn13G2 instances (p n n p p n n p), its two steering switches with
+their dummies, and its keep-alive. The load sits in a gap at the centre, where the TopMetal2 output
+tracks cross once to give the twins their crossed collectors. The two tails are interdigitated in one
+array with a dummy at each end, and reach every switch over equal straps and buses. The extraction is of
+capacitance only. It gives about 57 fF on each emitter node, 179 fF on each output and 122 fF on each
+phase net, and the bus resistance from the centre to the farthest slice is worked by hand beside the
+script (1.5 ohm, under 2 % of the 80 ohm load). `signoff/pi_core.toml` holds the core alone to DRC, LVS
+and one row of its own, the worst phase error over the 32 codes with the buffer's input pair as load.
+
 ## Commands
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
@@ -84,16 +99,22 @@ Run the measurement tests:
 
     make test
 
-`make help` lists the other targets: one bench at one corner (`make bench BENCH=steps
-CORNER=slow_cold`), and the whole sign-off (`make signoff`), which took 22 minutes on 8 cores in the last CI run.
+Both commands build what they need first. The steered core (`pi_core`) is drawn by `make layout`
+(device cells from the kit's PCells, then the Magic script `layout/pi_core.tcl`) into
+`build/layout/pi_core.gds`, and `make extract` extracts it and merges each MOS's fingers into
+`build/extracted/pi_core.merged.spice`, the netlist that every bench simulates. `make help` lists the
+other targets: one bench at one corner (`make bench BENCH=steps CORNER=slow_cold`), the picture of the
+layout (`make layout-plot`), and the whole sign-off of both configurations (`make signoff`), which took
+«wall» minutes on 8 cores in the last CI run.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `privane` |
+| `layout/` | the core's device cells, its Magic floorplan script, the finger merge and the layout picture |
 | `benches/` | ngspice decks, one bench a file, and their shared stimuli and loads |
 | `meas/` | the measurements that turn bench results into figures |
 | `tests/` | tests of the measurements, their cases and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the design notes and the layout picture |
