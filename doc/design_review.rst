@@ -24,15 +24,15 @@ names another run.
        worst code of 8 mismatch samples is about 2 degrees off.
      - serious
      - Every matched npn13G2 is four or more separate instances (pair devices, delta-Vbe core).
-     - ``rotate``, row phase_error, 8 samples a corner: worst 0.85 deg (slow_cold, sample 4).
+     - ``rotate``, row phase_error, 8 samples a corner: worst 0.70 deg (fast_hot, sample 1).
    * - R2
      - Load resistors that put the output CM at vdd - 250 mV drive the buffer's Vbc to 0.5 to 0.6 V.
      - serious
      - A shared level-shift resistor over each pair of load resistors, in the interpolator and the
        buffer.
-     - ``rotate`` prints ``vbc_max_mv``: 278 mV at tt, 212 at slow_cold, 360 at fast_hot, where the
-       interpolator pairs peak during a code change. Buffer 259 mV and sampler 138 mV at worst. The
-       interpolator's peak at fast_hot is open (pending list, design notes).
+     - ``rotate`` prints ``vbc_max_mv``: 234 mV at tt, 169 at slow_cold, 323 at fast_hot (331 in sample
+       4), where the interpolator pairs peak during a code change. Buffer 255 mV and sampler 135 mV at
+       worst. The interpolator's peak at fast_hot is open (pending list, design notes).
    * - R3
      - The CPU table of the plan did not add up and left out the planted faults.
      - serious
@@ -43,38 +43,38 @@ names another run.
      - serious
      - A 1.0 degree line. Half-size dummy switches on the complementary gates also even out the
        emitter nodes.
-     - ``rotate`` prints ``split_deg``: -0.61 deg at tt, -0.42 at slow_cold, -0.88 at fast_hot.
+     - ``rotate`` prints ``split_deg``: -0.46 deg at tt, 0.00 at slow_cold, -0.86 at fast_hot.
    * - R5
      - A newly selected idle emitter node dumps its charge into the tail, and the load current drops to
        a quarter for about 100 ps.
      - serious
      - A keep-alive of about 5 uA on every emitter node, and half-size dummy switches.
-     - ``steps`` from long-idle nodes: ``edge_errors`` 0 at every corner, ``load_dip_pct`` 11.5 % at tt,
-       13.1 % at slow_cold, 7.9 % at fast_hot.
+     - ``steps`` from long-idle nodes: ``edge_errors`` 0 at every corner, ``load_dip_pct`` 7.5 % at tt,
+       9.1 % at slow_cold, 5.9 % at fast_hot.
    * - R6
      - An NMOS mission switch on the reference output is off at the master's Vgs, so every tail starves.
      - serious
      - PMOS mission and test switches on the reference output, driven true and inverted.
-     - ``rotate`` rotates at every corner. ``testbus`` reads a mission reference of 94 to 105 uA at tt
+     - ``rotate`` rotates at every corner. ``testbus`` reads a mission reference of 96 to 102 uA at tt
        over 16 samples.
    * - R7
      - The nbias filter at the plan's first bounds leaves 27 to 37 pA of resistor noise.
      - minor
      - 25 kohm and 72 pF (four cap_cmim plates).
-     - ``tailnoise``: 16.3 pA/rtHz at tt, 13.5 at slow_cold, 20.6 at fast_hot.
+     - ``tailnoise``: 16.3 pA/rtHz at tt, 13.4 at slow_cold, 20.5 at fast_hot.
    * - R8
      - The reference output moves 0.5 V and the tails 0.35 V between modes, which costs up to 2.8 % of
        the 3 % row.
      - minor
      - Wide test switches hold each tail's Vds near its mission value. The reference switches cascode
        its output.
-     - ``testbus``, 16 samples a corner: worst 0.87 % at tt, 0.38 % at slow_cold, 1.32 % at fast_hot.
+     - ``testbus``, 16 samples a corner: worst 0.95 % at tt, 0.46 % at slow_cold, 1.38 % at fast_hot.
    * - R9
      - A steering switch conducts only above about 0.85 vdda, so 100 ps of overlap at the pins can
        leave a gap.
      - minor
      - 400 ps of overlap at the pins, and drivers whose new output is up before the old one falls.
-     - ``steps`` prints ``overlap_ps``: 273 ps at tt, 188 at slow_cold, 293 at fast_hot.
+     - ``steps`` prints ``overlap_ps``: 253 ps at tt, 181 at slow_cold, 269 at fast_hot.
    * - R10
      - The output CM is PTAT, so it is not 250 mV below the supply at the temperature extremes.
      - minor
@@ -91,15 +91,16 @@ names another run.
      - serious
      - Each code is held for 1.4 ns, three periods after the old switch is off at slow_cold. The bench
        measures the last two periods and fails the run if they differ by more than 0.5 degrees.
-     - ``rotate`` prints ``settle_deg``: 0.08 deg at tt, 0.11 at slow_cold, 0.08 at fast_hot. The first
-       driver failed this check at tt with 2.3 degrees (design notes).
+     - ``rotate`` prints ``settle_deg``: 0.11 deg at tt, 0.14 at slow_cold, 0.03 at fast_hot, and 0.24
+       at worst over the samples (slow_cold, sample 4). The first driver failed this check at tt with
+       2.3 degrees (design notes).
    * - S2
      - A reference that never starts passes the start-up row, because the bench compares the current
        with its own final value.
      - serious
      - The final value comes from an operating point in the conducting state at the same corner and
        supply, and a final value under 10 uA fails the run.
-     - ``startup``: worst 0.24 % at fast_hot, 100 us ramp. The planted fault ``dead_startup`` (kick
+     - ``startup``, worst departure from 2 us to the end of the record: 0.24 % at fast_hot, 100 us ramp. The planted fault ``dead_startup`` (kick
        device gated off) fails the row at slow_cold, 100 % off, in the faults check.
    * - T1
      - Pair k and twin k+8 placed mirror-symmetric about the centre put phase 0's net over one slice and
@@ -108,9 +109,9 @@ names another run.
      - Branches in natural order, pair k in slice k and twin k+8 in slice k+8, so every phase net spans
        eight slices. A vss shield runs between the phase tracks and a vss line fills each track outside
        its span.
-     - ``make extract``: the sixteen phase nets carry «phase_nets» fF. ``core`` (row
-       core_phase_error, extracted core alone): «core_row». ``rotate`` on the extracted core: row
-       phase_error «phase_error».
+     - ``make extract``: the sixteen phase nets carry 122.0 to 122.6 fF. ``core`` (row
+       core_phase_error, extracted core alone): 0.47 deg at tt, 0.60 at slow_cold, 0.29 at fast_hot. ``rotate`` on the extracted core: row
+       phase_error 0.57 deg worst at tt, 0.40 at slow_cold, 0.70 at fast_hot (sample 1 each).
    * - T2
      - The test-bus bench probed the tail devices inside the core, whose names the extraction changes, so
        every run would lose its mission current.
@@ -118,7 +119,7 @@ names another run.
      - No MOS inside the core is probed. npn13G2 names do not survive either, because each side of a
        pair is four parallel instances, so the bench writes an operating-point table of every bipolar in
        mission mode and sums each branch by emitter net from the simulated netlist.
-     - ``testbus`` on the extracted core, 16 samples a corner: row testbus «testbus».
+     - ``testbus`` on the extracted core, 16 samples a corner: row testbus 0.95 % worst at tt, 0.46 % at slow_cold, 1.38 % at fast_hot.
    * - T3
      - The CPU table priced rotate too low, and the model, sequencer, core configuration and faults were
        still to come, so CI would overrun the 120 minutes of a 2-core machine.
@@ -126,7 +127,7 @@ names another run.
      - rotate cheaper without easing anything (tolerance, first window), the test-bus bench on a longer
        maximum step, each MOS's extracted fingers merged into one device, and the two configurations run
        side by side.
-     - The whole CI: «cpu_total» CPU minutes, over the 180-minute budget (pending list). The table below.
+     - The whole CI: 273 CPU minutes, over the 180-minute budget (pending list). The table below.
    * - T4
      - The 32 kill inputs load tm with 13 to 18 pF, which a standard cell cannot drive through 1 kohm.
      - serious
@@ -150,46 +151,44 @@ names another run.
      - The dummy gate is driven by an inverter on the driver's output, and rises about 150 ps after the
        old switch is off. The remaining drift is not removed by any driver edge tried (design notes, "Late
        dummy gate").
-     - ``steps`` prints ``direction_gap_deg``: «direction_gap», against the 0.2 degree goal (pending
-       list). ``rotate`` prints ``settle_deg``: «settle».
+     - ``steps`` prints ``direction_gap_deg``: 0.35 deg at tt, 1.04 at slow_cold, 0.11 at fast_hot, against the 0.2 degree goal (pending
+       list). ``rotate`` prints ``settle_deg``: 0.11 deg at tt, 0.14 at slow_cold, 0.03 at fast_hot.
 
 CPU time
 --------
-The figures are the CPU minutes that each bench's runs took in the whole CI run on 8 cores, one thread
-a run.
+The whole CI run named above ran the two configurations side by side on 8 cores, one thread a run, and
+``.ci/run`` printed the CPU time of each. The bench figures are the summed run times of each bench's
+runs, from the times of each run's files, with every core busy, so they are a little above CPU time.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - CPU minutes
+     - summed run time, minutes
      - longest run, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
-     - 107.3
-     - 4.6
+     - 163.7
+     - 7.7
    * - steps
      - 3
-     - 20.1
-     - 7.0
+     - 39.4
+     - 13.5
    * - testbus
      - 48 samples
-     - 37.8
-     - 1.0
+     - 52.7
+     - 1.4
    * - startup
      - 6
-     - 3.9
-     - 0.9
+     - 7.8
+     - 1.6
    * - tailnoise
      - 3
      - 0.5
-     - 0.2
-   * - faults (``dead_startup``, startup rerun)
-     - 6
-     - about 4
-     - under 0.7
+     - 0.4
 
-The spec check took 1285 s of wall time and the faults check 41 s, about 22 minutes for the whole CI
-with the tests. An earlier CI run of the same benches on a quieter machine took 844 s, with rotate at
-66.6 CPU minutes.
+``signoff/privane.toml``, faults included, took 263.4 CPU minutes, and ``signoff/pi_core.toml``
+(DRC, LVS, extraction, three core runs and the layout fault) 8.2. The whole CI took 273
+CPU minutes in 37 minutes, against the 180 CPU-minute budget, which is on the pending list.
+The CI before the core was drawn took 170 CPU minutes on the schematic.
