@@ -35,7 +35,7 @@ def merge(text):
     Fingers are parallel when gate, bulk, model, length and the pair of drain and source nets agree.
     Drain and source are swapped where a finger is drawn the other way round, with their areas.
     """
-    out, groups, order = [], defaultdict(list), []
+    out, groups = [], defaultdict(list)
     for line in logical_lines(text):
         words = line.split()
         if len(words) > 5 and words[0][0] in "xX" and MOS.fullmatch(words[5]):
@@ -53,7 +53,6 @@ def merge(text):
             others = tuple(sorted((key, value) for key, value in values.items() if key not in SUMMED))
             key = (model.lower(), drain, gate, source, bulk, others)
             if key not in groups:
-                order.append(key)
                 out.append(key)
             groups[key].append(values)
         else:
