@@ -113,12 +113,13 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * solver and tolerances
 * KLU is about a third faster here than the default solver on this size of circuit. Newton stops at
 * reltol 1e-3 in this deck, which saves an eighth of the iterations and moves each code's phase by
-* about 0.05 deg at most, as far as a 4.99 ps step limit moves it. Keep the 5 ps limit and the gear
-* method, because a 6 ps limit or trapezoidal integration moves the phases by 0.4 to 0.8 deg.
+* about 0.05 deg at most, as far as a 4.99 ps step limit moves it. A 6 ps step limit delays every code
+* alike by about 0.36 deg and moves the phases, common offset removed, by 0.04 deg at most. Go no
+* further, because 8 and 10 ps move them by 0.10 and 0.19 deg, and keep the gear method.
 * A gmin factor of 2 in place of ngspice's 10 finds the operating point of every mismatch sample of the
 * extracted core, where the default lost one sample in 24 and the hints alone only moved the loss.
 .option klu reltol=1e-3 gminfactor=2
-.tran 1p {stop} 0 5p
+.tran 1p {stop} 0 6p
 
 .control
 run

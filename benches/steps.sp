@@ -110,9 +110,11 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 .save v(xphase0.src_p) v(xphase0.src_n) v(out_p) v(out_n) v(vdda) i(vpi)
 + v(xdut.ga0) v(xdut.ga1) v(xdut.ga2) v(xdut.ga3) v(xdut.ga4) v(xdut.ga5) v(xdut.ga6) v(xdut.ga7) v(xdut.ga8) v(xdut.ga9) v(xdut.ga10) v(xdut.ga11) v(xdut.ga12) v(xdut.ga13) v(xdut.ga14) v(xdut.ga15) v(xdut.gb0) v(xdut.gb1) v(xdut.gb2) v(xdut.gb3) v(xdut.gb4) v(xdut.gb5) v(xdut.gb6) v(xdut.gb7) v(xdut.gb8) v(xdut.gb9) v(xdut.gb10) v(xdut.gb11) v(xdut.gb12) v(xdut.gb13) v(xdut.gb14) v(xdut.gb15) 
 
-* KLU is about a third faster here than the default solver on this size of circuit.
-.option klu
-.tran 1p {stop} 0 5p
+* KLU is about a third faster here than the default solver on this size of circuit. Newton stops at
+* reltol 1e-3 and the step limit is 6 ps, as in rotate, which leaves edges, load dip and overlap as
+* they were at 1e-4 and 5 ps.
+.option klu reltol=1e-3
+.tran 1p {stop} 0 6p
 
 .control
 run

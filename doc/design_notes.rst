@@ -351,6 +351,46 @@ rotate needs once the core is extracted.
 The step limit and the window hold the rest. Each 0.1 ns taken off the window saves about 7 %, so the
 next saving waits for the faster select driver of review finding T7.
 
+Step limit with cubic crossings
+-------------------------------
+The step-limit figures in the first table above were read with straight-line crossings. With the cubic
+crossings of the next note, a longer step limit mostly delays every code by the same amount, which the
+phase error removes as the common offset. Copies of the deck that ``signoff sim`` wrote at tt on the
+extracted core were run alone in ngspice with only the step limit changed, and compared code by code
+with the 5 ps run. The spread is the largest change of a code's phase once the mean change is taken out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit
+     - mean change (deg)
+     - spread (deg)
+   * - 6 ps
+     - +0.364
+     - 0.036
+   * - 8 ps
+     - +1.137
+     - 0.097
+   * - 10 ps
+     - +1.972
+     - 0.192
+   * - 10 ps, trtol 3
+     - +1.993
+     - 0.233
+
+The deck now runs at 6 ps. ``signoff sim signoff/privane.toml rotate --corner CORNER --samples 0``
+before and after gives a spread of 0.036 deg at slow_cold and 0.038 deg at fast_hot, and ``--corner tt
+--samples 2`` gives 0.036, 0.035 and 0.040 deg for the plain run and samples 1 and 2. Their
+max_error_deg moves by 0.015 to 0.026 deg (0.309 to 0.324 at tt, 0.102 to 0.109 at slow_cold, 0.504 to
+0.515 at fast_hot), swing by under 1 mV and duty error by under 0.02 %. Run side by side, the 6 ps run
+took 13 % less time than the 5 ps run at each corner.
+
+``steps`` takes the same step limit and reltol 1e-3. Run both ways at each corner (``signoff sim
+signoff/privane.toml steps --corner tt,slow_cold,fast_hot``), edge_errors stays 0, load_dip_pct and
+overlap_ps move by under 0.01 % and 0.2 ps, and the three runs finished in 9.2 to 10 minutes against
+12.3 to 12.7. direction_gap_deg reads 0.25, 1.01 and 0.10 deg against 0.35, 1.04 and 0.11. It is the
+largest difference of two phases in one run, so step placement alone moves it by up to about 0.1 deg.
+
 Edge crossings between samples
 ------------------------------
 The crossings of the rotate record were found on a straight line between the two samples either side.
