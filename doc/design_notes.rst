@@ -383,7 +383,7 @@ before and after gives a spread of 0.036 deg at slow_cold and 0.038 deg at fast_
 --samples 2`` gives 0.036, 0.035 and 0.040 deg for the plain run and samples 1 and 2. Their
 max_error_deg moves by 0.015 to 0.026 deg (0.309 to 0.324 at tt, 0.102 to 0.109 at slow_cold, 0.504 to
 0.515 at fast_hot), swing by under 1 mV and duty error by under 0.02 %. Run side by side, the 6 ps run
-took 13 % less time than the 5 ps run at each corner.
+took 11 to 13 % less time than the 5 ps run at slow_cold and fast_hot.
 
 ``steps`` takes the same step limit and reltol 1e-3. Run both ways at each corner (``signoff sim
 signoff/privane.toml steps --corner tt,slow_cold,fast_hot``), edge_errors stays 0, load_dip_pct and
