@@ -562,3 +562,121 @@ from 200 ns to 1 us at the same time, which took a tt run from 98 to 59 s of CPU
 unchanged to six digits (ngspice on a copy of the deck, run alone), and then to 5 us, which took tt
 sample 1 from 48 to 43 s with every reading within 0.0003 % of its value (copies of the deck of the
 first whole CI run on the extracted core).
+
+Direction gap traced
+--------------------
+``steps`` read a direction gap of 1.04 degrees at slow_cold and 0.35 at tt (``signoff sim
+signoff/privane.toml steps --corner slow_cold --samples 0`` read 1.035, ``--corner tt`` 0.348, both on
+the extracted core). Split by code, the midpoint codes make most of it. At slow_cold they differ by 0.75
+degrees on average between the two directions and the native codes by 0.16. At tt the figures are 0.23
+and 0.07.
+
+The development deck, kept out of the tree, is a copy of the deck that ``signoff sim signoff/privane.toml
+rotate --corner tt --samples 0`` writes, with the selects stepping codes 4, 5, 6, 5, 4, 3, 4 at 7 ns a
+code and changing at the same clock phase as in ``rotate``. A slow_cold copy takes that corner's model
+sections, temperature and supplies. The deck saves the gate, dummy gate, emitter and tail nodes of
+branches 1 to 4, and 0 V sources in its copy of the core read each branch's emitter current and the
+switch currents of branches 2 and 3. Each code's phase is measured as ``rotate`` measures a window, over
+the 1.4 ns after its change and again 5 ns later. The drift is the second less the first.
+
+The phase that moves is that of a midpoint code, and it moves during the first 0.6 ns after the window.
+The cause is the two tail nodes. An emitter that carries one tail sits about 16 mV higher than one that
+carries both, so each change moves both tails by about 16 mV. A tail node carries about 3 pF, judged by
+the charge that the new branch passes, from the sources of 16 switches and 0.47 pF of extracted wire, and
+settles through its switch with a time constant of about 0.25 ns at slow_cold. In a change to a midpoint
+code the two tails settle apart. The old switch's dummy turns on at an emitter that still carries the
+other tail, and its channel charge passes through that tail's switch and lifts it to its new level at
+once. The tail that moves takes the old switch's turn-off charge instead and recovers through the new
+branch, which meanwhile carries more than its share. In the change from 4 to 5 at slow_cold both tails
+sit at 0.581 V at 0.8 ns. tail_b reaches its final 0.594 V by 1.0 ns, and tail_a reaches 0.592 V only at
+1.4 ns. The new branch carries 847, 800 and 790 uA at 1.0, 1.4 and 1.6 ns against 785 uA settled, so the
+phase overshoots its final value in the direction of the change and drifts back after the window. The
+switching itself ends about 0.85 ns after the change at slow_cold, close to the first edge that the
+window measures, which is why that corner reads the largest gap.
+
+The native codes settle within 0.07 degrees in the deck. In ``steps``, where each code lasts 1.41 ns, a
+branch released one or two changes before still carries about 2 uA less than its twin, because its
+emitter is left above its idle level and only the keep-alive drains it, over about 5 ns. Such branches
+lie below the code in the upward sweep and above it in the downward one, which gives the native codes
+their gap.
+
+Each candidate was tried alone in the deck. The table gives the drift in degrees of code 5 reached from
+below and from above, of code 3 from above, the largest drift of the native codes 4 and 6, and the
+difference of code 5 between the directions at the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - code 5 from below
+     - code 5 from above
+     - code 3 from above
+     - native codes
+     - code 5 gap
+   * - tt
+     - -0.07
+     - +0.07
+     - +0.07
+     - 0.04
+     - +0.15
+   * - tt, npn13G2 with selft=0
+     - -0.07
+     - +0.07
+     - +0.07
+     - 0.04
+     - +0.14
+   * - slow_cold
+     - -0.22
+     - +0.93
+     - +0.36
+     - 0.07
+     - +1.15
+   * - slow_cold, npn13G2 with selft=0
+     - -0.23
+     - +0.92
+     - +0.36
+     - 0.07
+     - +1.15
+   * - slow_cold, every dummy held on
+     - +0.16
+     - -0.04
+     - -0.02
+     - 0.71
+     - -0.19
+   * - slow_cold, keep-alive width doubled
+     - -0.24
+     - +0.93
+     - +0.36
+     - 0.12
+     - +1.17
+   * - slow_cold, keep-alive width halved
+     - -0.20
+     - +0.92
+     - +0.35
+     - 0.08
+     - +1.13
+
+Self-heating is not the cause, at either corner. The kit's model gives each npn13G2 its own thermal node,
+so coupling between devices is not simulated. nbias moved by less than 0.1 mV at tt, the supplies are
+ideal sources, and at tt the core's own output pi_p, pi_n drifts as the buffer's does, so neither the
+supplies nor the sampler load take part. The keep-alive sets only the slow drift of the native codes.
+
+Two changes aimed at the tails were tried in the deck. In the first, a NOR of the two gate lines of each
+branch drives dummy a, so that it turns on only as its emitter goes idle, and dummy b is held on. It took
+the code 5 gap from 1.15 to 0.50 degrees at slow_cold and from 0.15 to 0.08 at tt, but the NOR's input
+load delays the switch gate edges by about 0.1 ns. In the second, a capacitor from each dummy gate line
+to the tail of its switch inside the core lifts the moving tail as its old switch turns off. At slow_cold
+20, 30 and 40 fF gave a code 5 gap of +0.45, +0.10 and -0.23 degrees, and 30 fF took the drift of codes 5
+and 3 below 0.12 degrees while the native codes rose to 0.13. A copy of the ``steps`` deck at slow_cold
+with 30 fF read a gap of 0.29 degrees against 1.04, with the midpoint codes at 0.11 on average and the
+native codes at 0.22, and its load dip fell from 9.1 to 6.5 %. With the keep-alive width also halved, the
+native codes fell to 0.09 on average, while the midpoint codes changed sign and reached -0.32 degrees,
+and the gap read 0.32. At tt the same 30 fF over-corrects, with a code 5 gap of -0.37 degrees and drifts
+near 0.2, against +0.15 and 0.07 without it. The value that balances the tails is near 8 fF at tt and
+near 33 fF at slow_cold, so a fixed coupling is no fix.
+
+The gap stays on the pending list. What remains is to make the two tails settle alike after a change to a
+midpoint code at every corner, in ``cells/pi_core.sp`` and the core's layout or in the dummy drive in
+``cells/privane.sp``. The native codes' carry-over would shrink with a smaller keep-alive, whose effect
+on the glitch and on the idle emitters' level was not checked. Neither ``steps`` at fast_hot, nor
+``steps`` with the NOR, nor ``rotate`` with either change was run.
