@@ -40,10 +40,10 @@ xdrive_b14 sel_b14 tm gb14 gb14_off dvdd vdda vss sel_drv
 xdrive_b15 sel_b15 tm gb15 gb15_off dvdd vdda vss sel_drv
 
 * test and mission drivers
-xdrive_ref tsel0 vss ref_mission ref_test dvdd vdda vss sel_drv
-xdrive_ta tsel1 vss gta gta_off dvdd vdda vss sel_drv
-xdrive_tb tsel2 vss gtb gtb_off dvdd vdda vss sel_drv
-xdrive_buf tsel3 vss buf_test buf_mission dvdd vdda vss sel_drv
+xdrive_ref tsel0 ref_mission ref_test dvdd vdda vss test_driver
+xdrive_ta tsel1 gta gta_off dvdd vdda vss test_driver
+xdrive_tb tsel2 gtb gtb_off dvdd vdda vss test_driver
+xdrive_buf tsel3 buf_test buf_mission dvdd vdda vss test_driver
 
 * bias
 xbias ref_mission ref_test nbias tbus vdda vss bias

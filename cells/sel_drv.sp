@@ -16,16 +16,16 @@ xmid_n enable_mid kill vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p 
 
 * level shifter and gate drive
 * shift_b is the gate of out_p. outb_n is switched at its source by in_b, so the rise does not
-* wait for enable. With dvdd down the large out_p would win the power-up race, so hold keeps
-* shift_b at vdda until dvdd is up.
+* wait for enable. release_p pulls shift_b up whenever enable is low. With dvdd down nothing sinks
+* enable, and the junctions of the enable gate clamp it to about 0.7 V, so release_p still holds
+* shift_b at vdda and out_p cannot win the power-up race.
 xout_n out vdda enable vss sg13_hv_nmos w=90u l=0.45u ng=30 as=18p ad=17.1p ps=108u pd=101.4u             $ gate on vdda, low with enable or dvdd. Beats out_p under kill at slow_cold
 xout_p out shift_b vdda vdda sg13_hv_pmos w=96u l=0.4u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u          $ switch gate from 0.9 V to 0.95 vdda in 110 ps
 xoutb_n shift_b enable_mid in_b vss sg13_hv_nmos w=120u l=0.45u ng=40 as=23.7p ad=22.8p ps=141.8u pd=135.2u $ Vgs only dvdd, shift_b down in 150 ps
-xoutb_p shift_b out vdda vdda sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u          $ small, so outb_n wins from the start of the rise
-xhold shift_b dvdd vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                $ long and narrow, under 0.5 uA with dvdd up
+xrelease_p shift_b enable vdda vdda sg13_hv_pmos w=12u l=0.4u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u       $ small, so outb_n wins from the start of the rise. 12 uA at fast_hot with enable high
 
 * complementary output
-* out_b is an inverter on out rather than shift_b, which the small outb_p pulls up over about 0.9 ns.
+* out_b is an inverter on out rather than shift_b, which the small release_p pulls up slowly.
 * The dummy switch on out_b must turn on as the old switch turns off, or it moves an emitter node that
 * still carries the other tail after the code is measured. With dvdd down out rests low, so out_b
 * rests at vdda and the mission switches stay on.

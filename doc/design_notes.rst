@@ -562,3 +562,150 @@ from 200 ns to 1 us at the same time, which took a tt run from 98 to 59 s of CPU
 unchanged to six digits (ngspice on a copy of the deck, run alone), and then to 5 us, which took tt
 sample 1 from 48 to 43 s with every reading within 0.0003 % of its value (copies of the deck of the
 first whole CI run on the extracted core).
+
+Driver device count
+-------------------
+The 36 select drivers held 504 PSP instances, and device loading takes most of the CPU
+time of every whole-circuit run. Two changes take the count to 448.
+
+In ``sel_drv`` the small outb_p, gated by out, and the hold device, gated by dvdd, are now one PMOS,
+release_p, gated by enable. It pulls shift_b up whenever enable is low, which is so in the off state,
+under kill and at power-up with dvdd down. In that last case nothing in the enable gate conducts, and
+the drain junctions of gate_p and kill_p clamp enable to about 0.7 V at most, so release_p keeps at
+least 1 V of gate drive. With enable high it sees only vdda less dvdd and passes 12 uA at
+fast_hot, which outb_n holds at a few millivolts. The driver has 13 MOS instead of 14. Because release_p
+turns on as enable falls, rather than after out has fallen, shift_b rises sooner and out_p fights out_n
+for less time.
+
+The four test lines now use ``test_driver``, with 8 MOS. Their kill was tied to vss and they change only
+at test-mode steps, so the cell has no kill gate and no output inverter. out_b is the shifter's own node,
+pulled down by shift_n and up by release_p as above, and no hold device is needed either.
+
+A driver deck kept out of the tree shows the power-up margin. It holds dvdd at 0 V and starts one driver,
+loaded by a steering switch and a half-size dummy, in the wrong state, with out at vdda and shift_b at
+0 V. Without hold the old driver stays there (tt). With hold it brings shift_b back to 0.9 vdda in 15 to
+27 ns over the three corners, and the new sel_drv does so in 2.5 to 7.6 ns. test_driver also ends with
+out low and out_b at vdda at every corner. Copies of the start-up deck held dvdd and the selects at 0 V
+until 3 us after vdda was up (1 us ramp, slow_cold and fast_hot). While dvdd was down and vdda up, the
+saved steering gates stayed under 0.48 V and every saved out_b within 0.2 mV of vdda, as under the old
+drivers. ref_mission stayed under 0.39 V at slow_cold and 0.11 V at fast_hot (0.48 and 0.10 V before),
+and the reference ended at the same current.
+
+The figures below come from ``signoff sim signoff/privane.toml BENCH --corner CORNER --samples 0``, before
+and after the change, both on the extracted core. The steps figures before at tt are those of the last
+CI run, the rest were run for this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt before
+     - tt after
+     - slow_cold before
+     - slow_cold after
+     - fast_hot before
+     - fast_hot after
+   * - ``steps`` overlap_ps
+     - 253
+     - 258
+     - 180.5
+     - 188.0
+     - 269.1
+     - 274.3
+   * - ``steps`` load_dip_pct
+     - 7.5
+     - 7.49
+     - 9.12
+     - 9.08
+     - 5.87
+     - 5.93
+   * - ``steps`` direction_gap_deg
+     - 0.35
+     - 0.305
+     - 1.035
+     - 0.974
+     - 0.108
+     - 0.136
+   * - ``steps`` edge_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``rotate`` max_error_deg
+     - 0.309
+     - 0.308
+     - 0.102
+     - 0.094
+     - 0.504
+     - 0.508
+   * - ``rotate`` settle_deg
+     - 0.108
+     - 0.102
+     - 0.142
+     - 0.126
+     - 0.034
+     - 0.033
+   * - ``rotate`` duty_error_pct
+     - 1.247
+     - 1.247
+     - 1.261
+     - 1.261
+     - 1.197
+     - 1.197
+   * - ``rotate`` swing_min_mvpp
+     - 403.0
+     - 401.9
+     - 342.8
+     - 342.0
+     - 513.6
+     - 511.9
+   * - ``rotate`` vbc_max_mv
+     - 234.0
+     - 237.1
+     - 169.1
+     - 173.3
+     - 323.0
+     - 324.9
+   * - ``rotate`` idd_ma
+     - 6.66
+     - 6.55
+     - 5.56
+     - 5.44
+     - 8.78
+     - 8.68
+   * - ``startup`` settle_err_pct, 1 us / 100 us ramp
+     - 0.00062 / 0.080
+     - 0.00062 / 0.080
+     - 0.00078 / 0.00004
+     - 0.00078 / 0.00004
+     - 0.00109 / 0.236
+     - 0.00109 / 0.236
+   * - ``testbus`` max_error_pct
+     - 0.914
+     - 0.914
+     - 0.424
+     - 0.424
+     - 1.357
+     - 1.357
+
+The largest direction gap at fast_hot rose from 0.108 to 0.136 degrees, at code 14, while the mean over
+the codes fell from 0.051 to 0.035 degrees. At slow_cold the gap fell at every one of the eight worst
+codes. The fast_hot figure lies within the 0.05 degrees by which two runs with different step placement
+agree. The worst Vbc rose by 2 to 4 mV at every corner, and comes from the new ``sel_drv``.
+
+The after columns were run with a 16 um release_p in ``test_driver``, and the smallest swing fell by 1 to
+2 mVpp at every corner. Copies of the tt rotate deck traced it to the test lines. With the old driver
+kept on them the swing was 403.0 mVpp and the spread 0.035 dB, as before. A stiffer release_p restores
+both, which points to buf_mission, the buffer's mission switch gate, that the old driver held through a
+64 um inverter PMOS. With release_p at 48 um, as committed, the copy gives 402.7 mVpp, a spread of
+0.035 dB, a max_error_deg of 0.307 and a settle_deg of 0.101. The steps and rotate runs of the table were
+not repeated with it. The testbus and startup benches, which switch the test lines, were run again on
+the committed cells and gave the table's figures to the digits shown.
+
+The saving was measured on a copy of the tt rotate deck that stops after five codes (7 ns), with
+``rusage all``, the old and the new deck run side by side ten times on a shared machine. The transient
+took 5080 and 5097 iterations. Its analysis time varied from 37.2 to 51.9 s for the old deck and from
+33.4 to 45.0 s for the new one, with medians of 40.6 and 39.3 s, so the other load on the machine hid most
+of the expected saving of about a tenth.
