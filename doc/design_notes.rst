@@ -603,7 +603,6 @@ unchanged to six digits (ngspice on a copy of the deck, run alone), and then to 
 sample 1 from 48 to 43 s with every reading within 0.0003 % of its value (copies of the deck of the
 first whole CI run on the extracted core).
 
-<<<<<<< HEAD
 Direction gap traced
 --------------------
 ``steps`` read a direction gap of 1.04 degrees at slow_cold and 0.35 at tt (``signoff sim
@@ -644,44 +643,10 @@ their gap.
 Each candidate was tried alone in the deck. The table gives the drift in degrees of code 5 reached from
 below and from above, of code 3 from above, the largest drift of the native codes 4 and 6, and the
 difference of code 5 between the directions at the window.
-=======
-Driver device count
--------------------
-The 36 select drivers held 504 PSP instances, and device loading takes most of the CPU
-time of every whole-circuit run. Two changes take the count to 448.
-
-In ``sel_drv`` the small outb_p, gated by out, and the hold device, gated by dvdd, are now one PMOS,
-release_p, gated by enable. It pulls shift_b up whenever enable is low, which is so in the off state,
-under kill and at power-up with dvdd down. In that last case nothing in the enable gate conducts, and
-the drain junctions of gate_p and kill_p clamp enable to about 0.7 V at most, so release_p keeps at
-least 1 V of gate drive. With enable high it sees only vdda less dvdd and passes 12 uA at
-fast_hot, which outb_n holds at a few millivolts. The driver has 13 MOS instead of 14. Because release_p
-turns on as enable falls, rather than after out has fallen, shift_b rises sooner and out_p fights out_n
-for less time.
-
-The four test lines now use ``test_driver``, with 8 MOS. Their kill was tied to vss and they change only
-at test-mode steps, so the cell has no kill gate and no output inverter. out_b is the shifter's own node,
-pulled down by shift_n and up by release_p as above, and no hold device is needed either.
-
-A driver deck kept out of the tree shows the power-up margin. It holds dvdd at 0 V and starts one driver,
-loaded by a steering switch and a half-size dummy, in the wrong state, with out at vdda and shift_b at
-0 V. Without hold the old driver stays there (tt). With hold it brings shift_b back to 0.9 vdda in 15 to
-27 ns over the three corners, and the new sel_drv does so in 2.5 to 7.6 ns. test_driver also ends with
-out low and out_b at vdda at every corner. Copies of the start-up deck held dvdd and the selects at 0 V
-until 3 us after vdda was up (1 us ramp, slow_cold and fast_hot). While dvdd was down and vdda up, the
-saved steering gates stayed under 0.48 V and every saved out_b within 0.2 mV of vdda, as under the old
-drivers. ref_mission stayed under 0.39 V at slow_cold and 0.11 V at fast_hot (0.48 and 0.10 V before),
-and the reference ended at the same current.
-
-The figures below come from ``signoff sim signoff/privane.toml BENCH --corner CORNER --samples 0``, before
-and after the change, both on the extracted core. The steps figures before at tt are those of the last
-CI run, the rest were run for this note.
->>>>>>> drv2
 
 .. list-table::
    :header-rows: 1
 
-<<<<<<< HEAD
    * - deck
      - code 5 from below
      - code 5 from above
@@ -755,7 +720,42 @@ midpoint code at every corner, in ``cells/pi_core.sp`` and the core's layout or 
 ``cells/privane.sp``. The native codes' carry-over would shrink with a smaller keep-alive, whose effect
 on the glitch and on the idle emitters' level was not checked. Neither ``steps`` at fast_hot, nor
 ``steps`` with the NOR, nor ``rotate`` with either change was run.
-=======
+
+Driver device count
+-------------------
+The 36 select drivers held 504 PSP instances, and device loading takes most of the CPU
+time of every whole-circuit run. Two changes take the count to 448.
+
+In ``sel_drv`` the small outb_p, gated by out, and the hold device, gated by dvdd, are now one PMOS,
+release_p, gated by enable. It pulls shift_b up whenever enable is low, which is so in the off state,
+under kill and at power-up with dvdd down. In that last case nothing in the enable gate conducts, and
+the drain junctions of gate_p and kill_p clamp enable to about 0.7 V at most, so release_p keeps at
+least 1 V of gate drive. With enable high it sees only vdda less dvdd and passes 12 uA at
+fast_hot, which outb_n holds at a few millivolts. The driver has 13 MOS instead of 14. Because release_p
+turns on as enable falls, rather than after out has fallen, shift_b rises sooner and out_p fights out_n
+for less time.
+
+The four test lines now use ``test_driver``, with 8 MOS. Their kill was tied to vss and they change only
+at test-mode steps, so the cell has no kill gate and no output inverter. out_b is the shifter's own node,
+pulled down by shift_n and up by release_p as above, and no hold device is needed either.
+
+A driver deck kept out of the tree shows the power-up margin. It holds dvdd at 0 V and starts one driver,
+loaded by a steering switch and a half-size dummy, in the wrong state, with out at vdda and shift_b at
+0 V. Without hold the old driver stays there (tt). With hold it brings shift_b back to 0.9 vdda in 15 to
+27 ns over the three corners, and the new sel_drv does so in 2.5 to 7.6 ns. test_driver also ends with
+out low and out_b at vdda at every corner. Copies of the start-up deck held dvdd and the selects at 0 V
+until 3 us after vdda was up (1 us ramp, slow_cold and fast_hot). While dvdd was down and vdda up, the
+saved steering gates stayed under 0.48 V and every saved out_b within 0.2 mV of vdda, as under the old
+drivers. ref_mission stayed under 0.39 V at slow_cold and 0.11 V at fast_hot (0.48 and 0.10 V before),
+and the reference ended at the same current.
+
+The figures below come from ``signoff sim signoff/privane.toml BENCH --corner CORNER --samples 0``, before
+and after the change, both on the extracted core. The steps figures before at tt are those of the last
+CI run, the rest were run for this note.
+
+.. list-table::
+   :header-rows: 1
+
    * - figure
      - tt before
      - tt after
@@ -867,4 +867,3 @@ The saving was measured on a copy of the tt rotate deck that stops after five co
 took 5080 and 5097 iterations. Its analysis time varied from 37.2 to 51.9 s for the old deck and from
 33.4 to 45.0 s for the new one, with medians of 40.6 and 39.3 s, so the other load on the machine hid most
 of the expected saving of about a tenth.
->>>>>>> drv2
