@@ -22,7 +22,7 @@ resistive, and the pairs and twins cover all sixteen phases in one stage.
                                              │
  bias: PTAT core ─► master ─► RC filter ─► nbias ─► tails, buffer tail, keep-alives
                                              │
- tm, tsel[3:0] ─► sel_drv ×4 ─► test and mission switches ─► tbus
+ tm, tsel[3:0] ─► test_driver ×4 ─► test and mission switches ─► tbus
 ```
 
 Code c (0 to 31) puts tail A on branch floor(c/2) and tail B on branch ceil(c/2) mod 16. The loop's
