@@ -867,3 +867,53 @@ The saving was measured on a copy of the tt rotate deck that stops after five co
 took 5080 and 5097 iterations. Its analysis time varied from 37.2 to 51.9 s for the old deck and from
 33.4 to 45.0 s for the new one, with medians of 40.6 and 39.3 s, so the other load on the machine hid most
 of the expected saving of about a tenth.
+
+CI run time
+-----------
+The whole CI has to fit 180 CPU minutes. A copy of the tt rotate deck cut to its first five codes
+(7 ns), run alone in ngspice with ``rusage all``, shows where the time goes. Every one of its 1458 steps
+sat at the step limit, Newton took 3.5 iterations a step, and loading the devices took 31.9 of the 38.3 s
+of analysis, against 2.6 s to factor the matrix and 0.8 s to solve it. With the 36 drivers replaced by
+ideal sources the load fell from 6.3 to 1.8 ms an iteration, so the drivers' 504 PSP instances took about
+70 % of it. The extracted core costs nothing that can be measured. The same deck with the schematic core
+took as long, because the extraction adds capacitors, which load cheaply, and no device.
+
+The CPU time that CI counts also depends on how many runs share the machine. Copies of the same deck run
+1, 4, 6 and 8 at a time on the 8 cores took 34.7, 35.9, 44.6 and 43.4 s of CPU each (mean of the copies),
+so a CI run on every core counts about a quarter more CPU than the same runs made one at a time.
+
+Three measures were taken, each recorded in its own note:
+
+.. list-table::
+   :header-rows: 1
+
+   * - measure
+     - saving
+     - note
+   * - rotate at reltol 1e-3 and a 1.4 ns first window, test-bus maximum step from 200 ns to 5 us
+     - 9 to 13 % of rotate, a tt test-bus run from 98 to 43 s
+     - Rotate run time, Test-bus mission currents
+   * - 6 ps step limit in rotate and steps, steps at reltol 1e-3
+     - 11 to 13 % of rotate, about 23 % of steps
+     - Step limit with cubic crossings
+   * - 448 driver MOS in place of 504
+     - 5 % of rotate (three tt runs side by side, 756 against 716 s)
+     - Driver device count
+
+Others were tried and dropped. A longer step limit under truncation control (10 ps, trtol 3) took 41 %
+of the steps out but moved the phases by 0.23 degrees with the common offset removed. The test-bus bench
+at reltol 1e-3 stopped on a time step too small as the buffer tail came back, and tester edges of 1 ns
+in place of 50 ps gave 1335 steps against 1303. Most of its steps fall in the first nanosecond after each
+test-line edge and in the 15 ns ramp of tm through 1 kohm into the kill inputs, which tm_buf shortens.
+
+The rest cannot come from the benches without easing them. A rotate window 0.1 ns shorter saves about
+7 %, but the codes are not final at 1.4 ns while the direction gap stands (Direction gap traced). The
+drivers are one per select line, and the mismatch samples and corners are locked.
+
+The CI run on the three measures took 203 CPU minutes in 28 minutes of wall time (``.ci/run`` on a clean
+clone, ``signoff/privane.toml`` 195.5 and ``signoff/pi_core.toml`` 5.7 CPU minutes), against 273 minutes
+in 37 before them. The summed run times of that run were 119.1 minutes for rotate, 25.0 for steps, 44.5
+for testbus, 5.9 for startup and 0.7 for tailnoise. The budget stays on the pending list.
+The same run holds the committed drivers to every row. Its plain runs read a smallest swing of 403.3,
+343.1 and 513.8 mVpp at tt, slow_cold and fast_hot, and ``steps`` a direction gap of 0.22, 0.92 and
+0.10 degrees, with no edge error.

@@ -41,40 +41,40 @@ with mismatch give the worst of their fixed-seed samples.
 |---|---|---|---|---|
 | rotation_tt: codes stepping 5.6 to 16.9 degrees, 31 to 0 included | 32 codes | 32 | 32 at tt | met |
 | rotation: the same at every corner | 32 codes | 32 | 32 at every corner and sample | met |
-| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.31 (plain), 0.57 (samples) | 0.70 at fast_hot, sample 1 | met |
-| swing: smallest differential swing at the sampler | at least 300 mVpp | 403 | 337 at slow_cold, sample 6 | met |
-| swing_spread: largest over smallest swing | at most 1 dB | 0.03 | 0.09 at slow_cold, sample 5 | met |
-| supply_current: every supply, rotating | at most 12 mA | 6.66 | (tt only) | met |
+| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.32 (plain), 0.70 (samples) | 0.82 at fast_hot, sample 4 | met |
+| swing: smallest differential swing at the sampler | at least 300 mVpp | 403 | 326 at slow_cold, sample 6 | met |
+| swing_spread: largest over smallest swing | at most 1 dB | 0.03 | 0.08 at slow_cold, sample 7 | met |
+| supply_current: every supply, rotating | at most 12 mA | 6.55 | (tt only) | met |
 | tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.3 | 20.5 at fast_hot | met |
 | startup: worst departure from 2 us after vdda reaches 1.71 V to 3 us later, 1 and 100 us ramps | at most 1 % | 0.08 | 0.24 at fast_hot, 100 us ramp | met |
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
-| testbus: worst reading, 16 mismatch samples | at most 3 % | 0.95 | 1.38 at fast_hot, sample 15 | met |
+| testbus: worst reading, 16 mismatch samples | at most 3 % | 0.97 | 1.40 at fast_hot, sample 6 | met |
 | core_phase_error: the core alone, buffer input pair as load (`pi_core.toml`) | at most 4 deg | 0.47 | 0.60 at slow_cold | met |
 | model_agreement | at most 1 deg | | | pending, no model yet |
 | jitter (stretch, gates nothing) | at most 40 fs | | | not measured, no model yet |
-| direction_gap (stretch, held by a project goal of 0.2 deg) | at most 0.2 deg | 0.35 | 1.04 at slow_cold | pending |
+| direction_gap (stretch, held by a project goal of 0.2 deg) | at most 0.2 deg | 0.22 | 0.92 at slow_cold | pending |
 | sequencer_bench, sequencer_setup, sequencer_hold, sequencer_route | | | | pending, no sequencer yet |
 
 Other figures of the same run:
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| native-to-midpoint split (deg) | -0.46 | 0.00 | -0.86 | rotate |
-| duty cycle error at the sampler input, worst code (%) | 1.25 | 1.26 | 1.20 | rotate |
-| duty cycle error, worst mismatch sample (%) | 2.50 (sample 5) | 2.64 (sample 5) | 2.39 (sample 5) | rotate |
+| native-to-midpoint split (deg) | -0.50 | -0.05 | -0.90 | rotate |
+| duty cycle error at the sampler input, worst code (%) | 1.26 | 1.26 | 1.20 | rotate |
+| duty cycle error, worst mismatch sample (%) | 2.07 (sample 4) | 2.11 (sample 4) | 2.09 (sample 5) | rotate |
 | output CM below vddbuf (mV) | 244 | 211 | 309 | rotate |
-| worst forward Vbc, interpolator / buffer / sampler (mV) | 234 / 196 / 131 | 169 / 164 / 113 | 323 / 250 / 131 | rotate |
-| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.06 / 1.97 / 1.82 / 0.81 | 1.63 / 1.56 / 1.69 / 0.68 | 2.86 / 2.72 / 2.11 / 1.09 | rotate |
+| worst forward Vbc, interpolator / buffer / sampler (mV) | 237 / 196 / 133 | 173 / 164 / 115 | 325 / 250 / 132 | rotate |
+| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.06 / 1.97 / 1.73 / 0.80 | 1.63 / 1.56 / 1.58 / 0.67 | 2.86 / 2.72 / 2.04 / 1.06 | rotate |
 | load current dip during a code change (%) | 7.5 | 9.1 | 5.9 | steps |
-| new switch on before the old one is off, at 0.85 vdda (ps) | 253 | 181 | 269 | steps |
-| mission-mode reference current over 16 samples (uA) | 96 to 102 | 76 to 81 | 132 to 140 | testbus |
+| new switch on before the old one is off, at 0.85 vdda (ps) | 258 | 188 | 274 | steps |
+| mission-mode reference current over 16 samples (uA) | 95 to 102 | 76 to 82 | 131 to 141 | testbus |
 
 The duty cycle error is largest at code 0, the first code read after the operating point. At tt it falls
-from 1.25 % there to 0.06 % by code 22, so at the plain corners it mostly shows a slow node settling
+from 1.26 % there to 0.05 % by code 21, so at the plain corners it mostly shows a slow node settling
 from the operating point. Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
-forward Vbc at fast_hot (323 mV against 300 mV), the swing target at slow_cold (343 against 400
-mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at
-cap_bcs (65 against 70 pF). Nor is the CI budget of 180 CPU minutes (273 in the last run). They stand
+forward Vbc at fast_hot (325 mV, 340 mV in sample 7, against 300 mV), the swing target at slow_cold (343,
+326 in sample 6, against 400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at
+cap_bcs (65 against 70 pF). Nor is the CI budget of 180 CPU minutes (203 in the last run). They stand
 on the pending list, and `doc/design_notes.rst` gives their causes.
 
 ## The drawn core
@@ -114,7 +114,7 @@ Both commands build what they need first. The steered core (`pi_core`) is drawn 
 `build/extracted/pi_core.merged.spice`, the netlist that every bench simulates. `make help` lists the
 other targets: one bench at one corner (`make bench BENCH=steps CORNER=slow_cold`), the picture of the
 layout (`make layout-plot`), and the whole sign-off of both configurations (`make signoff`), which took
-37 minutes on 8 cores in the last CI run.
+28 minutes on 8 cores in the last CI run.
 
 ## Layout of the repository
 
