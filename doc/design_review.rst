@@ -30,8 +30,8 @@ names another run.
      - serious
      - A shared level-shift resistor over each pair of load resistors, in the interpolator and the
        buffer.
-     - ``rotate`` prints ``vbc_max_mv``: 234 mV at tt, 169 at slow_cold, 323 at fast_hot (331 in sample
-       4), where the interpolator pairs peak during a code change. Buffer 255 mV and sampler 135 mV at
+     - ``rotate`` prints ``vbc_max_mv``: 237 mV at tt, 173 at slow_cold, 325 at fast_hot (340 in sample
+       7), where the interpolator pairs peak during a code change. Buffer 261 mV and sampler 141 mV at
        worst. The interpolator's peak at fast_hot is open (pending list, design notes).
    * - R3
      - The CPU table of the plan did not add up and left out the planted faults.
@@ -68,13 +68,13 @@ names another run.
      - minor
      - Wide test switches hold each tail's Vds near its mission value. The reference switches cascode
        its output.
-     - ``testbus``, 16 samples a corner: worst 0.95 % at tt, 0.46 % at slow_cold, 1.38 % at fast_hot.
+     - ``testbus``, 16 samples a corner: worst 0.97 % at tt, 0.48 % at slow_cold, 1.40 % at fast_hot.
    * - R9
      - A steering switch conducts only above about 0.85 vdda, so 100 ps of overlap at the pins can
        leave a gap.
      - minor
      - 400 ps of overlap at the pins, and drivers whose new output is up before the old one falls.
-     - ``steps`` prints ``overlap_ps``: 253 ps at tt, 181 at slow_cold, 269 at fast_hot.
+     - ``steps`` prints ``overlap_ps``: 258 ps at tt, 188 at slow_cold, 274 at fast_hot.
    * - R10
      - The output CM is PTAT, so it is not 250 mV below the supply at the temperature extremes.
      - minor
@@ -91,8 +91,8 @@ names another run.
      - serious
      - Each code is held for 1.4 ns, three periods after the old switch is off at slow_cold. The bench
        measures the last two periods and fails the run if they differ by more than 0.5 degrees.
-     - ``rotate`` prints ``settle_deg``: 0.11 deg at tt, 0.14 at slow_cold, 0.03 at fast_hot, and 0.24
-       at worst over the samples (slow_cold, sample 4). The first driver failed this check at tt with
+     - ``rotate`` prints ``settle_deg``: 0.10 deg at tt, 0.12 at slow_cold, 0.07 at fast_hot, and 0.17
+       at worst over the samples (slow_cold, sample 3). The first driver failed this check at tt with
        2.3 degrees (design notes).
    * - S2
      - A reference that never starts passes the start-up row, because the bench compares the current
@@ -111,7 +111,7 @@ names another run.
        its span.
      - ``make extract``: the sixteen phase nets carry 122.0 to 122.6 fF. ``core`` (row
        core_phase_error, extracted core alone): 0.47 deg at tt, 0.60 at slow_cold, 0.29 at fast_hot. ``rotate`` on the extracted core: row
-       phase_error 0.57 deg worst at tt, 0.40 at slow_cold, 0.70 at fast_hot (sample 1 each).
+       phase_error 0.70 deg worst at tt, 0.58 at slow_cold, 0.82 at fast_hot (sample 4 each).
    * - T2
      - The test-bus bench probed the tail devices inside the core, whose names the extraction changes, so
        every run would lose its mission current.
@@ -119,15 +119,16 @@ names another run.
      - No MOS inside the core is probed. npn13G2 names do not survive either, because each side of a
        pair is four parallel instances, so the bench writes an operating-point table of every bipolar in
        mission mode and sums each branch by emitter net from the simulated netlist.
-     - ``testbus`` on the extracted core, 16 samples a corner: row testbus 0.95 % worst at tt, 0.46 % at slow_cold, 1.38 % at fast_hot.
+     - ``testbus`` on the extracted core, 16 samples a corner: row testbus 0.97 % worst at tt, 0.48 % at slow_cold, 1.40 % at fast_hot (sample 6 each).
    * - T3
      - The CPU table priced rotate too low, and the model, sequencer, core configuration and faults were
        still to come, so CI would overrun the 120 minutes of a 2-core machine.
      - serious
-     - rotate cheaper without easing anything (tolerance, first window), the test-bus bench on a longer
-       maximum step, each MOS's extracted fingers merged into one device, and the two configurations run
-       side by side.
-     - The whole CI: 273 CPU minutes, over the 180-minute budget (pending list). The table below.
+     - rotate cheaper without easing anything (tolerance, first window, a 6 ps step limit), steps on the
+       same settings, the test-bus bench on a longer maximum step, each MOS's extracted fingers merged
+       into one device, 448 driver MOS in place of 504, and the two configurations run side by side.
+     - The whole CI: 203 CPU minutes in 28 minutes, over the 180-minute budget (pending list). The table
+       below.
    * - T4
      - The 32 kill inputs load tm with 13 to 18 pF, which a standard cell cannot drive through 1 kohm.
      - serious
@@ -151,8 +152,9 @@ names another run.
      - The dummy gate is driven by an inverter on the driver's output, and rises about 150 ps after the
        old switch is off. The remaining drift is not removed by any driver edge tried (design notes, "Late
        dummy gate").
-     - ``steps`` prints ``direction_gap_deg``: 0.35 deg at tt, 1.04 at slow_cold, 0.11 at fast_hot, against the 0.2 degree goal (pending
-       list). ``rotate`` prints ``settle_deg``: 0.11 deg at tt, 0.14 at slow_cold, 0.03 at fast_hot.
+     - ``steps`` prints ``direction_gap_deg``: 0.22 deg at tt, 0.92 at slow_cold, 0.10 at fast_hot, against the 0.2 degree goal (pending
+       list). ``rotate`` prints ``settle_deg``: 0.10 deg at tt, 0.12 at slow_cold, 0.07 at fast_hot. The remaining gap is traced to
+       the two tail nodes settling apart after a change to a midpoint code (design notes, "Direction gap traced").
 
 CPU time
 --------
@@ -169,26 +171,27 @@ runs, from the times of each run's files, with every core busy, so they are a li
      - longest run, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
-     - 163.7
-     - 7.7
+     - 119.1
+     - 4.9
    * - steps
      - 3
-     - 39.4
-     - 13.5
+     - 25.0
+     - 8.9
    * - testbus
      - 48 samples
-     - 52.7
+     - 44.5
      - 1.4
    * - startup
      - 6
-     - 7.8
-     - 1.6
+     - 5.9
+     - 1.5
    * - tailnoise
      - 3
-     - 0.5
-     - 0.4
+     - 0.7
+     - 0.3
 
-``signoff/privane.toml``, faults included, took 263.4 CPU minutes, and ``signoff/pi_core.toml``
-(DRC, LVS, extraction, three core runs and the layout fault) 8.2. The whole CI took 273
-CPU minutes in 37 minutes, against the 180 CPU-minute budget, which is on the pending list.
-The CI before the core was drawn took 170 CPU minutes on the schematic.
+``signoff/privane.toml``, faults included, took 195.5 CPU minutes, and ``signoff/pi_core.toml``
+(DRC, LVS, extraction, three core runs and the layout fault) 5.7 on two cores. The whole CI took 203
+CPU minutes in 28 minutes, against the 180 CPU-minute budget, which is on the pending list. The CI
+before the three savings of the design notes ("CI run time") took 273 CPU minutes in 37 minutes, and
+the CI before the core was drawn 170 CPU minutes on the schematic.
