@@ -904,7 +904,10 @@ Others were tried and dropped. A longer step limit under truncation control (10 
 of the steps out but moved the phases by 0.23 degrees with the common offset removed. The test-bus bench
 at reltol 1e-3 stopped on a time step too small as the buffer tail came back, and tester edges of 1 ns
 in place of 50 ps gave 1335 steps against 1303. Most of its steps fall in the first nanosecond after each
-test-line edge and in the 15 ns ramp of tm through 1 kohm into the kill inputs, which tm_buf shortens.
+test-line edge and in the 15 ns ramp of tm through 1 kohm into the kill inputs, which tm_buf shortens. Trapezoidal
+integration took a copy of the fast_hot sample 6 test-bus deck from 1088 to 818 steps, but moved its
+readings (tail_b from 1.37 to 1.52 %, ref from 0.008 to 0.034 %), and a truncation tolerance of 20 lost
+the run, so the test-bus deck keeps the gear method at the default tolerance.
 
 The rest cannot come from the benches without easing them. A rotate window 0.1 ns shorter saves about
 7 %, but the codes are not final at 1.4 ns while the direction gap stands (Direction gap traced). The
