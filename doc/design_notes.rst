@@ -875,8 +875,9 @@ The whole CI has to fit 180 CPU minutes. A copy of the tt rotate deck cut to its
 sat at the step limit, Newton took 3.5 iterations a step, and loading the devices took 31.9 of the 38.3 s
 of analysis, against 2.6 s to factor the matrix and 0.8 s to solve it. With the 36 drivers replaced by
 ideal sources the load fell from 6.3 to 1.8 ms an iteration, so the drivers' 504 PSP instances took about
-70 % of it. The extracted core costs nothing that can be measured. The same deck with the schematic core
-took as long, because the extraction adds capacitors, which load cheaply, and no device.
+70 % of it. The extracted core costs nothing that can be measured. Without the operating-point hints and
+under the same machine load, the same deck took 53.6 s of analysis with the extracted core and 61.0 s
+with the schematic core, because the extraction adds capacitors, which load cheaply, and no device.
 
 The CPU time that CI counts also depends on how many runs share the machine. Copies of the same deck run
 1, 4, 6 and 8 at a time on the 8 cores took 34.7, 35.9, 44.6 and 43.4 s of CPU each (mean of the copies),
