@@ -916,7 +916,9 @@ drivers are one per select line, and the mismatch samples and corners are locked
 
 The CI run on the three measures took 203 CPU minutes in 28 minutes of wall time (``.ci/run`` on a clean
 clone, ``signoff/privane.toml`` 195.5 and ``signoff/pi_core.toml`` 5.7 CPU minutes), against 273 minutes
-in 37 before them. The summed run times of that run were 119.1 minutes for rotate, 25.0 for steps, 44.5
+in 37 before them. A second run on a clean clone of the same sources, with only documents changed,
+took 189 CPU minutes in 26 minutes (privane 182.0, pi_core 6.1) with the same figures, so the CPU
+count varies by about 7 % with the machine. The summed run times of that run were 119.1 minutes for rotate, 25.0 for steps, 44.5
 for testbus, 5.9 for startup and 0.7 for tailnoise. The budget stays on the pending list.
 The same run holds the committed drivers to every row. Its plain runs read a smallest swing of 403.3,
 343.1 and 513.8 mVpp at tt, slow_cold and fast_hot, and ``steps`` a direction gap of 0.22, 0.92 and

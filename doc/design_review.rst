@@ -192,6 +192,7 @@ runs, from the times of each run's files, with every core busy, so they are a li
 
 ``signoff/privane.toml``, faults included, took 195.5 CPU minutes, and ``signoff/pi_core.toml``
 (DRC, LVS, extraction, three core runs and the layout fault) 5.7 on two cores. The whole CI took 203
-CPU minutes in 28 minutes, against the 180 CPU-minute budget, which is on the pending list. The CI
+CPU minutes in 28 minutes, and a second run of the same sources 189 in 26, against the 180 CPU-minute
+budget, which is on the pending list. The CI
 before the three savings of the design notes ("CI run time") took 273 CPU minutes in 37 minutes, and
 the CI before the core was drawn 170 CPU minutes on the schematic.

@@ -74,7 +74,7 @@ from 1.26 % there to 0.05 % by code 21, so at the plain corners it mostly shows 
 from the operating point. Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
 forward Vbc at fast_hot (325 mV, 340 mV in sample 7, against 300 mV), the swing target at slow_cold (343,
 326 in sample 6, against 400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at
-cap_bcs (65 against 70 pF). Nor is the CI budget of 180 CPU minutes (203 in the last run). They stand
+cap_bcs (65 against 70 pF). Nor is the CI budget of 180 CPU minutes (203 and 189 in the last two runs). They stand
 on the pending list, and `doc/design_notes.rst` gives their causes.
 
 ## The drawn core
