@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot cosim
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -17,17 +17,17 @@ setup: ## install the Python packages the measurements and tests use
 
 DEMO_RUN := build/signoff/privane.sim.rotate/spec/rotate/tt
 
-demo: setup extract ## run the whole circuit through all 32 codes at tt and print each code's phase
+demo: setup extract cosim ## run the whole circuit through all 32 codes at tt and print each code's phase
 	signoff sim $(CONFIG) rotate --corner tt --samples 0
 	@cat $(DEMO_RUN)/post.log
 
 test: setup ## run the measurement tests
 	$(PYTHON) -m pytest -q tests
 
-bench: setup extract ## run one bench at one corner (make bench BENCH=steps CORNER=slow_cold)
+bench: setup extract cosim ## run one bench at one corner (make bench BENCH=steps CORNER=slow_cold)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup extract ## run the whole sign-off, both configurations, and print what is still pending
+signoff: setup extract cosim ## run the whole sign-off, both configurations, and print what is still pending
 	signoff run $(CONFIG)
 	signoff run signoff/pi_core.toml
 	@echo "Pending:"
@@ -50,3 +50,7 @@ extract: layout ## extract the drawn core and merge each MOS's fingers into buil
 
 layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
+
+cosim: ## compile the sequencer for ngspice's d_cosim into build/rtl/seq_cosim.vvp
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/seq_cosim.vvp -s seq_cosim rtl/seq.sv benches/seq_cosim.sv

@@ -3,6 +3,7 @@
 .include cells/privane.sp
 .include benches/clock_inputs.inc
 .include benches/sampler_load.inc
+.include benches/seq_held.inc
 
 * schedule
 * Code 0 gets the first window, codes 1 to 31 one window each, then code 0 again for the 31 to 0 step.
@@ -17,17 +18,12 @@ vbuf vddbuf 0 {vdd}
 vana vdda 0 {vdd}
 vdig dvdd 0 {dvdd}
 
-* test lines held in mission mode
-vtm drive_tm 0 0
-rtm drive_tm tm 1k
-vtsel0 drive_tsel0 0 0
-rtsel0 drive_tsel0 tsel0 1k
-vtsel1 drive_tsel1 0 0
-rtsel1 drive_tsel1 tsel1 1k
-vtsel2 drive_tsel2 0 0
-rtsel2 drive_tsel2 tsel2 1k
-vtsel3 drive_tsel3 0 0
-rtsel3 drive_tsel3 tsel3 1k
+* sequencer pins in mission mode
+* With test_en low the sequencer's gated outputs are 0 whatever its register holds.
+.param seq_state=0
+rtest_en 0 test_en 1k
+rtck 0 tck 1k
+rtrst_n dvdd trst_n 1k
 
 * test bus, forced as the tester does
 vtbus tbus 0 0.6
@@ -102,7 +98,7 @@ rsel_b15 drive_b15 sel_b15 1k
 xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
-+ tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
++ test_en tck trst_n out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
 
 * operating point hint
 .include benches/op_hint.inc

@@ -2,15 +2,14 @@
 
 .include cells/privane.sp
 .include benches/sampler_load.inc
+.include benches/seq_cosim.inc
 
 * ramp
-* Every supply and input rises together from 0 over ramp_us. The operating point takes the DC
-* values, so it gives the final current in the conducting state at the same corner and supply.
-* The record runs 5.5 us past the moment vdda reaches 1.71 V, so the reference is watched for 3.5 us
-* after its 2 us to settle.
-.param ramp={ramp_us*1u} stop={ramp*1.71/vdd+5.5u}
+* Every supply and input rises together from 0 over ramp_us. The record runs 20 us past the moment
+* vdda reaches 1.71 V. The reference is watched from 2 to 5 us after that moment, and its last
+* microsecond gives the final value.
+.param ramp={ramp_us*1u} stop={ramp*1.71/vdd+20u}
 .param vcm={vdd-0.25} vlow={vcm-0.1} vhigh={vcm+0.1}
-.csparam ramp={ramp}
 
 * supplies
 vpi vddpi 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -71,11 +70,14 @@ rsel_b12 0 sel_b12 1k
 rsel_b13 0 sel_b13 1k
 rsel_b14 0 sel_b14 1k
 rsel_b15 0 sel_b15 1k
-rtm 0 tm 1k
-rtsel0 0 tsel0 1k
-rtsel1 0 tsel1 1k
-rtsel2 0 tsel2 1k
-rtsel3 0 tsel3 1k
+
+* sequencer with its register at ref
+* The loop holds test_en low and trst_n high from the start, so no reset clears the register. The
+* gated outputs keep every driver in mission mode.
+rtest_en 0 test_en 1k
+rtck 0 tck 1k
+vtrst_n drive_trst_n 0 {dvdd}
+rtrst_n drive_trst_n trst_n 1k
 
 * tester on the bus
 vtbus tbus 0 0.6
@@ -84,19 +86,21 @@ vtbus tbus 0 0.6
 xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
-+ tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
++ test_en tck trst_n out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
 
 * operating point hint
 .include benches/op_hint.inc
 
 .save v(vdda) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]
 
-.tran {ramp/2000} {stop} 0 {min(ramp/200, 50n)}
+.model seq_rtl d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/rtl/seq_cosim.vvp" "+preset_ref"]
+.option xtrtol=7
+
+* A step limit of ramp/50 gives the 1 us ramp's figures within 1e-7 % of ramp/200 at tt, at a third
+* of the run time.
+.tran {ramp/2000} {stop} 0 {min(ramp/50, 50n)}
 
 .control
-op
-let reference = @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]
-echo "final $&reference ramp $&ramp" > final.txt
 run
 set wr_singlescale
 set wr_vecnames

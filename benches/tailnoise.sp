@@ -3,6 +3,7 @@
 .include cells/privane.sp
 .include benches/held_inputs.inc
 .include benches/sampler_load.inc
+.include benches/seq_held.inc
 
 * supplies
 vpi vddpi 0 {vdd}
@@ -10,10 +11,14 @@ vbuf vddbuf 0 {vdd}
 vana vdda 0 {vdd}
 vdig dvdd 0 {dvdd}
 
-* tail A on the test bus, tail B on branch 0
-* Every select line of tail A is low and its test switch is on, so its whole output current flows in
-* the tester's source through the test switch, a cascode. The steering switches stay live (tm low),
-* because with every switch killed the operating point does not converge at fast_hot.
+* tail A on the test bus
+* The sequencer sits in its tail_a state, so every steering switch is killed and tail A's whole output
+* current flows in the tester's source through the test switch, a cascode. Its select lines are low and
+* tail B's are on branch 0, as in mission mode before the test.
+.param seq_state=3
+rtest_en drive_on test_en 1k
+rtck 0 tck 1k
+rtrst_n drive_on trst_n 1k
 von drive_on 0 {dvdd}
 rsel_a0 0 sel_a0 1k
 rsel_a1 0 sel_a1 1k
@@ -47,11 +52,6 @@ rsel_b12 0 sel_b12 1k
 rsel_b13 0 sel_b13 1k
 rsel_b14 0 sel_b14 1k
 rsel_b15 0 sel_b15 1k
-rtm 0 tm 1k
-rtsel0 0 tsel0 1k
-rtsel1 drive_on tsel1 1k
-rtsel2 0 tsel2 1k
-rtsel3 0 tsel3 1k
 
 * tester on the bus, and its current as a voltage for .noise
 vtbus tbus 0 dc 0.6 ac 1
@@ -61,7 +61,7 @@ hsense sense 0 vtbus 1
 xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
-+ tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
++ test_en tck trst_n out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
 
 * operating point hint
 .include benches/op_hint.inc

@@ -3,12 +3,16 @@
 .include cells/privane.sp
 .include benches/held_inputs.inc
 .include benches/sampler_load.inc
+.include benches/seq_cosim.inc
 
 * schedule
-* 50 us a step: mission, ref, tail_a, tail_b, buf, mission again. Each reading is taken at the end
-* of its step, after nbias has recovered from the ref step.
-.param step=50u edge=50p
-.csparam step={step}
+* The tester resets the sequencer, raises test_en, which kills the steering switches (idle), and then
+* clocks tck once a step: ref, tail_a, tail_b, buf, idle. It lowers test_en after the idle window. Each
+* reading is taken at the end of its window, 50 us a branch, after nbias has recovered from the ref
+* step. The idle window reads the bus with every branch off.
+.param step=50u idle=10u edge=50p pulse=1u
+.param start={step+idle} stop={5*step+3*idle}
+.csparam step={step} idle={idle}
 
 * supplies
 vpi vddpi 0 {vdd}
@@ -52,17 +56,13 @@ rsel_b13 drive_off sel_b13 1k
 rsel_b14 drive_off sel_b14 1k
 rsel_b15 drive_off sel_b15 1k
 
-* test sequence
-vtm drive_tm 0 pwl(0 0 {step} 0 {step+edge} {dvdd} {5*step} {dvdd} {5*step+edge} 0)
-rtm drive_tm tm 1k
-vtsel0 drive_tsel0 0 pwl(0 0 {step} 0 {step+edge} {dvdd} {2*step} {dvdd} {2*step+edge} 0)
-rtsel0 drive_tsel0 tsel0 1k
-vtsel1 drive_tsel1 0 pwl(0 0 {2*step} 0 {2*step+edge} {dvdd} {3*step} {dvdd} {3*step+edge} 0)
-rtsel1 drive_tsel1 tsel1 1k
-vtsel2 drive_tsel2 0 pwl(0 0 {3*step} 0 {3*step+edge} {dvdd} {4*step} {dvdd} {4*step+edge} 0)
-rtsel2 drive_tsel2 tsel2 1k
-vtsel3 drive_tsel3 0 pwl(0 0 {4*step} 0 {4*step+edge} {dvdd} {5*step} {dvdd} {5*step+edge} 0)
-rtsel3 drive_tsel3 tsel3 1k
+* tester's logic pins
+vtest_en drive_test_en 0 pwl(0 0 {step} 0 {step+edge} {dvdd} {stop-idle} {dvdd} {stop-idle+edge} 0)
+rtest_en drive_test_en test_en 1k
+vtrst_n drive_trst_n 0 pwl(0 0 {pulse} 0 {pulse+edge} {dvdd})
+rtrst_n drive_trst_n trst_n 1k
+vtck drive_tck 0 pulse(0 {dvdd} {start} {edge} {edge} {pulse} {step} 5)
+rtck drive_tck tck 1k
 
 * tester on the bus
 vtbus tbus 0 0.6
@@ -71,23 +71,34 @@ vtbus tbus 0 0.6
 xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_a9 sel_a10 sel_a11 sel_a12 sel_a13 sel_a14 sel_a15
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
-+ tm tsel0 tsel1 tsel2 tsel3 out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
++ test_en tck trst_n out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
 
 * operating point hint
 .include benches/op_hint.inc
 
 .save i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]
 
-.tran 10n {6*step} 0 5u
+* sequencer RTL
+.model seq_rtl d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
+* The A devices would cut trtol to 1 for the whole run, and the logic settles long before each
+* reading. Newton stops at reltol 1e-3, which takes 44 % off the transient and moves no reading by
+* more than 0.0002 % of its branch at tt. KLU found no operating point here.
+.option xtrtol=7 reltol=1e-3
+
+.tran 10n {stop} 0 5u
 
 .control
 * record every bipolar current in mission mode
 * The extraction renumbers the core's parallel devices, so the tails' mission currents are summed
-* by emitter net from this table and the simulated netlist, not probed by name.
-op
-show q : ic ib > mission.txt
+* by emitter net from this table and the simulated netlist, not probed by name. The run pauses for it,
+* because the sequencer's Icarus process serves one analysis only.
+let pause = 0.9 * step
+stop when time > $&pause
 run
-echo "step $&step" > schedule.txt
+show q : ic ib > mission.txt
+delete all
+resume
+echo "step $&step idle $&idle" > schedule.txt
 set wr_singlescale
 set wr_vecnames
 wrdata testbus.dat i(vtbus) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] @n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]

@@ -1,8 +1,8 @@
-"""Reference settling after the supply reaches 1.71 V, against the conducting operating point."""
+"""Reference settling after the supply reaches 1.71 V, against its settled value at the end of the record."""
 
 import numpy as np
 
-from meas.waves import MeasureError, crossings, main, read_table, read_values, sample
+from meas.waves import MeasureError, crossings, main, mean_between, read_table, sample
 
 REFERENCE = "@n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]"
 SUPPLY_READY = 1.71
@@ -11,6 +11,12 @@ HOLD = 3e-6
 
 # A reference below this is taken as the dead state, whatever it settles to.
 MIN_REFERENCE = 10e-6
+
+# The final value is the mean of the record's last microsecond, at least 20 us after vdda reaches
+# 1.71 V, and must agree with the mean of the microsecond 10 us earlier.
+FINAL_SPAN = 1e-6
+FINAL_AFTER = 20e-6
+FINAL_DRIFT_PCT = 0.01
 
 
 def measure_table(table, final):
@@ -25,20 +31,36 @@ def measure_table(table, final):
     if time[-1] < at + HOLD:
         raise MeasureError("the record ends less than 5 us after vdda reaches 1.71 V")
 
-    # take the worst departure from the settle point to the end
-    current = np.concatenate((sample(time, table[REFERENCE], [at]), table[REFERENCE][time > at]))
+    # take the worst departure from the settle point to the end of the hold
+    watched = (time > at) & (time <= at + HOLD)
+    current = np.concatenate((sample(time, table[REFERENCE], [at]), table[REFERENCE][watched]))
     worst = int(np.argmax(np.abs(current - reference)))
-    worst_at = at if worst == 0 else time[time > at][worst - 1]
+    worst_at = at if worst == 0 else time[watched][worst - 1]
     return {"settle_err_pct": 100 * abs(current[worst] - reference) / reference,
             "settle_worst_us": 1e6 * (worst_at - ready[0]),
             "reference_ua": 1e6 * reference,
             "ready_us": 1e6 * ready[0]}
 
 
+def settled_final(table):
+    """The reference's final value from the end of the record, once it has stopped moving."""
+    time = table["time"]
+    ready = crossings(time, table["v(vdda)"] - (SUPPLY_READY - 1e-6), rising=True)
+    if len(ready) == 0:
+        raise MeasureError("vdda never reaches 1.71 V")
+    end = time[-1]
+    if end < ready[0] + FINAL_AFTER:
+        raise MeasureError("the record ends less than 20 us after vdda reaches 1.71 V, before the final value")
+    final = mean_between(time, table[REFERENCE], end - FINAL_SPAN, end)
+    earlier = mean_between(time, table[REFERENCE], end - 10e-6 - FINAL_SPAN, end - 10e-6)
+    if abs(final - earlier) > FINAL_DRIFT_PCT / 100 * abs(final):
+        raise MeasureError(f"the reference still moves {100 * (final - earlier) / final:.3g} % over the last 10 us")
+    return {"final": final}
+
+
 def measure(folder):
-    final = read_values(folder / "final.txt", ("final", "ramp"))
     table = read_table(folder / "startup.dat", ("v(vdda)", REFERENCE))
-    return measure_table(table, final)
+    return measure_table(table, settled_final(table))
 
 
 if __name__ == "__main__":

@@ -14,10 +14,10 @@ COLUMNS = ("i(vtbus)", REFERENCE, BUFFER)
 TAIL_A_EMITTER, TAIL_B_EMITTER, IDLE_EMITTER = "emitter0", "emitter1", "emitter5"
 CORE, CORE_PATH = "pi_core", "q.xdut.xcore."
 
-# branch and the step that puts it on the bus, with the sign of the bus current
-STEPS = (("ref", 1, +1), ("tail_a", 2, -1), ("tail_b", 3, -1), ("buf", 4, -1))
+# branch on the bus in each window of the schedule, with the sign of the bus current
+STEPS = (("ref", +1), ("tail_a", -1), ("tail_b", -1), ("buf", -1))
 
-# readings average the last microsecond of a step
+# readings average the last microsecond of a window
 SETTLED = 1e-6
 
 
@@ -111,22 +111,32 @@ def tail_missions(devices, emitters):
     return {"tail_a": totals[TAIL_A_EMITTER] - keep_alive, "tail_b": totals[TAIL_B_EMITTER] - keep_alive}
 
 
-def step_mean(time, value, step, index):
-    stop = (index + 1) * step
-    return mean_between(time, value, stop - SETTLED, stop - 1e-9)
+def window_ends(schedule):
+    """End of each window: mission, idle (test mode, every branch off), then one step a branch."""
+    step, idle = schedule["step"], schedule["idle"]
+    if not 0 < SETTLED < idle <= step:
+        raise MeasureError(f"a schedule of {step:g} s steps and {idle:g} s idle windows is no test sequence")
+    ends = {"mission": step, "idle": step + idle}
+    for number, (name, _) in enumerate(STEPS, start=1):
+        ends[name] = step + idle + number * step
+    return ends, step + idle + len(STEPS) * step + 2 * idle
+
+
+def window_mean(time, value, end):
+    return mean_between(time, value, end - SETTLED, end - 1e-9)
 
 
 def measure_table(table, schedule, tails):
-    step = schedule["step"]
+    ends, length = window_ends(schedule)
     time = table["time"]
-    if time[-1] < 6 * step - step / 100:
-        raise MeasureError("the record ends before the last step")
-    missions = {"ref": step_mean(time, table[REFERENCE], step, 0),
-                "buf": step_mean(time, table[BUFFER], step, 0), **tails}
+    if time[-1] < length - schedule["step"] / 100:
+        raise MeasureError("the record ends before the sequence returns to mission mode")
+    missions = {"ref": window_mean(time, table[REFERENCE], ends["mission"]),
+                "buf": window_mean(time, table[BUFFER], ends["mission"]), **tails}
     figures, errors = {}, []
-    for name, index, sign in STEPS:
+    for name, sign in STEPS:
         mission = missions[name]
-        reading = sign * step_mean(time, table["i(vtbus)"], step, index)
+        reading = sign * window_mean(time, table["i(vtbus)"], ends[name])
         if not math.isfinite(mission) or mission <= 0:
             raise MeasureError(f"{name} carries no current in mission mode")
         if reading <= 0:
@@ -136,11 +146,12 @@ def measure_table(table, schedule, tails):
         errors.append(error)
         figures[f"{name}_mission_ua"] = 1e6 * mission
     figures["max_error_pct"] = max(errors)
+    figures["idle_ua"] = -1e6 * window_mean(time, table["i(vtbus)"], ends["idle"])
     return figures
 
 
 def measure(folder):
-    schedule = read_values(folder / "schedule.txt", ("step",))
+    schedule = read_values(folder / "schedule.txt", ("step", "idle"))
     table = read_table(folder / "testbus.dat", COLUMNS)
     tails = tail_missions(read_show(folder / "mission.txt"), core_emitters(folder / "cells.spice"))
     return measure_table(table, schedule, tails)

@@ -1,11 +1,10 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas import startup
-from meas.waves import MeasureError, read_values
+from meas.waves import MeasureError, read_table, read_values
 
 CASES = Path(__file__).parent / "cases"
 
@@ -67,11 +66,10 @@ def ringing_peak_pct(amplitude=0.04, decay=3e-6, period=1e-6, hold=3.5e-6):
     return 100 * np.max(np.abs(amplitude * np.exp(-x / decay) * np.sin(2 * np.pi * x / period)))
 
 
-def test_ringing_through_the_final_value_fails(tmp_path):
+def test_ringing_through_the_final_value_fails():
     # The reference crosses its final value exactly 2 us after vdda reaches 1.71 V, and rings 4 % about it.
-    shutil.copy(CASES / "startup_ringing.dat", tmp_path / "startup.dat")
-    shutil.copy(CASES / "final_ringing.txt", tmp_path / "final.txt")
-    figures = startup.measure(tmp_path)
+    table = read_table(CASES / "startup_ringing.dat", ("v(vdda)", startup.REFERENCE))
+    figures = startup.measure_table(table, read_values(CASES / "final_ringing.txt"))
     assert figures["settle_err_pct"] == pytest.approx(ringing_peak_pct(), rel=0.01)
     assert figures["settle_err_pct"] > 1
     assert figures["settle_worst_us"] == pytest.approx(2.24, abs=0.02)
@@ -82,13 +80,21 @@ def test_worst_departure_in_either_order(late):
     table = record(1e-6, 0.1e-6)
     time = table["time"]
     # a 3 % dip and a 1.5 % bump, one early in the interval and one late
-    early_time, late_time = 3.2e-6, 6.0e-6
+    early_time, late_time = 3.2e-6, 5.9e-6
     big, small = (late_time, early_time) if late else (early_time, late_time)
     table[startup.REFERENCE] = table[startup.REFERENCE] * (1 - 0.03 * (np.abs(time - big) < 20e-9)
                                                           + 0.015 * (np.abs(time - small) < 20e-9))
     figures = startup.measure_table(table, {"final": 100e-6, "ramp": 1e-6})
     assert figures["settle_err_pct"] == pytest.approx(3.0, rel=1e-3)
     assert figures["settle_worst_us"] == pytest.approx(1e6 * big - 0.95, abs=0.03)
+
+
+def test_disturbance_after_the_hold_is_not_counted():
+    table = long_record()
+    time = table["time"]
+    table[startup.REFERENCE] = table[startup.REFERENCE] * (1 - 0.2 * (np.abs(time - 7e-6) < 20e-9))
+    figures = startup.measure_table(table, startup.settled_final(table))
+    assert figures["settle_err_pct"] < 1e-3
 
 
 def test_disturbance_before_the_settle_point_is_not_counted():
@@ -103,9 +109,50 @@ def test_garbled_record_fails(tmp_path):
     lines = (CASES / "startup_ringing.dat").read_text().splitlines()
     lines[300] = lines[300].split()[0] + " 1.8 timestep"
     (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
-    shutil.copy(CASES / "final_ringing.txt", tmp_path / "final.txt")
     with pytest.raises(MeasureError, match="not a number"):
         startup.measure(tmp_path)
+
+
+def long_record(settle=0.1e-6, drift=0.0, final=100e-6):
+    """A 1 us ramp and 20 us past 1.71 V; drift is a linear rise over the last 15 us, as a fraction."""
+    table = record(1e-6, settle, final=final, stop=0.95e-6 + 20e-6)
+    time = table["time"]
+    table[startup.REFERENCE] = table[startup.REFERENCE] * (1 + drift * np.clip((time - time[-1]) / 15e-6 + 1, 0, 1))
+    return table
+
+
+def test_final_value_from_the_end_of_the_record():
+    assert startup.settled_final(long_record())["final"] == pytest.approx(100e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("drift, fails", [(1e-5, False), (1e-3, True), (-1e-3, True)])
+def test_final_value_that_still_moves_fails(drift, fails):
+    if fails:
+        with pytest.raises(MeasureError, match="still moves"):
+            startup.settled_final(long_record(drift=drift))
+    else:
+        startup.settled_final(long_record(drift=drift))
+
+
+def test_final_value_needs_20_us_after_the_supply():
+    with pytest.raises(MeasureError, match="20 us"):
+        startup.settled_final(record(1e-6, 0.1e-6))
+
+
+def test_whole_record_against_its_own_final_value(tmp_path):
+    table = long_record(settle=1e-6)
+    lines = [" time v(vdda) " + startup.REFERENCE]
+    lines += [f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(table["time"], table["v(vdda)"], table[startup.REFERENCE])]
+    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    figures = startup.measure(tmp_path)
+    # ready at 0.95 us, read at 2.95 us, 1 us time constant
+    assert figures["settle_err_pct"] == pytest.approx(100 * np.exp(-2.95), rel=1e-3)
+
+
+def test_dead_reference_at_the_end_fails(tmp_path):
+    table = long_record(final=1e-9)
+    with pytest.raises(MeasureError, match="conducting"):
+        startup.measure_table(table, startup.settled_final(table))
 
 
 def test_missing_run_files_fail(tmp_path):

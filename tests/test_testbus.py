@@ -8,18 +8,25 @@ from meas.waves import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 STEP = 50e-6
+IDLE = 10e-6
+SCHEDULE = {"step": STEP, "idle": IDLE}
 MISSION = {"ref": 100e-6, "tail_a": 1.0e-3, "tail_b": 1.01e-3, "buf": 2.0e-3}
 TAILS = {"tail_a": MISSION["tail_a"], "tail_b": MISSION["tail_b"]}
 
 
-def record(readings):
-    """Mission currents throughout, and the bus carrying the given reading in each test step."""
-    time = np.linspace(0, 6 * STEP, 6001)
-    # a step holds its value up to and including its last sample
-    step = np.clip(np.ceil(time / STEP) - 1, 0, 5).astype(int)
+def record(readings, idle_current=0.0):
+    """Mission currents throughout, and the bus carrying the given reading in each test step.
+
+    Windows: mission, idle, then steps 1 to 4 (ref, tail_a, tail_b, buf), idle and mission again.
+    """
+    bounds = np.cumsum([0, STEP, IDLE, STEP, STEP, STEP, STEP, IDLE, IDLE])
+    time = np.linspace(0, bounds[-1], 28001)
+    # a window holds its value up to and including its last sample
+    window = np.clip(np.searchsorted(bounds * (1 + 1e-9), time, side="left") - 1, 0, len(bounds) - 2)
     bus = np.zeros_like(time)
+    bus[window == 1] = -idle_current
     for index, value in readings.items():
-        bus[step == index] = value
+        bus[window == index + 1] = value
     return {"time": time, "i(vtbus)": bus,
             testbus.REFERENCE: np.full_like(time, MISSION["ref"]),
             testbus.BUFFER: np.full_like(time, MISSION["buf"])}
@@ -30,7 +37,7 @@ def exact():
 
 
 def test_exact_readings():
-    figures = testbus.measure_table(record(exact()), {"step": STEP}, TAILS)
+    figures = testbus.measure_table(record(exact()), SCHEDULE, TAILS)
     assert figures["max_error_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["ref_mission_ua"] == pytest.approx(100)
 
@@ -38,7 +45,7 @@ def test_exact_readings():
 def test_swapped_tails_read_wrong():
     readings = exact()
     readings[2], readings[3] = -1.01e-3, -1.0e-3
-    figures = testbus.measure_table(record(readings), {"step": STEP}, TAILS)
+    figures = testbus.measure_table(record(readings), SCHEDULE, TAILS)
     assert figures["tail_a_error_pct"] == pytest.approx(1.0, rel=1e-6)
     assert figures["tail_b_error_pct"] == pytest.approx(100 / 101, rel=1e-6)
 
@@ -49,14 +56,14 @@ def test_worst_branch(step, value, expected):
     readings[step] = value
     other = 3 if step != 3 else 2
     readings[other] = readings[other] * 1.01
-    figures = testbus.measure_table(record(readings), {"step": STEP}, TAILS)
+    figures = testbus.measure_table(record(readings), SCHEDULE, TAILS)
     assert figures["max_error_pct"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_reading_of_half_the_current():
     readings = exact()
     readings[2] = -0.5e-3
-    figures = testbus.measure_table(record(readings), {"step": STEP}, TAILS)
+    figures = testbus.measure_table(record(readings), SCHEDULE, TAILS)
     assert figures["tail_a_error_pct"] == pytest.approx(50)
 
 
@@ -64,19 +71,31 @@ def test_wrong_sign_fails():
     readings = exact()
     readings[1] = -100e-6
     with pytest.raises(MeasureError, match="wrong sign"):
-        testbus.measure_table(record(readings), {"step": STEP}, TAILS)
+        testbus.measure_table(record(readings), SCHEDULE, TAILS)
 
 
 def test_dead_branch_fails():
     with pytest.raises(MeasureError, match="no current"):
-        testbus.measure_table(record(exact()), {"step": STEP}, {"tail_a": 1.0e-3, "tail_b": 0.0})
+        testbus.measure_table(record(exact()), SCHEDULE, {"tail_a": 1.0e-3, "tail_b": 0.0})
 
 
 def test_short_record_fails():
     table = record(exact())
-    keep = table["time"] < 4 * STEP
+    keep = table["time"] < 5 * STEP
     with pytest.raises(MeasureError):
-        testbus.measure_table({name: value[keep] for name, value in table.items()}, {"step": STEP}, TAILS)
+        testbus.measure_table({name: value[keep] for name, value in table.items()}, SCHEDULE, TAILS)
+
+
+def test_idle_reads_the_leakage():
+    figures = testbus.measure_table(record(exact(), idle_current=2e-9), SCHEDULE, TAILS)
+    assert figures["idle_ua"] == pytest.approx(2e-3)
+    assert figures["max_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("schedule", [{"step": STEP, "idle": 0.5e-6}, {"step": STEP, "idle": 2 * STEP}])
+def test_schedule_that_is_no_sequence_fails(schedule):
+    with pytest.raises(MeasureError, match="no test sequence"):
+        testbus.measure_table(record(exact()), schedule, TAILS)
 
 
 def test_missing_run_files_fail(tmp_path):

@@ -1,0 +1,29 @@
+* Test-mode kill buffer
+.subckt tm_buf tm kill mission dvdd vss
+
+* input stage
+xin_n tm_b tm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ with in_p about 12 fF on tm
+xin_p tm_b tm dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as in_n
+
+* taper
+xtaper1_n tm_1 tm_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u        $ fanout about 5
+xtaper1_p tm_1 tm_b dvdd dvdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u    $ as taper1_n
+xtaper2_n tm_2 tm_1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u         $ fanout about 5
+xtaper2_p tm_2 tm_1 dvdd dvdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u     $ as taper2_n
+
+* kill line
+* Drives the 32 kill_n gates, about 4 pF with wire, and the mission stage.
+xkill_n kill tm_2 vss vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u       $ kill falls in 100 ps at slow_cold
+xkill_p kill tm_2 dvdd dvdd sg13_lv_pmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u     $ kill rises in 150 ps at slow_cold
+
+* mission rail
+* The rail supplies every gate_p and holds every outb_n gate, about 10 pF of gate, so it is driven as
+* a supply. It follows kill, so the drivers are held low before their enable path opens.
+xmission_n mission kill vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u         $ rail down within 0.5 ns
+xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u     $ a few ohms, so an enable edge droops the rail under 30 mV
+
+* wire load
+cw_tm_b tm_b vss 2f   $ 20 um of metal1
+cw_tm_1 tm_1 vss 3f   $ 30 um of metal1
+cw_tm_2 tm_2 vss 5f   $ 50 um of metal1 along the kill fingers
+.ends tm_buf
