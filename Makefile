@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot seq flow
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -50,3 +50,9 @@ extract: layout ## extract the drawn core and merge each MOS's fingers into buil
 
 layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
+
+seq: ## run the sequencer's Icarus bench against its reference model and print the failure count
+	sh tests/seq/run.sh
+
+flow: ## place and route the sequencer with the stock OpenROAD flow in build/flow and print its slack and violations
+	sh flow/run.sh
