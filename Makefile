@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot cosim
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot cosim seq flow
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -54,3 +54,9 @@ layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 cosim: ## compile the sequencer for ngspice's d_cosim into build/rtl/seq_cosim.vvp
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/seq_cosim.vvp -s seq_cosim rtl/seq.sv benches/seq_cosim.sv
+
+seq: ## run the sequencer's Icarus bench against its reference model and print the failure count
+	sh tests/seq/run.sh
+
+flow: ## place and route the sequencer with the stock OpenROAD flow in build/flow and print its slack and violations
+	sh flow/run.sh

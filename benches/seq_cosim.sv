@@ -23,8 +23,8 @@ module seq_cosim (
     // load the register with ref (+preset_ref), as a power-up without reset may leave it
     initial begin
         if ($test$plusargs("preset_ref")) begin
-            core.state  = core.REF;
-            core.tsel_q = 4'b0001;
+            core.state = core.REF;
+            $display("seq_cosim: register preset to ref");
         end
     end
 endmodule
