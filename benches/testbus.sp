@@ -85,7 +85,9 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * more than 0.0002 % of its branch at tt. KLU found no operating point here.
 .option xtrtol=7 reltol=1e-3
 
-.tran 10n {stop} 0 5u
+* A 1 us step limit: with 5 us the step that meets the kill edge stopped at fast_hot with a time
+* step too small.
+.tran 10n {stop} 0 1u
 
 .control
 * record every bipolar current in mission mode

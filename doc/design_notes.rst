@@ -923,3 +923,87 @@ for testbus, 5.9 for startup and 0.7 for tailnoise. The budget stays on the pend
 The same run holds the committed drivers to every row. Its plain runs read a smallest swing of 403.3,
 343.1 and 513.8 mVpp at tt, slow_cold and fast_hot, and ``steps`` a direction gap of 0.22, 0.92 and
 0.10 degrees, with no edge error.
+
+Test-mode drive
+---------------
+The 32 kill inputs loaded ``tm`` with about 13 pF of thin-oxide gate. Driven through 1 kohm, as the
+sequencer's output cell would drive it, the kill took about 15 ns to act, and while ``tm`` sat between
+the rails every driver drew current from vdda and dvdd. ``tm_buf`` now drives the kill line, and a
+second output of it, the mission rail, sits at dvdd in mission mode and at 0 V in test mode. The rail
+is the source of each driver's ``gate_p`` and the gate of its ``outb_n``, so the series kill PMOS
+(200 um) and the pull-down that held its drain (``mid_n``) left every ``sel_drv``, and the kill line
+now sees only the 48 um ``kill_n`` gate of each driver, about 4 pF with wire. The drivers went from 448
+to 384 MOS, and ``tm_buf`` adds 10. The rail follows the kill line, so a driver is held low before its
+enable path opens, and about 10 pF of ``outb_n`` gate on the rail holds it within a few tens of mV
+while an enable node charges.
+
+The ``testmode`` bench enters and leaves test mode in the middle of a rotation (codes 0 to 3 stepping,
+then ``test_en`` high for 7 ns with ``tck`` held low). The figures below come from ``signoff sim
+signoff/privane.toml testmode --corner CORNER --samples 0`` on the extracted core. The supply current is
+the mean of every supply over the 2 ns after the ``test_en`` edge, and its peak is the largest mean over
+one clock period in the same span. Most of that peak is the charge of the kill line, about 5 pC from
+dvdd, and the output stages of the two drivers that were on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - kill rise, 10 to 90 % (ps)
+     - 99.6
+     - 131.9
+     - 81.0
+   * - kill fall (ps)
+     - 71.8
+     - 93.4
+     - 67.0
+   * - test_en rising to the kill line at 10 % (ps)
+     - 391
+     - 489
+     - 342
+   * - supply current after entry, mean over 2 ns / largest period (mA)
+     - 9.6 / 42.4
+     - 8.3 / 29.5
+     - 11.7 / 53.6
+   * - supply current after exit, mean over 2 ns / largest period (mA)
+     - 7.8 / 18.2
+     - 6.3 / 12.4
+     - 10.1 / 25.5
+   * - test_en falling to the first correct output edge (ns)
+     - 2.16
+     - 1.77
+     - 1.76
+
+Side by side on the same machine, a plain tt rotate run took 209 s with the old drivers and 188 s with
+these. The same run reads the same phases, swing and supply current to four digits, and ``steps`` at
+slow_cold reads no edge error, a load dip of 9.1 %, 197 ps of overlap (188 before) and a direction gap
+of 0.89 degrees (0.92 before).
+
+Sequencer in the loop
+---------------------
+``testbus``, ``startup`` and ``testmode`` run the sequencer's RTL in Icarus through ngspice's
+``d_cosim``, and the other benches hold its outputs in one state (``benches/seq_held.inc``). Four
+traps were met on the way.
+
+- The Icarus process serves one analysis only. An operating point before the transient leaves the logic
+  dead for the transient, and one after it warns of a port count of 0, which voids the run. The test-bus
+  bench now pauses its transient in mission mode to record the bipolar currents, and the start-up bench
+  takes the final reference current from the last microsecond of a record that runs 20 us past 1.71 V,
+  checked against the microsecond 10 us earlier (within 0.01 %). At tt the reference read 99.979 uA
+  both ways, and the row 0.0006 and 0.080 % for the 1 and 100 us ramps, as before.
+- In an operating point or ``.noise`` the model's outputs stay at 0, so ``tailnoise`` holds the
+  sequencer's outputs in the tail_a state. Every steering switch is then killed, and the operating point
+  now converges at every corner (13.4, 16.2 and 20.5 pA/rtHz at slow_cold, tt and fast_hot, the same as
+  with the steering switches live).
+- ``d_cosim`` passes its port vectors most significant bit first, and delays every output by 1 ns unless
+  told otherwise. The wrapper ``benches/seq_cosim.sv`` maps the pins, and each deck gives 150 ps, about a
+  flip-flop's clock-to-output delay.
+- Any XSPICE device cuts trtol from 7 to 1 for the whole transient. The test-bus deck sets it back with
+  ``xtrtol``, and its readings at tt moved by less than 0.0002 % of a branch.
+
+The test-bus deck also runs at reltol 1e-3, which took 44 % off its transient at tt (2352 against 4343
+Newton iterations) and moved no reading by more than 0.0002 % of its branch. With the kill now acting
+in 100 ps, its plain run at fast_hot stopped on a time step too small at the kill edge, at reltol 1e-4
+as well as 1e-3. A step limit of 1 us in place of 5 us lets it through, at 2892 iterations at tt.

@@ -81,11 +81,15 @@ def measure_table(table, schedule):
 
     reference = table["v(xphase0.src_p)"] - table["v(xphase0.src_n)"]
     output = table["v(out_p)"] - table["v(out_n)"]
-    return {"kill_rise_ps": 1e12 * rise,
+    entry_current = mean_between(time, supply, entered[0], entered[0] + WATCH)
+    exit_current = mean_between(time, supply, left[0], left[0] + WATCH)
+    return {"kill_edge_ps": 1e12 * max(rise, fall),
+            "idd_test_ma": 1e3 * max(entry_current, exit_current),
+            "kill_rise_ps": 1e12 * rise,
             "kill_fall_ps": 1e12 * fall,
             "kill_delay_ps": 1e12 * (rise_start - entered[0]),
-            "idd_entry_ma": 1e3 * mean_between(time, supply, entered[0], entered[0] + WATCH),
-            "idd_exit_ma": 1e3 * mean_between(time, supply, left[0], left[0] + WATCH),
+            "idd_entry_ma": 1e3 * entry_current,
+            "idd_exit_ma": 1e3 * exit_current,
             "idd_entry_peak_ma": 1e3 * float(np.max(current[around_entry])),
             "idd_exit_peak_ma": 1e3 * float(np.max(current[around_exit])),
             "idd_mission_ma": 1e3 * float(np.mean(current[mission])),

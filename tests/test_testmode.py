@@ -44,6 +44,7 @@ def test_slow_edge_in_either_direction(rise, fall):
     figures = testmode.measure_table(record(kill_rise=rise, kill_fall=fall), SCHEDULE)
     assert figures["kill_rise_ps"] == pytest.approx(1e12 * rise, rel=0.02)
     assert figures["kill_fall_ps"] == pytest.approx(1e12 * fall, rel=0.02)
+    assert figures["kill_edge_ps"] == pytest.approx(300, rel=0.02)
 
 
 def test_entry_current_over_two_ns_and_one_period():
@@ -54,6 +55,17 @@ def test_entry_current_over_two_ns_and_one_period():
     assert figures["idd_mission_ma"] == pytest.approx(6.0, rel=1e-3)
     assert figures["idd_exit_ma"] == pytest.approx(6.0, rel=1e-3)
     assert figures["idd_exit_peak_ma"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_larger_of_entry_and_exit_current():
+    table = record(entry_ma=6.0)
+    time = table["time"]
+    table["i(vdig)"] = -4e-3 * ((time > LEAVE + 0.5e-9) & (time < LEAVE + 1.0e-9))
+    figures = testmode.measure_table(table, SCHEDULE)
+    assert figures["idd_test_ma"] == pytest.approx(6.0 + 4.0 * 0.5 / 2, rel=1e-3)
+    assert figures["idd_test_ma"] == pytest.approx(figures["idd_exit_ma"])
+    figures = testmode.measure_table(record(entry_ma=10.0), SCHEDULE)
+    assert figures["idd_test_ma"] == pytest.approx(figures["idd_entry_ma"])
 
 
 def test_recovery_to_the_first_correct_edge():
