@@ -81,12 +81,11 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * sequencer RTL
 .model seq_rtl d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
 * The A devices would cut trtol to 1 for the whole run, and the logic settles long before each
-* reading. Newton stops at reltol 1e-3, which takes 44 % off the transient and moves no reading by
-* more than 0.0002 % of its branch at tt. KLU found no operating point here.
-.option xtrtol=7 reltol=1e-3
+* reading. Keep reltol at 1e-4: at 1e-3 and 3e-4 a fast_hot sample stopped on a time step too small
+* as the buffer tail came back.
+.option xtrtol=7
 
-* A 1 us step limit: with 5 us the step that meets the kill edge stopped at fast_hot with a time
-* step too small.
+* With a 5 us step limit the step that met the kill edge stopped at fast_hot on a time step too small.
 .tran 10n {stop} 0 1u
 
 .control

@@ -1003,7 +1003,9 @@ traps were met on the way.
 - Any XSPICE device cuts trtol from 7 to 1 for the whole transient. The test-bus deck sets it back with
   ``xtrtol``, and its readings at tt moved by less than 0.0002 % of a branch.
 
-The test-bus deck also runs at reltol 1e-3, which took 44 % off its transient at tt (2352 against 4343
-Newton iterations) and moved no reading by more than 0.0002 % of its branch. With the kill now acting
-in 100 ps, its plain run at fast_hot stopped on a time step too small at the kill edge, at reltol 1e-4
-as well as 1e-3. A step limit of 1 us in place of 5 us lets it through, at 2892 iterations at tt.
+With the kill now acting in 100 ps, the plain test-bus run at fast_hot stopped on a time step too small
+at the kill edge, at reltol 1e-4 as well as 1e-3. A step limit of 1 us in place of 5 us lets it
+through. Reltol 1e-3 would have taken 44 % off the transient at tt (2352 against 4343 Newton
+iterations) and moved no reading by more than 0.0002 % of its branch, but sample 15 at fast_hot then
+stopped on a time step too small as the buffer tail came back on, at 1e-3 and at 3e-4 alike, so the deck
+keeps reltol 1e-4 (4670 iterations in that sample).

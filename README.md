@@ -18,11 +18,12 @@ resistive, and the pairs and twins cover all sixteen phases in one stage.
  8 CML phases     16 steered pairs,          │
                   2 unit tails, 34 switches  │
  sel_a[15:0] ─►  sel_drv ×32 ──► switch gates
- sel_b[15:0] ─►  (dvdd to vdda, killed by tm)
+ sel_b[15:0] ─►  (dvdd to vdda) ◄── kill, mission rail ◄── tm_buf ◄── tm ◄─┐
+                                                                         seq ◄── test_en, tck, trst_n
+                      test and mission switches ◄── test_driver ×4 ◄── tsel[3:0] ◄─┘
+                      (reference, tails, buffer) ──► tbus
                                              │
  bias: PTAT core ─► master ─► RC filter ─► nbias ─► tails, buffer tail, keep-alives
-                                             │
- tm, tsel[3:0] ─► test_driver ×4 ─► test and mission switches ─► tbus
 ```
 
 Code c (0 to 31) puts tail A on branch floor(c/2) and tail B on branch ceil(c/2) mod 16. The loop's
