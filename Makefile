@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot model-yield model-jitter
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -50,3 +50,13 @@ extract: layout ## extract the drawn core and merge each MOS's fingers into buil
 
 layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
+
+MODEL_DRAWS ?= 100000
+
+model-yield: setup extract ## phase-error yield of the model over mismatch draws, from its bench at every corner
+	signoff sim $(CONFIG) model --samples 0 -j 2 --out build/model
+	$(PYTHON) -m model.mismatch build/model/spec/model/tt build/model/spec/model/slow_cold build/model/spec/model/fast_hot --draws $(MODEL_DRAWS) --seed 1 --table build/model/yield.csv
+
+model-jitter: setup extract ## jitter spectrum of the model at tt, drawn into doc/model_jitter.png
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out build/model-jitter
+	$(PYTHON) -m model.spectrum build/model-jitter/spec/model/tt doc/model_jitter.png --title "signoff sim signoff/privane.toml model --corner tt --samples 0"
