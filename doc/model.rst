@@ -199,10 +199,15 @@ filters ``nbias`` a little, so the fault is caught at one corner of three.
      - under the patch
    * - reference's share of the tail noise at 1 MHz (pA/rtHz)
      - 10.4
-     - see below
+     - 58.3
    * - ``jitter_reference_fs``
      - 0.013
-     - see below
+     - 0.076
    * - ``jitter_fs``
-     - 10.7
-     - see below
+     - 10.74
+     - 10.82
+
+The model figures under the patch come from the model bench run by hand on the patched copy
+(``signoff sim signoff/privane.toml model --corner tt --samples 0 -j 1``). The reference's jitter
+rises about six times, but ``jitter_fs`` moves by only 0.08 fs, because the reference's noise is common
+to every tail and the load's noise sets the total.
