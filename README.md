@@ -95,8 +95,10 @@ and one row of its own, the worst phase error over the 32 codes with the buffer'
 
 ## Commands
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
-project's sign-off tool. `signoff` judges every row of the specification. Its last line is the verdict,
+You need ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13, the IHP SG13G2
+kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, Magic, Netgen,
+KLayout's Python module under `$PYTHON_EXE`, Python 3 with pip, and `signoff`, the project's sign-off
+tool. `signoff` judges every row of the specification. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 in `signoff/pending`.
 
@@ -122,9 +124,12 @@ layout (`make layout-plot`), and the whole sign-off of both configurations (`mak
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `privane` |
+| `rtl/` | the test-bus sequencer in SystemVerilog |
+| `flow/` | the stock OpenROAD flow script for the sequencer |
 | `layout/` | the core's device cells, its Magic floorplan script, the finger merge and the layout picture |
-| `benches/` | ngspice decks, one bench a file, and their shared stimuli and loads |
+| `benches/` | ngspice decks, one bench a file, their shared stimuli and loads, and the sequencer's co-simulation wrapper |
 | `meas/` | the measurements that turn bench results into figures |
-| `tests/` | tests of the measurements, their cases and the planted faults |
+| `model/` | the phase and noise model fed by the block runs of the `model` bench |
+| `tests/` | tests of the measurements and the model, the sequencer's Icarus bench, test cases and the planted faults |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes and the layout picture |
+| `doc/` | the datasheet, the model's record, the design review table, the design notes and the plots |
