@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot
+.PHONY: help setup demo test bench signoff crossed lock layout extract layout-plot
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -32,6 +32,23 @@ signoff: setup extract ## run the whole sign-off, both configurations, and print
 	signoff run signoff/pi_core.toml
 	@echo "Pending:"
 	@cat signoff/pending
+
+CROSSED := records/crossed.toml
+CROSSED_CORNERS ?= slow_cold_bcs fast_hot_low fast_hot_wcs slow_hot_low slow_cold_high fast_cold_high
+CROSSED_BENCHES ?= core startup tailnoise steps testbus rotate
+
+crossed: setup extract ## run each block's shortest bench once at the crossed corners, outside CI (about 100 CPU minutes)
+	@mkdir -p build/crossed
+	@status=0; \
+	for corner in $(CROSSED_CORNERS); do \
+		for bench in $(CROSSED_BENCHES); do \
+			echo "== $$bench at $$corner"; \
+			signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 -j 1 --out build/crossed/$${corner}_$$bench \
+				> build/crossed/$${corner}_$$bench.log 2>&1 || { echo "run failed"; status=1; }; \
+			grep "^row " build/crossed/$${corner}_$$bench.log; \
+		done; \
+	done; \
+	exit $$status
 
 lock: ## compare the locked limits with their copy
 	signoff lock

@@ -923,3 +923,303 @@ for testbus, 5.9 for startup and 0.7 for tailnoise. The budget stays on the pend
 The same run holds the committed drivers to every row. Its plain runs read a smallest swing of 403.3,
 343.1 and 513.8 mVpp at tt, slow_cold and fast_hot, and ``steps`` a direction gap of 0.22, 0.92 and
 0.10 degrees, with no edge error.
+
+Crossed corners
+---------------
+The three locked corners pair slow transistors with the cold end, low supply and weak passives, and
+fast transistors with the hot end, high supply and strong passives. The specification's ranges also
+hold the crossings of those extremes, so each block's shortest bench was run once, without mismatch
+samples, at the six crossings below. They are kept out of CI in ``records/crossed.toml``, which includes
+``signoff/privane.toml`` and adds the corners, the core bench and three rows. The locked phase-error and
+test-bus rows are judged only with their mismatch samples, and the core's row lives in
+``signoff/pi_core.toml``, so the record holds the same figures to the same limits at the crossed corners
+in rows of its own. You rerun the whole set with ``make crossed``, which writes each run to
+``build/crossed/CORNER_BENCH`` and prints its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdda (V)
+     - temperature (C)
+     - res, cap, hbt
+     - dvdd (V)
+     - what it loads
+   * - slow_cold_bcs
+     - ss
+     - 1.71
+     - -10
+     - bcs
+     - 1.08
+     - slow transistors against strong passives
+   * - fast_hot_low
+     - ff
+     - 1.71
+     - 100
+     - bcs
+     - 1.08
+     - the largest currents on the lowest supply
+   * - fast_hot_wcs
+     - ff
+     - 1.89
+     - 100
+     - wcs
+     - 1.32
+     - fast transistors against weak passives
+   * - slow_hot_low
+     - ss
+     - 1.71
+     - 100
+     - wcs
+     - 1.08
+     - the largest I*R drop with the least headroom
+   * - slow_cold_high
+     - ss
+     - 1.89
+     - -10
+     - wcs
+     - 1.08
+     - the hardest level shift, 1.08 V logic into 1.89 V drivers
+   * - fast_cold_high
+     - ff
+     - 1.89
+     - -10
+     - bcs
+     - 1.32
+     - fast transistors in the cold at the high supply
+
+Each figure comes from ``signoff sim records/crossed.toml BENCH --corner CORNER --samples 0 -j 1``, one
+run folder for each bench and corner, on the extracted core (``make layout extract``) with the other
+blocks as schematics. ``startup`` runs both ramps in one call. The 36 runs took 97 CPU minutes, two at a
+time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (bench)
+     - limit
+     - slow_cold_bcs
+     - fast_hot_low
+     - fast_hot_wcs
+     - slow_hot_low
+     - slow_cold_high
+     - fast_cold_high
+   * - core phase error, deg (core)
+     - at most 4
+     - 0.31
+     - 0.34
+     - 0.53
+     - 0.27
+     - 0.57
+     - 0.48
+   * - rotation, codes (rotate)
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - phase error, plain run, deg (rotate)
+     - at most 4
+     - 0.10
+     - 0.50
+     - 0.57
+     - 0.50
+     - 0.09
+     - 0.21
+   * - smallest swing, mVpp (rotate)
+     - at least 300
+     - 346.9
+     - 506.3
+     - 496.9
+     - 475.8
+     - 347.2
+     - 359.5
+   * - swing spread, dB (rotate)
+     - at most 1
+     - 0.07
+     - 0.03
+     - 0.06
+     - 0.06
+     - 0.05
+     - 0.07
+   * - unit-tail noise at 1 MHz, pA/rtHz, .noise estimate (tailnoise)
+     - at most 60
+     - 16.4
+     - 20.4
+     - 16.9
+     - 16.3
+     - 13.5
+     - 17.0
+   * - start-up error, 1 us ramp, % (startup)
+     - at most 1
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - under 0.01
+   * - start-up error, 100 us ramp, % (startup)
+     - at most 1
+     - under 0.01
+     - under 0.01
+     - 0.20
+     - under 0.01
+     - 0.20
+     - 0.19
+   * - missing or extra edges (steps)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - worst test-bus reading, plain run, % (testbus)
+     - at most 3
+     - 0.42
+     - 0.81
+     - 1.35
+     - 0.85
+     - 1.15
+     - 1.36
+   * - direction gap, deg (steps, stretch)
+     - at most 0.2
+     - 0.74, missed
+     - 0.12
+     - 0.15
+     - 0.69, missed
+     - 0.86, missed
+     - 0.42, missed
+
+Every binding row holds at every crossing, and every block works there. The stretch row on the
+direction gap, which the project's goal holds at 0.2 degrees, is missed at four of the six. The
+start-up error at the three 1.89 V corners is the reference following vdda, which is still climbing
+toward 1.89 V while the 100 us ramp is measured (at slow_cold_high the reference reads 0.20 % low at
+1.75 V and 0.16 % low at 1.78 V), as at fast_hot. Mismatch samples were not run
+at any crossed corner, and neither were the kit's sf and fs MOS corners, which its libraries do
+provide.
+
+The same runs give the figures below, which no row bounds at these corners. ``signoff sim`` also prints
+the rotation_tt and supply_current rows at each corner it runs, although both hold at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - slow_cold_bcs
+     - fast_hot_low
+     - fast_hot_wcs
+     - slow_hot_low
+     - slow_cold_high
+     - fast_cold_high
+   * - native-to-midpoint split, deg (rotate)
+     - -0.05
+     - -0.85
+     - -0.94
+     - -0.86
+     - -0.02
+     - -0.22
+   * - worst forward Vbc, interpolator / buffer / sampler, mV (rotate)
+     - 187 / 168 / 119
+     - 311 / 242 / 82
+     - 302 / 237 / 124
+     - 265 / 219 / 68
+     - 168 / 165 / 164
+     - 240 / 182 / 185
+   * - output CM below vddbuf, mV (rotate)
+     - 210
+     - 304
+     - 309
+     - 300
+     - 213
+     - 215
+   * - supply current, every supply, mA (rotate)
+     - 6.16
+     - 8.37
+     - 7.61
+     - 7.02
+     - 5.80
+     - 6.62
+   * - mission reference current, uA (testbus)
+     - 95.7
+     - 137.3
+     - 114.4
+     - 113.6
+     - 80.1
+     - 96.2
+   * - unit tail current, uA (tailnoise)
+     - 937
+     - 1351
+     - 1129
+     - 1114
+     - 787
+     - 949
+   * - load current dip during a code change, % (steps)
+     - 8.7
+     - 5.6
+     - 6.4
+     - 6.5
+     - 9.2
+     - 10.5
+   * - new switch on before the old one is off, ps (steps)
+     - 188
+     - 218
+     - 275
+     - 152
+     - 176
+     - 303
+
+Two budget lines of the plan are missed at more corners than the pending list names. The interpolator
+pairs' forward Vbc reaches 311 mV at fast_hot_low and 302 mV at fast_hot_wcs against the 300 mV
+budget, below the 325 mV of fast_hot. The smallest swing is 347 mVpp at slow_cold_bcs and
+slow_cold_high and 359 mVpp at fast_cold_high against the 400 mVpp target, above the 343 mVpp of
+slow_cold. The swing follows the cold end rather than the process, because the PTAT tails carry least
+current there. The level shift at slow_cold_high, with 1.08 V logic into 1.89 V drivers, gave no edge
+error and left 176 ps of overlap, against 188 ps at slow_cold_bcs.
+
+The direction gap splits by code as under Direction gap traced. The table gives the mean and largest
+difference, in degrees, between a code reached from below and from above, read from each ``steps`` run's
+waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - native codes, mean (largest)
+     - midpoint codes, mean (largest)
+   * - slow_cold_bcs
+     - +0.15 (0.17)
+     - +0.52 (0.74)
+   * - fast_hot_low
+     - -0.04 (0.09)
+     - +0.08 (0.12)
+   * - fast_hot_wcs
+     - -0.11 (0.15)
+     - +0.02 (0.05)
+   * - slow_hot_low
+     - -0.04 (0.10)
+     - +0.44 (0.69)
+   * - slow_cold_high
+     - +0.14 (0.20)
+     - +0.61 (0.86)
+   * - fast_cold_high
+     - +0.22 (0.28)
+     - +0.34 (0.42)
+
+The midpoint codes carry the gap at every ss corner, hot as well as cold, so it follows the slow
+steering switches rather than the temperature. A copy of the slow_hot_low ``steps`` deck with every
+dummy gate tied to vdda, run alone in ngspice, took the midpoint codes to -0.14 degrees on average
+(0.19 at most) and sent the native codes to -1.12 (1.24 at most), as the same test did at slow_cold. The
+midpoint gap at slow_hot_low therefore has the traced cause, the dummy turning on at an emitter node that
+keeps its other tail while the two tail nodes settle apart. At fast_cold_high the native codes carry
+0.28 degrees as well, the carry-over of a released branch whose emitter only the keep-alive drains.
+
+No mend was simulated at the crossed corners, and no new device size is proposed, because no candidate
+has yet held the gap at every locked corner. The repair stays the one open under Direction gap traced,
+in ``cells/pi_core.sp`` and the core's layout or in the dummy drive of ``cells/privane.sp``. Whatever
+lands there must also be run in ``steps`` at slow_hot_low and slow_cold_high, where the midpoint gap
+is largest, and at fast_cold_high, where a change to the keep-alive (xkeep0 to xkeep15, 2.5u/2u) would
+show first.
