@@ -35,7 +35,7 @@ signoff: setup extract cosim ## run the whole sign-off, both configurations, and
 
 CROSSED := records/crossed.toml
 CROSSED_CORNERS ?= slow_cold_bcs fast_hot_low fast_hot_wcs slow_hot_low slow_cold_high fast_cold_high
-CROSSED_BENCHES ?= core startup tailnoise steps testbus rotate
+CROSSED_BENCHES ?= core startup tailnoise steps testbus testmode rotate
 
 crossed: setup extract ## run each block's shortest bench once at the crossed corners, outside CI (about 100 CPU minutes)
 	@mkdir -p build/crossed
