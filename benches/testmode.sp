@@ -6,11 +6,12 @@
 .include benches/seq_cosim.inc
 
 * schedule
-* Codes 0 to 3 step every 1.4 ns as in rotate. test_en rises during code 3 and falls 7 ns later,
-* with tck held low, so the sequencer sits in idle with every steering switch killed. The loop holds
-* code 3 from then on, and its last four periods give the phase that the output must return to.
+* Codes 0 to 3 step every 1.4 ns as in rotate, and the loop holds code 3 from 4.2 ns on. test_en
+* rises 5 ns later, when code 3 is final, and falls 4 ns after that, with tck held low, so the
+* sequencer sits in idle with every steering switch killed. The four periods before entry give the
+* phase that the output must return to.
 .param first=1.4n code=1.4n overlap=400p rise=50p
-.param entry=5.5n leave=12.5n stop=20n
+.param entry=9.2n leave=13.2n stop=19.2n
 .csparam period={period} entry={entry} leave={leave}
 
 * supplies
@@ -78,7 +79,7 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * operating point hint
 .include benches/op_hint.inc
 
-.save v(xphase0.src_p) v(xphase0.src_n) v(out_p) v(out_n) v(test_en) v(xdut.kill) v(xdut.mission)
+.save v(xphase0.src_p) v(xphase0.src_n) v(out_p) v(out_n) v(test_en) v(xdut.kill_4) v(xdut.mission_4)
 + v(xdut.gb2) i(vpi) i(vbuf) i(vana) i(vdig)
 
 * sequencer RTL
@@ -94,7 +95,7 @@ run
 echo "period $&period entry $&entry leave $&leave" > schedule.txt
 set wr_singlescale
 set wr_vecnames
-wrdata testmode.dat v(xphase0.src_p) v(xphase0.src_n) v(out_p) v(out_n) v(test_en) v(xdut.kill) v(xdut.mission) v(xdut.gb2) i(vpi) i(vbuf) i(vana) i(vdig)
+wrdata testmode.dat v(xphase0.src_p) v(xphase0.src_n) v(out_p) v(out_n) v(test_en) v(xdut.kill_4) v(xdut.mission_4) v(xdut.gb2) i(vpi) i(vbuf) i(vana) i(vdig)
 .endc
 
 .end

@@ -9,39 +9,39 @@ xseq test_en tck trst_n tm tsel0 tsel1 tsel2 tsel3 dvdd vss seq
 xtm_buf tm kill mission dvdd vss tm_buf
 
 * steering drivers, killed in test mode
-xdrive_a0 sel_a0 kill mission ga0 ga0_off dvdd vdda vss sel_drv
-xdrive_a1 sel_a1 kill mission ga1 ga1_off dvdd vdda vss sel_drv
-xdrive_a2 sel_a2 kill mission ga2 ga2_off dvdd vdda vss sel_drv
-xdrive_a3 sel_a3 kill mission ga3 ga3_off dvdd vdda vss sel_drv
-xdrive_a4 sel_a4 kill mission ga4 ga4_off dvdd vdda vss sel_drv
-xdrive_a5 sel_a5 kill mission ga5 ga5_off dvdd vdda vss sel_drv
-xdrive_a6 sel_a6 kill mission ga6 ga6_off dvdd vdda vss sel_drv
-xdrive_a7 sel_a7 kill mission ga7 ga7_off dvdd vdda vss sel_drv
-xdrive_a8 sel_a8 kill mission ga8 ga8_off dvdd vdda vss sel_drv
-xdrive_a9 sel_a9 kill mission ga9 ga9_off dvdd vdda vss sel_drv
-xdrive_a10 sel_a10 kill mission ga10 ga10_off dvdd vdda vss sel_drv
-xdrive_a11 sel_a11 kill mission ga11 ga11_off dvdd vdda vss sel_drv
-xdrive_a12 sel_a12 kill mission ga12 ga12_off dvdd vdda vss sel_drv
-xdrive_a13 sel_a13 kill mission ga13 ga13_off dvdd vdda vss sel_drv
-xdrive_a14 sel_a14 kill mission ga14 ga14_off dvdd vdda vss sel_drv
-xdrive_a15 sel_a15 kill mission ga15 ga15_off dvdd vdda vss sel_drv
+xdrive_a0 sel_a0 kill_1 mission_1 ga0 ga0_off dvdd vdda vss sel_drv
+xdrive_a1 sel_a1 kill_1 mission_1 ga1 ga1_off dvdd vdda vss sel_drv
+xdrive_a2 sel_a2 kill_1 mission_1 ga2 ga2_off dvdd vdda vss sel_drv
+xdrive_a3 sel_a3 kill_1 mission_1 ga3 ga3_off dvdd vdda vss sel_drv
+xdrive_a4 sel_a4 kill_2 mission_2 ga4 ga4_off dvdd vdda vss sel_drv
+xdrive_a5 sel_a5 kill_2 mission_2 ga5 ga5_off dvdd vdda vss sel_drv
+xdrive_a6 sel_a6 kill_2 mission_2 ga6 ga6_off dvdd vdda vss sel_drv
+xdrive_a7 sel_a7 kill_2 mission_2 ga7 ga7_off dvdd vdda vss sel_drv
+xdrive_a8 sel_a8 kill_3 mission_3 ga8 ga8_off dvdd vdda vss sel_drv
+xdrive_a9 sel_a9 kill_3 mission_3 ga9 ga9_off dvdd vdda vss sel_drv
+xdrive_a10 sel_a10 kill_3 mission_3 ga10 ga10_off dvdd vdda vss sel_drv
+xdrive_a11 sel_a11 kill_3 mission_3 ga11 ga11_off dvdd vdda vss sel_drv
+xdrive_a12 sel_a12 kill_4 mission_4 ga12 ga12_off dvdd vdda vss sel_drv
+xdrive_a13 sel_a13 kill_4 mission_4 ga13 ga13_off dvdd vdda vss sel_drv
+xdrive_a14 sel_a14 kill_4 mission_4 ga14 ga14_off dvdd vdda vss sel_drv
+xdrive_a15 sel_a15 kill_4 mission_4 ga15 ga15_off dvdd vdda vss sel_drv
 
-xdrive_b0 sel_b0 kill mission gb0 gb0_off dvdd vdda vss sel_drv
-xdrive_b1 sel_b1 kill mission gb1 gb1_off dvdd vdda vss sel_drv
-xdrive_b2 sel_b2 kill mission gb2 gb2_off dvdd vdda vss sel_drv
-xdrive_b3 sel_b3 kill mission gb3 gb3_off dvdd vdda vss sel_drv
-xdrive_b4 sel_b4 kill mission gb4 gb4_off dvdd vdda vss sel_drv
-xdrive_b5 sel_b5 kill mission gb5 gb5_off dvdd vdda vss sel_drv
-xdrive_b6 sel_b6 kill mission gb6 gb6_off dvdd vdda vss sel_drv
-xdrive_b7 sel_b7 kill mission gb7 gb7_off dvdd vdda vss sel_drv
-xdrive_b8 sel_b8 kill mission gb8 gb8_off dvdd vdda vss sel_drv
-xdrive_b9 sel_b9 kill mission gb9 gb9_off dvdd vdda vss sel_drv
-xdrive_b10 sel_b10 kill mission gb10 gb10_off dvdd vdda vss sel_drv
-xdrive_b11 sel_b11 kill mission gb11 gb11_off dvdd vdda vss sel_drv
-xdrive_b12 sel_b12 kill mission gb12 gb12_off dvdd vdda vss sel_drv
-xdrive_b13 sel_b13 kill mission gb13 gb13_off dvdd vdda vss sel_drv
-xdrive_b14 sel_b14 kill mission gb14 gb14_off dvdd vdda vss sel_drv
-xdrive_b15 sel_b15 kill mission gb15 gb15_off dvdd vdda vss sel_drv
+xdrive_b0 sel_b0 kill_1 mission_1 gb0 gb0_off dvdd vdda vss sel_drv
+xdrive_b1 sel_b1 kill_1 mission_1 gb1 gb1_off dvdd vdda vss sel_drv
+xdrive_b2 sel_b2 kill_1 mission_1 gb2 gb2_off dvdd vdda vss sel_drv
+xdrive_b3 sel_b3 kill_1 mission_1 gb3 gb3_off dvdd vdda vss sel_drv
+xdrive_b4 sel_b4 kill_2 mission_2 gb4 gb4_off dvdd vdda vss sel_drv
+xdrive_b5 sel_b5 kill_2 mission_2 gb5 gb5_off dvdd vdda vss sel_drv
+xdrive_b6 sel_b6 kill_2 mission_2 gb6 gb6_off dvdd vdda vss sel_drv
+xdrive_b7 sel_b7 kill_2 mission_2 gb7 gb7_off dvdd vdda vss sel_drv
+xdrive_b8 sel_b8 kill_3 mission_3 gb8 gb8_off dvdd vdda vss sel_drv
+xdrive_b9 sel_b9 kill_3 mission_3 gb9 gb9_off dvdd vdda vss sel_drv
+xdrive_b10 sel_b10 kill_3 mission_3 gb10 gb10_off dvdd vdda vss sel_drv
+xdrive_b11 sel_b11 kill_3 mission_3 gb11 gb11_off dvdd vdda vss sel_drv
+xdrive_b12 sel_b12 kill_4 mission_4 gb12 gb12_off dvdd vdda vss sel_drv
+xdrive_b13 sel_b13 kill_4 mission_4 gb13 gb13_off dvdd vdda vss sel_drv
+xdrive_b14 sel_b14 kill_4 mission_4 gb14 gb14_off dvdd vdda vss sel_drv
+xdrive_b15 sel_b15 kill_4 mission_4 gb15 gb15_off dvdd vdda vss sel_drv
 
 * test and mission drivers
 xdrive_ref tsel0 ref_mission ref_test dvdd vdda vss test_driver
@@ -63,15 +63,33 @@ xcore ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph
 * buffer
 xbuf pi_p pi_n buf_mission buf_test out_p out_n nbias tbus vddbuf vss cml_buf
 
-* wire from the sequencer and along the drivers
-* The kill and mission lines run about 600 um along the 32 drivers, on Metal2 at 0.1 fF/um.
+* wire from the sequencer
 cw_tm tm vss 10f
 cw_tsel0 tsel0 vss 10f
 cw_tsel1 tsel1 vss 10f
 cw_tsel2 tsel2 vss 10f
 cw_tsel3 tsel3 vss 10f
-cw_kill kill vss 60f
-cw_mission mission vss 60f
+
+* kill line and mission rail along the drivers
+* Each runs 600 um from tm_buf past the drivers in branch order, 4 um of Metal3: 15.5 ohm at 0.103
+* ohm/sq and about 0.16 fF/um, in four sections of eight drivers. At 1 um width the far drivers saw a
+* 250 ps kill edge and a 90 mV rail droop at slow_cold.
+rw_kill_1 kill kill_1 3.9
+rw_kill_2 kill_1 kill_2 3.9
+rw_kill_3 kill_2 kill_3 3.9
+rw_kill_4 kill_3 kill_4 3.9
+cw_kill_1 kill_1 vss 24f
+cw_kill_2 kill_2 vss 24f
+cw_kill_3 kill_3 vss 24f
+cw_kill_4 kill_4 vss 24f
+rw_mission_1 mission mission_1 3.9
+rw_mission_2 mission_1 mission_2 3.9
+rw_mission_3 mission_2 mission_3 3.9
+rw_mission_4 mission_3 mission_4 3.9
+cw_mission_1 mission_1 vss 24f
+cw_mission_2 mission_2 vss 24f
+cw_mission_3 mission_3 vss 24f
+cw_mission_4 mission_4 vss 24f
 
 * wire from the drivers to the core
 * About 150 um of Metal2 per gate line at 0.1 fF/um, 15 fF each.

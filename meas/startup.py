@@ -18,6 +18,9 @@ FINAL_SPAN = 1e-6
 FINAL_AFTER = 20e-6
 FINAL_DRIFT_PCT = 0.01
 
+# printed by benches/seq_cosim.sv when the deck presets the register
+PRESET_LINE = "seq_cosim: register preset to ref"
+
 
 def measure_table(table, final):
     reference = final["final"]
@@ -58,7 +61,14 @@ def settled_final(table):
     return {"final": final}
 
 
+def check_preset(path):
+    """The sequencer's co-simulation says in the run's log that its register started at ref."""
+    if not path.is_file() or PRESET_LINE not in path.read_text(errors="replace"):
+        raise MeasureError(f"{path} does not show the sequencer's register preset to ref")
+
+
 def measure(folder):
+    check_preset(folder / "run.log")
     table = read_table(folder / "startup.dat", ("v(vdda)", REFERENCE))
     return measure_table(table, settled_final(table))
 

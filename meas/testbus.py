@@ -20,6 +20,9 @@ STEPS = (("ref", +1), ("tail_a", -1), ("tail_b", -1), ("buf", -1))
 # readings average the last microsecond of a window
 SETTLED = 1e-6
 
+# the reference and buffer currents must come back within this after the sequence
+RETURN_PCT = 1.0
+
 
 def read_show(path):
     """Each device's values from ngspice's 'show' table, as {device: {parameter: value}}.
@@ -147,6 +150,13 @@ def measure_table(table, schedule, tails):
         figures[f"{name}_mission_ua"] = 1e6 * mission
     figures["max_error_pct"] = max(errors)
     figures["idle_ua"] = -1e6 * window_mean(time, table["i(vtbus)"], ends["idle"])
+
+    # mission mode again after the sequence
+    changes = [100 * abs(window_mean(time, table[column], length) - missions[name]) / missions[name]
+               for name, column in (("ref", REFERENCE), ("buf", BUFFER))]
+    figures["return_pct"] = max(changes)
+    if figures["return_pct"] > RETURN_PCT:
+        raise MeasureError(f"the mission currents come back {figures['return_pct']:.3g} % off after the test sequence")
     return figures
 
 

@@ -1,17 +1,17 @@
-"""Test-mode entry and exit during a rotation: kill edges, supply current and recovery."""
+"""Test-mode entry and exit during a rotation: kill edges at the farthest drivers, supply current and recovery."""
 
 import numpy as np
 
 from meas.rotate import phase_of
 from meas.waves import MeasureError, crossings, cubic_crossings, main, mean_between, read_table, read_values, wrap180
 
-COLUMNS = ("v(xphase0.src_p)", "v(xphase0.src_n)", "v(out_p)", "v(out_n)", "v(test_en)", "v(xdut.kill)",
+COLUMNS = ("v(xphase0.src_p)", "v(xphase0.src_n)", "v(out_p)", "v(out_n)", "v(test_en)", "v(xdut.kill_4)",
            "i(vpi)", "i(vbuf)", "i(vana)", "i(vdig)")
 SUPPLIES = ("i(vpi)", "i(vbuf)", "i(vana)", "i(vdig)")
 
-# an output edge is correct within this of the held code's final phase
+# an output edge is correct within this of the held code's phase before entry, the mean of the
+# periods before test_en rises
 CORRECT_DEG = 1.0
-# the final phase is the mean of the record's last periods
 FINAL_PERIODS = 4
 # supply current after each test_en edge: its mean over the span in which the kill line, the mission
 # rail and the steering gates settle, and the largest mean over one clock period within it
@@ -36,20 +36,31 @@ def period_mean_current(time, supply, period):
     return time[usable], (charge[usable] - start[usable]) / period
 
 
-def recovery(time, reference, output, period, leave):
-    """Time from test_en falling to the first output edge from which every edge is correct."""
+def edge_phases(time, reference, output, period):
     ref_edges = cubic_crossings(time, reference)
     edges = cubic_crossings(time, output)
-    edges = edges[edges > max(leave, ref_edges[0])]
-    if len(edges) < FINAL_PERIODS + 2:
-        raise MeasureError("too few output edges after test_en falls")
-    phases = phase_of(edges, ref_edges, period)
-    final = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phases[-FINAL_PERIODS:])))))
-    wrong = np.abs(wrap180(phases - final)) > CORRECT_DEG
+    edges = edges[edges > ref_edges[0]]
+    return edges, phase_of(edges, ref_edges, period)
+
+
+def circular_mean(degrees):
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(degrees))))))
+
+
+def recovery(time, reference, output, period, entry, leave):
+    """Time from test_en falling to the first output edge from which every edge has the phase of before."""
+    edges, phases = edge_phases(time, reference, output, period)
+    before = (edges > entry - FINAL_PERIODS * period) & (edges <= entry)
+    after = edges > leave
+    if np.count_nonzero(before) < FINAL_PERIODS - 1 or np.count_nonzero(after) < FINAL_PERIODS + 2:
+        raise MeasureError("too few output edges before test_en rises or after it falls")
+    held = circular_mean(phases[before])
+    wrong = np.abs(wrap180(phases[after] - held)) > CORRECT_DEG
     if np.any(wrong[-FINAL_PERIODS:]):
-        raise MeasureError("the output's last periods do not agree on a phase")
+        late = circular_mean(phases[after][-FINAL_PERIODS:])
+        raise MeasureError(f"the output returns {wrap180(late - held):+.2f} deg from its phase before test mode")
     first_good = 0 if not np.any(wrong) else int(np.nonzero(wrong)[0][-1]) + 1
-    return edges[first_good] - leave
+    return edges[after][first_good] - leave
 
 
 def measure_table(table, schedule):
@@ -58,7 +69,7 @@ def measure_table(table, schedule):
     if not 0 < entry < leave < time[-1] - (FINAL_PERIODS + 4) * period:
         raise MeasureError("the record does not hold test-mode entry, exit and the periods after it")
     dvdd = float(np.max(table["v(test_en)"]))
-    kill = table["v(xdut.kill)"]
+    kill = table["v(xdut.kill_4)"]
     if dvdd <= 0 or np.max(kill) < 0.5 * dvdd:
         raise MeasureError("the kill line never rises")
 
@@ -93,7 +104,7 @@ def measure_table(table, schedule):
             "idd_entry_peak_ma": 1e3 * float(np.max(current[around_entry])),
             "idd_exit_peak_ma": 1e3 * float(np.max(current[around_exit])),
             "idd_mission_ma": 1e3 * float(np.mean(current[mission])),
-            "recovery_ns": 1e9 * recovery(time, reference, output, period, left[0])}
+            "recovery_ns": 1e9 * recovery(time, reference, output, period, entered[0], left[0])}
 
 
 def measure(folder):

@@ -109,6 +109,7 @@ def test_garbled_record_fails(tmp_path):
     lines = (CASES / "startup_ringing.dat").read_text().splitlines()
     lines[300] = lines[300].split()[0] + " 1.8 timestep"
     (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text(startup.PRESET_LINE + "\n")
     with pytest.raises(MeasureError, match="not a number"):
         startup.measure(tmp_path)
 
@@ -139,11 +140,23 @@ def test_final_value_needs_20_us_after_the_supply():
         startup.settled_final(record(1e-6, 0.1e-6))
 
 
-def test_whole_record_against_its_own_final_value(tmp_path):
-    table = long_record(settle=1e-6)
+def write_run(folder, table, log="ngspice output\nseq_cosim: register preset to ref\nmore output\n"):
     lines = [" time v(vdda) " + startup.REFERENCE]
     lines += [f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(table["time"], table["v(vdda)"], table[startup.REFERENCE])]
-    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    (folder / "startup.dat").write_text("\n".join(lines) + "\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("log", [None, "ngspice output\nno preset here\n"])
+def test_run_without_the_preset_fails(tmp_path, log):
+    write_run(tmp_path, long_record(settle=1e-6), log=log)
+    with pytest.raises(MeasureError, match="preset to ref"):
+        startup.measure(tmp_path)
+
+
+def test_whole_record_against_its_own_final_value(tmp_path):
+    write_run(tmp_path, long_record(settle=1e-6))
     figures = startup.measure(tmp_path)
     # ready at 0.95 us, read at 2.95 us, 1 us time constant
     assert figures["settle_err_pct"] == pytest.approx(100 * np.exp(-2.95), rel=1e-3)

@@ -14,7 +14,7 @@ MISSION = {"ref": 100e-6, "tail_a": 1.0e-3, "tail_b": 1.01e-3, "buf": 2.0e-3}
 TAILS = {"tail_a": MISSION["tail_a"], "tail_b": MISSION["tail_b"]}
 
 
-def record(readings, idle_current=0.0):
+def record(readings, idle_current=0.0, ref_after=1.0, buf_after=1.0):
     """Mission currents throughout, and the bus carrying the given reading in each test step.
 
     Windows: mission, idle, then steps 1 to 4 (ref, tail_a, tail_b, buf), idle and mission again.
@@ -27,9 +27,10 @@ def record(readings, idle_current=0.0):
     bus[window == 1] = -idle_current
     for index, value in readings.items():
         bus[window == index + 1] = value
+    last = window == len(bounds) - 2
     return {"time": time, "i(vtbus)": bus,
-            testbus.REFERENCE: np.full_like(time, MISSION["ref"]),
-            testbus.BUFFER: np.full_like(time, MISSION["buf"])}
+            testbus.REFERENCE: MISSION["ref"] * np.where(last, ref_after, 1.0),
+            testbus.BUFFER: MISSION["buf"] * np.where(last, buf_after, 1.0)}
 
 
 def exact():
@@ -96,6 +97,18 @@ def test_idle_reads_the_leakage():
 def test_schedule_that_is_no_sequence_fails(schedule):
     with pytest.raises(MeasureError, match="no test sequence"):
         testbus.measure_table(record(exact()), schedule, TAILS)
+
+
+@pytest.mark.parametrize("ref_after, buf_after", [(1.005, 0.998), (1.002, 0.995)])
+def test_mission_return_is_the_larger_change(ref_after, buf_after):
+    figures = testbus.measure_table(record(exact(), ref_after=ref_after, buf_after=buf_after), SCHEDULE, TAILS)
+    assert figures["return_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("ref_after, buf_after", [(0.98, 1.0), (1.0, 1.02)])
+def test_mission_that_does_not_come_back_fails(ref_after, buf_after):
+    with pytest.raises(MeasureError, match="come back"):
+        testbus.measure_table(record(exact(), ref_after=ref_after, buf_after=buf_after), SCHEDULE, TAILS)
 
 
 def test_missing_run_files_fail(tmp_path):

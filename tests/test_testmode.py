@@ -5,7 +5,7 @@ from meas import testmode
 from meas.waves import MeasureError
 
 PERIOD = 200e-12
-ENTRY, LEAVE, STOP = 5.5e-9, 12.5e-9, 20e-9
+ENTRY, LEAVE, STOP = 9.2e-9, 13.2e-9, 19.2e-9
 SCHEDULE = {"period": PERIOD, "entry": ENTRY, "leave": LEAVE}
 DVDD = 1.2
 
@@ -16,10 +16,12 @@ def ramp(time, start, length, rising=True):
     return up if rising else DVDD - up
 
 
-def record(kill_rise=150e-12, kill_fall=100e-12, lag_deg=5.0, settle_at=14e-9, entry_ma=8.0, mission_ma=6.0):
-    """Output 30 deg behind the reference, lag_deg more until settle_at, a current bump after entry."""
+def record(kill_rise=150e-12, kill_fall=100e-12, lag_deg=5.0, settle_at=15e-9, returned_deg=0.0, entry_ma=8.0,
+           mission_ma=6.0):
+    """Output 30 deg behind the reference before entry, lag_deg more from entry until settle_at and
+    returned_deg more after it, and a current bump after entry."""
     time = np.arange(0, STOP, 1e-12)
-    phase = np.radians(30 + lag_deg * (time < settle_at))
+    phase = np.radians(30 + lag_deg * ((time > ENTRY) & (time < settle_at)) + returned_deg * (time >= settle_at))
     reference = np.sin(2 * np.pi * time / PERIOD)
     output = np.sin(2 * np.pi * time / PERIOD - phase)
     test_en = np.where((time > ENTRY) & (time < LEAVE), DVDD, 0.0)
@@ -28,7 +30,7 @@ def record(kill_rise=150e-12, kill_fall=100e-12, lag_deg=5.0, settle_at=14e-9, e
     current = np.full_like(time, mission_ma * 1e-3)
     current[(time > ENTRY + 1e-9) & (time < ENTRY + 1.4e-9)] = entry_ma * 1e-3
     table = {"time": time, "v(xphase0.src_p)": reference / 2, "v(xphase0.src_n)": -reference / 2,
-             "v(out_p)": output / 2, "v(out_n)": -output / 2, "v(test_en)": test_en, "v(xdut.kill)": kill,
+             "v(out_p)": output / 2, "v(out_n)": -output / 2, "v(test_en)": test_en, "v(xdut.kill_4)": kill,
              "i(vpi)": -current, "i(vbuf)": 0 * time, "i(vana)": 0 * time, "i(vdig)": 0 * time}
     return table
 
@@ -69,9 +71,9 @@ def test_larger_of_entry_and_exit_current():
 
 
 def test_recovery_to_the_first_correct_edge():
-    figures = testmode.measure_table(record(lag_deg=5.0, settle_at=14e-9), SCHEDULE)
-    # rising zero crossings of the output lie 35 deg into each period until 14 ns, 30 deg after it
-    first = np.ceil((14e-9 - 30 / 360 * PERIOD) / PERIOD) * PERIOD + 30 / 360 * PERIOD
+    figures = testmode.measure_table(record(lag_deg=5.0, settle_at=15e-9), SCHEDULE)
+    # rising zero crossings of the output lie 35 deg into each period until 15 ns, 30 deg after it
+    first = np.ceil((15e-9 - 30 / 360 * PERIOD) / PERIOD) * PERIOD + 30 / 360 * PERIOD
     assert figures["recovery_ns"] == pytest.approx(1e9 * (first - LEAVE), abs=2e-3)
 
 
@@ -80,18 +82,24 @@ def test_error_under_the_limit_counts_as_recovered():
     assert figures["recovery_ns"] < 0.2
 
 
+@pytest.mark.parametrize("returned", [11.25, -11.25, 1.5])
+def test_output_back_at_another_phase_fails(returned):
+    with pytest.raises(MeasureError, match="returns"):
+        testmode.measure_table(record(lag_deg=0.0, returned_deg=returned), SCHEDULE)
+
+
 def test_output_that_never_settles_fails():
     table = record()
     time = table["time"]
     wobble = np.sin(2 * np.pi * time / PERIOD - np.radians(30 + 5 * np.sin(2 * np.pi * time / 1e-9)))
     table["v(out_p)"], table["v(out_n)"] = wobble / 2, -wobble / 2
-    with pytest.raises(MeasureError, match="do not agree"):
+    with pytest.raises(MeasureError, match="returns"):
         testmode.measure_table(table, SCHEDULE)
 
 
 def test_kill_that_never_rises_fails():
     table = record()
-    table["v(xdut.kill)"] = 0 * table["time"]
+    table["v(xdut.kill_4)"] = 0 * table["time"]
     with pytest.raises(MeasureError, match="never rises"):
         testmode.measure_table(table, SCHEDULE)
 
