@@ -17,10 +17,11 @@ set_load 0.030 [get_ports tm]
 set_load 0.150 [get_ports {tsel[*]}]
 
 # port budgets
-# trst_n is timed like test_en, so the flow checks its recovery and removal at the register.
-set data_inputs [get_ports {test_en trst_n}]
-set_input_delay -clock tck -max [expr {0.2 * $period}] $data_inputs
-set_input_delay -clock tck -min [expr {0.01 * $period}] $data_inputs
+# test_en and trst_n both clear the register through its reset pins, so each carries a budget and
+# the flow checks recovery and removal from either one.
+set control_inputs [get_ports {test_en trst_n}]
+set_input_delay -clock tck -max [expr {0.2 * $period}] $control_inputs
+set_input_delay -clock tck -min [expr {0.01 * $period}] $control_inputs
 set_output_delay -clock tck -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock tck -min 0.0 [all_outputs]
 

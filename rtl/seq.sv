@@ -22,27 +22,29 @@ module seq (
 
   // next branch
   always_comb begin
-    if (!test_en) begin
-      state_next = IDLE;
-    end else begin
-      case (state)
-        IDLE:    state_next = REF;
-        REF:     state_next = TAIL_A;
-        TAIL_A:  state_next = TAIL_B;
-        TAIL_B:  state_next = BUF;
-        default: state_next = IDLE;
-      endcase
-    end
+    case (state)
+      IDLE:    state_next = REF;
+      REF:     state_next = TAIL_A;
+      TAIL_A:  state_next = TAIL_B;
+      TAIL_B:  state_next = BUF;
+      default: state_next = IDLE;
+    endcase
   end
 
+  // register clear
+  // The clear acts without tck, because the tester may stop tck before it lowers test_en and must
+  // find idle when it raises test_en again. It drives the flip-flops' reset pins, as trst_n alone did.
+  logic clear_n;
+  assign clear_n = trst_n & test_en;
+
   // state register
-  always_ff @(posedge tck or negedge trst_n) begin
-    if (!trst_n) state <= IDLE;
+  always_ff @(posedge tck or negedge clear_n) begin
+    if (!clear_n) state <= IDLE;
     else state <= state_next;
   end
 
   // output gating
-  // An AND with test_en gives 0, not X, while the register still holds its power-up value.
+  // An AND with test_en gives 0, not X, before the clear has reached a register at its power-up value.
   // tm is high in every state, idle included, so it follows test_en alone.
   always_comb begin
     tm   = test_en;

@@ -18,8 +18,8 @@ module seq_tb;
   );
 
   // reference model
-  // Branch 0 is idle, 1 to 4 are ref, tail_a, tail_b and buf. The register is unknown until the
-  // first reset or the first clock with test_en low.
+  // Branch 0 is idle, 1 to 4 are ref, tail_a, tail_b and buf. The register is unknown until
+  // trst_n or test_en is first low, and either one clears it at once, without tck.
   int branch;
   bit known;
   int failures;
@@ -37,7 +37,7 @@ module seq_tb;
     want = expected();
     got = {tm, tsel};
     checks++;
-    // Before the first reset only test_en low is driven, where every output must already be 0.
+    // Before the first clear only test_en low is driven, where every output must already be 0.
     if (!known && test_en) begin
       $display("error at %0t ns (%s): test_en high with the model unknown", $time, step);
       failures++;
@@ -50,13 +50,11 @@ module seq_tb;
   endtask
 
   // stimulus steps
-  // Inputs change only while tck is low, 2 ns or more from any rising edge.
+  // Inputs change while tck is low, 2 ns or more from any rising edge. Only test_en also falls and
+  // rises while tck is high, 1 ns or more from either edge.
   task automatic clock();
     #2 tck = 1;
-    if (!trst_n) branch = 0;
-    else if (test_en) branch = (branch + 1) % 5;
-    else branch = 0;
-    if (trst_n) known = 1;
+    if (trst_n && test_en) branch = (branch + 1) % 5;
     #1 check("tck rise");
     #2 tck = 0;
     #1 check("tck fall");
@@ -64,7 +62,25 @@ module seq_tb;
 
   task automatic set_test_en(input logic value);
     #1 test_en = value;
+    if (!value) begin
+      branch = 0;
+      known  = 1;
+    end
     #1 check(value ? "test_en rise" : "test_en fall");
+  endtask
+
+  // test_en low and high again while tck is high, away from both edges
+  task automatic clock_with_test_en_pulse();
+    #2 tck = 1;
+    if (trst_n && test_en) branch = (branch + 1) % 5;
+    #1 check("tck rise");
+    test_en = 0;
+    branch = 0;
+    known = 1;
+    #1 check("test_en fall, tck high");
+    #1 tck = 0;
+    #1 check("tck fall, test_en low");
+    set_test_en(1);
   endtask
 
   task automatic reset_pulse();
@@ -91,6 +107,8 @@ module seq_tb;
   int choice;
 
   initial begin
+    // %t in whole nanoseconds, as the messages say
+    $timeformat(-9, 0, "", 0);
     failures = 0;
     checks = 0;
     known = 0;
@@ -98,13 +116,21 @@ module seq_tb;
     seed = 7;
     void'($value$plusargs("seed=%d", seed));
 
-    // reset test
-    // The register starts unknown with test_en low, so the outputs must be 0 before any reset.
-    test_en = 0;
+    // power-up without trst_n
+    // test_en is still unknown at time 0 and falls 1 ns later, so the clear does not race the
+    // start of the register's process. Once test_en has been low, test_en high must give idle.
     tck = 0;
     trst_n = 1;
-    #5 check("power-up, test_en low");
-    if (!$isunknown(dut.state)) $display("note: the register was not unknown at power-up");
+    #1 if (!$isunknown(dut.state)) $display("note: the register was not unknown at power-up");
+    test_en = 0;
+    branch = 0;
+    known = 1;
+    #4 check("power-up, test_en low");
+    set_test_en(1);
+    repeat (2) clock();
+    set_test_en(0);
+
+    // reset test
     #1 trst_n = 0;
     #1 begin
       branch = 0;
@@ -138,11 +164,50 @@ module seq_tb;
     set_test_en(1);
     repeat (5) clock();
 
+    // test_en low and high again with no tck edge between
+    // From tail_a the register must come back at idle, so the tester reads idle first.
+    set_test_en(0);
+    reset_pulse();
+    set_test_en(1);
+    repeat (2) clock();
+    set_test_en(0);
+    set_test_en(1);
+    repeat (3) clock();
+    // the same from every state, twice over without a clock
+    set_test_en(0);
+    set_test_en(1);
+    for (int steps = 0; steps < 5; steps++) begin
+      repeat (steps) clock();
+      set_test_en(0);
+      set_test_en(1);
+      set_test_en(0);
+      set_test_en(1);
+    end
+
+    // test_en falling between clock edges
+    // It falls and rises again while tck is high, so the next rising edge must give ref.
+    repeat (3) clock();
+    repeat (5) begin
+      clock_with_test_en_pulse();
+      repeat (2) clock();
+    end
+    // test_en falls while tck is high and stays low over the falling edge and the next clock
+    #2 tck = 1;
+    branch = (branch + 1) % 5;
+    #1 check("tck rise");
+    set_test_en(0);
+    #1 tck = 0;
+    #1 check("tck fall, test_en low");
+    clock();
+    set_test_en(1);
+    repeat (3) clock();
+
     // random sequence
     repeat (RandomSteps) begin
       choice = $unsigned($random(seed)) % 100;
       if (choice < 60) clock();
-      else if (choice < 75) set_test_en(~test_en);
+      else if (choice < 72) set_test_en(~test_en);
+      else if (choice < 75 && test_en) clock_with_test_en_pulse();
       else if (choice < 85) reset_pulse();
       else if (choice < 92 && trst_n) reset_hold();
       else if (!trst_n) reset_release();
