@@ -20,7 +20,8 @@ module seq_cosim (
 
     assign pins_out = {tm, tsel[0], tsel[1], tsel[2], tsel[3]};
 
-    // load the register with ref (+preset_ref), as a power-up without reset may leave it
+    // load the register with ref (+preset_ref), as a power-up may leave it; the flip-flops' clear
+    // takes it back to idle while test_en is low, which the RTL model does only on an edge of the clear
     initial begin
         if ($test$plusargs("preset_ref")) begin
             core.state = core.REF;

@@ -71,9 +71,10 @@ rsel_b13 0 sel_b13 1k
 rsel_b14 0 sel_b14 1k
 rsel_b15 0 sel_b15 1k
 
-* sequencer with its register at ref
-* The loop holds test_en low and trst_n high from the start, so no reset clears the register. The
-* gated outputs keep every driver in mission mode.
+* sequencer with its register preset to ref
+* The loop holds test_en low and trst_n high from the start. In the flip-flops test_en low holds the
+* register clear, while the RTL model clears it only on an edge of the clear and may keep ref. Either
+* way the gated outputs keep every driver in mission mode.
 rtest_en 0 test_en 1k
 rtck 0 tck 1k
 vtrst_n drive_trst_n 0 {dvdd}
