@@ -938,11 +938,19 @@ enable path opens, and about 10 pF of ``outb_n`` gate on the rail holds it withi
 while an enable node charges.
 
 The ``testmode`` bench enters and leaves test mode in the middle of a rotation (codes 0 to 3 stepping,
-then ``test_en`` high for 7 ns with ``tck`` held low). The figures below come from ``signoff sim
-signoff/privane.toml testmode --corner CORNER --samples 0`` on the extracted core. The supply current is
-the mean of every supply over the 2 ns after the ``test_en`` edge, and its peak is the largest mean over
-one clock period in the same span. Most of that peak is the charge of the kill line, about 5 pC from
-dvdd, and the output stages of the two drivers that were on.
+code 3 held for 5 ns, then ``test_en`` high for 4 ns with ``tck`` held low). The figures below come
+from ``signoff sim signoff/privane.toml testmode --corner CORNER --samples 0`` on the extracted core.
+The kill edge is read at the farthest drivers. The supply current is the mean of every supply over the
+2 ns after the ``test_en`` edge, and its peak is the largest mean over one clock period in the same
+span. Most of that peak is the charge of the kill line, about 5 pC from dvdd, and the output stages of
+the two drivers that were on. Recovery runs from ``test_en`` falling to the first output edge from
+which every edge lies within 1 degree of the code's phase before test mode.
+
+A review of this drive found that the first estimate of the two lines, 60 fF each with no resistance,
+hid their wire. As 600 um of 1 um Metal2 (62 ohm at the high corner) the kill edge at the farthest
+drivers was 245 to 249 ps at slow_cold, against 135 ps at ``tm_buf``, and the mission rail there fell by
+90 mV while a driver's enable charged. Both lines are now 4 um of Metal3, entered in ``privane.sp`` as
+four RC sections of eight drivers each.
 
 .. list-table::
    :header-rows: 1
@@ -951,35 +959,36 @@ dvdd, and the output stages of the two drivers that were on.
      - tt
      - slow_cold
      - fast_hot
-   * - kill rise, 10 to 90 % (ps)
-     - 99.6
-     - 131.9
-     - 81.0
+   * - kill rise at the farthest drivers, 10 to 90 % (ps)
+     - 128.1
+     - 156.6
+     - 112.0
    * - kill fall (ps)
-     - 71.8
-     - 93.4
-     - 67.0
+     - 85.3
+     - 103.3
+     - 84.8
    * - test_en rising to the kill line at 10 % (ps)
-     - 391
-     - 489
-     - 342
+     - 398
+     - 497
+     - 349
    * - supply current after entry, mean over 2 ns / largest period (mA)
-     - 9.6 / 42.4
-     - 8.3 / 29.5
-     - 11.7 / 53.6
+     - 9.6 / 41.3
+     - 8.3 / 28.9
+     - 11.7 / 52.3
    * - supply current after exit, mean over 2 ns / largest period (mA)
-     - 7.8 / 18.2
-     - 6.3 / 12.4
-     - 10.1 / 25.5
+     - 7.8 / 16.6
+     - 6.2 / 11.5
+     - 10.1 / 23.4
    * - test_en falling to the first correct output edge (ns)
-     - 2.16
-     - 1.77
-     - 1.76
+     - 1.86
+     - 1.67
+     - 1.66
 
 Side by side on the same machine, a plain tt rotate run took 209 s with the old drivers and 188 s with
-these. The same run reads the same phases, swing and supply current to four digits, and ``steps`` at
-slow_cold reads no edge error, a load dip of 9.1 %, 197 ps of overlap (188 before) and a direction gap
-of 0.89 degrees (0.92 before).
+these, and read the same phases, swing and supply current to four digits. ``steps`` at slow_cold, with
+the two lines as RC sections, reads no edge error, a load dip of 9.1 %, 172 ps of overlap (188 with the
+old drivers, 197 with the new ones before the wire resistance was entered) and a direction gap of 0.89
+degrees (0.92 before).
 
 Sequencer in the loop
 ---------------------
@@ -1309,3 +1318,23 @@ in ``cells/pi_core.sp`` and the core's layout or in the dummy drive of ``cells/p
 lands there must also be run in ``steps`` at slow_hot_low and slow_cold_high, where the midpoint gap
 is largest, and at fast_cold_high, where a change to the keep-alive (xkeep0 to xkeep15, 2.5u/2u) would
 show first.
+
+Sequencer clear
+---------------
+The review of the test-mode drive also found that the first sequencer returned to idle only on a rising
+``tck`` while ``test_en`` was low. A tester that stopped ``tck``, lowered ``test_en`` and raised it again
+found ``tsel`` back at 0010, tail A on the bus where it expected the idle reading, and every later
+reading two steps off. The register's clear is now ``trst_n & test_en`` on the flip-flops' reset pins,
+so ``test_en`` low takes it to idle at once. The Icarus bench's reference model follows, with directed
+cases for ``test_en`` toggling without a clock edge, falling while ``tck`` is high, and rising at
+power-up without ``trst_n``. The first RTL fails the new bench with 414 failures of 7457 checks, and the
+new one passes (``signoff sim signoff/privane.toml seq_bench``). The flow times recovery and removal
+from ``test_en`` as from ``trst_n``, with 0.31 and 0.15 ns of hold slack at the slow and fast corners
+and no routing violation (``seq_flow``).
+
+The same review found three gaps in the benches. The recovery after test mode was judged against the
+output's own last periods, so an output that came back one code off read as recovered. It is now
+judged against the phase before entry, and a phase more than 1 degree from it fails the run. The
+test-bus bench now reads the reference and buffer currents again after the sequence (``return_pct``,
+0.02 % at fast_hot and 0.14 % at slow_cold in sample 6), and fails beyond 1 %. The start-up bench fails
+unless its log shows the register preset to ref.
