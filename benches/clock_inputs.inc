@@ -1,13 +1,14 @@
 * Eight CML clock phases
 
 * clock phases
-* Each phase is a 5 GHz clock of 200 mVpp a side through 100 ohm and 30 fF of wire. Its edges are tanh
-* shaped with 32 ps from 10 to 90 %, the same as a 40 ps linear edge. A pulse source would set a
-* breakpoint at every corner of sixteen waveforms and hold the simulator near 1 ps steps.
-.param period=200p edge=40p vcm={vdd-0.25} sharp={2.1972*period/(6.2831853*0.8*edge)}
+* Each phase is a 5 GHz clock of 200 mVpp a side (amplitude 0.1 V peak) through 100 ohm and 30 fF of
+* wire. Its edges are tanh shaped with 32 ps from 10 to 90 %, the same as a 40 ps linear edge. A pulse
+* source would set a breakpoint at every corner of sixteen waveforms and hold the simulator near 1 ps
+* steps.
+.param period=200p edge=40p amplitude=0.1 vcm={vdd-0.25} sharp={2.1972*period/(6.2831853*0.8*edge)}
 .subckt clock_phase pin_p pin_n vss delay=0
-bsource_p src_p vss v={vcm} + 0.1*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
-bsource_n src_n vss v={vcm} - 0.1*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
+bsource_p src_p vss v={vcm} + {amplitude}*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
+bsource_n src_n vss v={vcm} - {amplitude}*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
 rsource_p src_p pin_p 100
 rsource_n src_n pin_n 100
 cwire_p pin_p vss 30f
