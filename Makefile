@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot cosim seq flow
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot datasheet-plots cosim seq flow
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -50,6 +50,11 @@ extract: layout ## extract the drawn core and merge each MOS's fingers into buil
 
 layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
+
+PLOT_SPEC ?= build/signoff/privane/spec
+
+datasheet-plots: setup ## draw the datasheet plots into doc/ from the run tables of a sign-off (PLOT_SPEC=folder)
+	$(PYTHON) doc/plots.py $(PLOT_SPEC)
 
 cosim: ## compile the sequencer for ngspice's d_cosim into build/rtl/seq_cosim.vvp
 	mkdir -p build/rtl
