@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff lock layout extract layout-plot datasheet-plots cosim seq flow
+.PHONY: help setup demo test bench signoff lock layout extract layout-plot datasheet-plots input-swing cosim seq flow
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -52,9 +52,17 @@ layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
 
 PLOT_SPEC ?= build/signoff/privane/spec
+PLOT_RUN ?= signoff run $(CONFIG)
 
-datasheet-plots: setup ## draw the datasheet plots into doc/ from the run tables of a sign-off (PLOT_SPEC=folder)
-	$(PYTHON) doc/plots.py $(PLOT_SPEC)
+datasheet-plots: setup ## draw the datasheet plots into doc/ from the run tables of a sign-off (PLOT_SPEC=folder PLOT_RUN=its command)
+	$(PYTHON) doc/plots.py $(PLOT_SPEC) --run "$(PLOT_RUN)"
+
+# A row fails at the smallest inputs, so signoff exits non-zero there. Go on and write the record anyway.
+SWING_SWEEP := signoff sim $(CONFIG) rotate --corner tt --samples 0 -j 2 --at amplitude=0.1,0.05,0.0375,0.025,0.02 --at edge=40p,60p,80p --out build/input_swing
+
+input-swing: setup extract cosim ## run rotate at tt over input amplitude and edge, and write doc/input_swing.rst
+	-$(SWING_SWEEP)
+	$(PYTHON) doc/input_swing.py build/input_swing/spec --command "$(SWING_SWEEP)"
 
 cosim: ## compile the sequencer for ngspice's d_cosim into build/rtl/seq_cosim.vvp
 	mkdir -p build/rtl
