@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers with no part in it, working from the
 requirements and the plan alone. Each case below was worked through by hand and then fixed in the plan
 or in the benches. Cases R1 to R11 come from the first review, S1 and S2 from a second reading of the
-plan and the specification, and T1 to T7 from a review of the core's floorplan, the model, the sequencer
-and the first cut's recorded figures. Every figure is from the ``signoff run`` of
+plan and the specification, T1 to T7 from a review of the core's floorplan, the model, the sequencer
+and the first cut's recorded figures, and U1 to U4 from a review of the test-mode drive as built
+(``tm_buf`` with its mission rail, the leaner select and test drivers, and the sequencer in the loop),
+which worked by reading, hand calculation and a few runs of its own. Every figure is from the ``signoff run`` of
 ``signoff/privane.toml`` and ``signoff/pi_core.toml`` that ``.ci/run`` makes on a clean clone of this
 tree, with the steered core as its extracted layout and the other blocks as schematics, unless the row
 names another run.
@@ -155,6 +157,34 @@ names another run.
      - ``steps`` prints ``direction_gap_deg``: 0.22 deg at tt, 0.92 at slow_cold, 0.10 at fast_hot, against the 0.2 degree goal (pending
        list). ``rotate`` prints ``settle_deg``: 0.10 deg at tt, 0.12 at slow_cold, 0.07 at fast_hot. The remaining gap is traced to
        the two tail nodes settling apart after a change to a midpoint code (design notes, "Direction gap traced").
+   * - U1
+     - The sequencer returned to idle only on a rising tck while test_en was low, so a tester that
+       stopped tck, lowered test_en and raised it again read tail A where it expected the idle leakage,
+       and every later reading two steps off.
+     - minor
+     - The register's clear is trst_n AND test_en, so test_en low takes it to idle at once.
+     - ``seq_bench`` with directed cases for test_en without a clock edge: the first RTL fails with 414
+       failures, the new one passes. ``seq_flow`` times recovery and removal from test_en.
+   * - U2
+     - The kill line and the mission rail were estimated as 60 fF each with no resistance. As 1 um of
+       Metal2 the farthest drivers saw a 245 ps kill edge and a 90 mV rail droop at slow_cold.
+     - minor
+     - Both lines are 4 um of Metal3, entered as four RC sections, and the kill edge is read at the
+       farthest drivers.
+     - ``testmode`` (goal kill_edge, 200 ps).
+   * - U3
+     - The recovery after test mode was judged against the output's own last periods, so an output that
+       came back one code off passed, and no bench read the mission currents after a full test sequence.
+     - minor
+     - Recovery is judged against the phase before entry and held by a goal, and ``testbus`` reads the
+       reference and buffer currents again after the sequence and fails beyond 1 %.
+     - ``testmode`` (goal testmode_recovery, 3 ns) and ``testbus`` (``return_pct``).
+   * - U4
+     - Nothing checked that the start-up bench's register was really preset to ref, which changes no
+       electrical output while test_en is low.
+     - minor
+     - The start-up measurement fails unless the run's log shows the preset.
+     - ``startup``, and its tests.
 
 CPU time
 --------
