@@ -13,10 +13,12 @@ HOLD = 3e-6
 MIN_REFERENCE = 10e-6
 
 # The final value is the mean of the record's last microsecond, at least 20 us after vdda reaches
-# 1.71 V, and must agree with the mean of the microsecond 10 us earlier.
+# 1.71 V, and must agree with the mean of the microsecond 10 us earlier. A reference that is dead or
+# still moving there has not started up, and counts as 100 % off.
 FINAL_SPAN = 1e-6
 FINAL_AFTER = 20e-6
 FINAL_DRIFT_PCT = 0.01
+NOT_STARTED_PCT = 100.0
 
 # printed by benches/seq_cosim.sv when the deck presets the register
 PRESET_LINE = "seq_cosim: register preset to ref"
@@ -24,8 +26,6 @@ PRESET_LINE = "seq_cosim: register preset to ref"
 
 def measure_table(table, final):
     reference = final["final"]
-    if reference < MIN_REFERENCE:
-        raise MeasureError(f"the operating point carries {reference * 1e6:.3g} uA: not the conducting state")
     time = table["time"]
     ready = crossings(time, table["v(vdda)"] - (SUPPLY_READY - 1e-6), rising=True)
     if len(ready) == 0:
@@ -34,19 +34,24 @@ def measure_table(table, final):
     if time[-1] < at + HOLD:
         raise MeasureError("the record ends less than 5 us after vdda reaches 1.71 V")
 
+    figures = {"reference_ua": 1e6 * reference, "ready_us": 1e6 * ready[0],
+               "final_drift_pct": final.get("drift_pct", 0.0)}
+    if reference < MIN_REFERENCE or figures["final_drift_pct"] > FINAL_DRIFT_PCT:
+        figures.update(settle_err_pct=NOT_STARTED_PCT, settle_worst_us=1e6 * (time[-1] - ready[0]))
+        return figures
+
     # take the worst departure from the settle point to the end of the hold
     watched = (time > at) & (time <= at + HOLD)
     current = np.concatenate((sample(time, table[REFERENCE], [at]), table[REFERENCE][watched]))
     worst = int(np.argmax(np.abs(current - reference)))
     worst_at = at if worst == 0 else time[watched][worst - 1]
-    return {"settle_err_pct": 100 * abs(current[worst] - reference) / reference,
-            "settle_worst_us": 1e6 * (worst_at - ready[0]),
-            "reference_ua": 1e6 * reference,
-            "ready_us": 1e6 * ready[0]}
+    figures.update(settle_err_pct=100 * abs(current[worst] - reference) / reference,
+                   settle_worst_us=1e6 * (worst_at - ready[0]))
+    return figures
 
 
 def settled_final(table):
-    """The reference's final value from the end of the record, once it has stopped moving."""
+    """The reference's value at the end of the record, and how far it moved over the last 10 us (%)."""
     time = table["time"]
     ready = crossings(time, table["v(vdda)"] - (SUPPLY_READY - 1e-6), rising=True)
     if len(ready) == 0:
@@ -56,9 +61,8 @@ def settled_final(table):
         raise MeasureError("the record ends less than 20 us after vdda reaches 1.71 V, before the final value")
     final = mean_between(time, table[REFERENCE], end - FINAL_SPAN, end)
     earlier = mean_between(time, table[REFERENCE], end - 10e-6 - FINAL_SPAN, end - 10e-6)
-    if abs(final - earlier) > FINAL_DRIFT_PCT / 100 * abs(final):
-        raise MeasureError(f"the reference still moves {100 * (final - earlier) / final:.3g} % over the last 10 us")
-    return {"final": final}
+    drift = 100 * abs(final - earlier) / max(abs(final), MIN_REFERENCE)
+    return {"final": final, "drift_pct": drift}
 
 
 def check_preset(path):

@@ -36,10 +36,10 @@ def test_reference_that_never_starts_fails_against_the_operating_point():
     assert figures["settle_err_pct"] > 99
 
 
-def test_dead_operating_point_fails():
+def test_dead_final_value_counts_as_not_started():
     final = read_values(CASES / "final_dead.txt")
-    with pytest.raises(MeasureError, match="conducting"):
-        startup.measure_table(record(1e-6, 0.1e-6, final=1.2e-9), final)
+    figures = startup.measure_table(record(1e-6, 0.1e-6, final=1.2e-9), final)
+    assert figures["settle_err_pct"] == startup.NOT_STARTED_PCT
 
 
 def test_supply_that_stops_short_fails():
@@ -126,13 +126,16 @@ def test_final_value_from_the_end_of_the_record():
     assert startup.settled_final(long_record())["final"] == pytest.approx(100e-6, rel=1e-9)
 
 
-@pytest.mark.parametrize("drift, fails", [(1e-5, False), (1e-3, True), (-1e-3, True)])
-def test_final_value_that_still_moves_fails(drift, fails):
-    if fails:
-        with pytest.raises(MeasureError, match="still moves"):
-            startup.settled_final(long_record(drift=drift))
+@pytest.mark.parametrize("drift, started", [(1e-5, True), (1e-3, False), (-1e-3, False)])
+def test_final_value_that_still_moves_counts_as_not_started(drift, started):
+    table = long_record(drift=drift)
+    final = startup.settled_final(table)
+    assert final["drift_pct"] == pytest.approx(100 * abs(drift) * 10 / 15, rel=0.05)
+    figures = startup.measure_table(table, final)
+    if started:
+        assert figures["settle_err_pct"] < 0.01
     else:
-        startup.settled_final(long_record(drift=drift))
+        assert figures["settle_err_pct"] == startup.NOT_STARTED_PCT
 
 
 def test_final_value_needs_20_us_after_the_supply():
@@ -162,10 +165,10 @@ def test_whole_record_against_its_own_final_value(tmp_path):
     assert figures["settle_err_pct"] == pytest.approx(100 * np.exp(-2.95), rel=1e-3)
 
 
-def test_dead_reference_at_the_end_fails(tmp_path):
-    table = long_record(final=1e-9)
-    with pytest.raises(MeasureError, match="conducting"):
-        startup.measure_table(table, startup.settled_final(table))
+def test_dead_reference_at_the_end_counts_as_not_started(tmp_path):
+    write_run(tmp_path, long_record(final=1e-9))
+    figures = startup.measure(tmp_path)
+    assert figures["settle_err_pct"] == startup.NOT_STARTED_PCT
 
 
 def test_missing_run_files_fail(tmp_path):
