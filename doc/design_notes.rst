@@ -1084,10 +1084,14 @@ in rows of its own. You rerun the whole set with ``make crossed``, which writes 
      - 1.32
      - fast transistors in the cold at the high supply
 
-Each figure comes from ``signoff sim records/crossed.toml BENCH --corner CORNER --samples 0 -j 1``, one
-run folder for each bench and corner, on the extracted core (``make layout extract``) with the other
-blocks as schematics. ``startup`` runs both ramps in one call. The 36 runs took 97 CPU minutes, two at a
-time.
+The runs were made twice. The first set, on the select drivers before ``tm_buf``, covered every bench
+listed above. The drivers, the test-mode drive and the start-up and test-bus benches then changed, so
+``steps``, ``rotate``, ``startup``, ``testbus`` and ``tailnoise`` were run again on the final design, with
+``testmode`` added for ``tm_buf``. The figures below come from that second set, except the core's,
+whose bench holds none of the changed blocks. Each comes from ``signoff sim records/crossed.toml BENCH
+--corner CORNER --samples 0 -j 1``, one run folder for each bench and corner under ``build/crossed/``, on
+the extracted core with the other blocks as schematics. ``startup`` runs both ramps in one call. The
+first set took 97 CPU minutes, two runs at a time. The second set was run up to seven at a time, and its CPU time was not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -1126,7 +1130,7 @@ time.
      - 0.21
    * - smallest swing, mVpp (rotate)
      - at least 300
-     - 346.9
+     - 347.0
      - 506.3
      - 496.9
      - 475.8
@@ -1137,17 +1141,17 @@ time.
      - 0.07
      - 0.03
      - 0.06
-     - 0.06
-     - 0.05
      - 0.07
+     - 0.05
+     - 0.06
    * - unit-tail noise at 1 MHz, pA/rtHz, .noise estimate (tailnoise)
      - at most 60
      - 16.4
-     - 20.4
-     - 16.9
+     - 20.3
+     - 16.8
      - 16.3
      - 13.5
-     - 17.0
+     - 16.9
    * - start-up error, 1 us ramp, % (startup)
      - at most 1
      - under 0.01
@@ -1180,22 +1184,38 @@ time.
      - 0.85
      - 1.15
      - 1.36
+   * - kill edge at the farthest drivers, ps (testmode, goal)
+     - at most 200
+     - 156.7
+     - 129.7
+     - 112.0
+     - 165.7
+     - 156.2
+     - 105.3
+   * - recovery after test mode, ns (testmode, goal)
+     - at most 3
+     - 1.66
+     - 1.86
+     - 1.87
+     - 2.27
+     - 2.07
+     - 1.46
    * - direction gap, deg (steps, stretch)
      - at most 0.2
-     - 0.74, missed
+     - 0.72, missed
      - 0.12
      - 0.15
-     - 0.69, missed
-     - 0.86, missed
+     - 0.70, missed
+     - 0.84, missed
      - 0.42, missed
 
 Every binding row holds at every crossing, and every block works there. The stretch row on the
-direction gap, which the project's goal holds at 0.2 degrees, is missed at four of the six. The
-start-up error at the three 1.89 V corners is the reference following vdda, which is still climbing
-toward 1.89 V while the 100 us ramp is measured (at slow_cold_high the reference reads 0.20 % low at
-1.75 V and 0.16 % low at 1.78 V), as at fast_hot. Mismatch samples were not run
-at any crossed corner, and neither were the kit's sf and fs MOS corners, which its libraries do
-provide.
+direction gap, which the project's goal holds at 0.2 degrees, is missed at four of the six. The kill
+edge and the recovery after test mode meet their goals at every crossing. The start-up error at the
+three 1.89 V corners is the reference following vdda, which is still climbing toward 1.89 V while the
+100 us ramp is measured (at slow_cold_high the reference reads 0.20 % low at 1.75 V and 0.16 % low at
+1.78 V in the first set), as at fast_hot. Mismatch samples were not run at any crossed corner, and
+neither were the kit's sf and fs MOS corners, which its libraries do provide.
 
 The same runs give the figures below, which no row bounds at these corners. ``signoff sim`` also prints
 the rotation_tt and supply_current rows at each corner it runs, although both hold at tt alone.
@@ -1214,15 +1234,15 @@ the rotation_tt and supply_current rows at each corner it runs, although both ho
      - -0.05
      - -0.85
      - -0.94
-     - -0.86
+     - -0.85
      - -0.02
      - -0.22
    * - worst forward Vbc, interpolator / buffer / sampler, mV (rotate)
-     - 187 / 168 / 119
-     - 311 / 242 / 82
+     - 186 / 168 / 119
+     - 310 / 242 / 82
      - 302 / 237 / 124
-     - 265 / 219 / 68
-     - 168 / 165 / 164
+     - 265 / 219 / 67
+     - 167 / 165 / 164
      - 240 / 182 / 185
    * - output CM below vddbuf, mV (rotate)
      - 210
@@ -1231,13 +1251,13 @@ the rotation_tt and supply_current rows at each corner it runs, although both ho
      - 300
      - 213
      - 215
-   * - supply current, every supply, mA (rotate)
-     - 6.16
-     - 8.37
+   * - supply current, every supply, rotating, mA (rotate)
+     - 6.15
+     - 8.36
      - 7.61
      - 7.02
      - 5.80
-     - 6.62
+     - 6.61
    * - mission reference current, uA (testbus)
      - 95.7
      - 137.3
@@ -1254,30 +1274,45 @@ the rotation_tt and supply_current rows at each corner it runs, although both ho
      - 949
    * - load current dip during a code change, % (steps)
      - 8.7
-     - 5.6
+     - 5.7
      - 6.4
-     - 6.5
-     - 9.2
+     - 6.6
+     - 9.3
      - 10.5
    * - new switch on before the old one is off, ps (steps)
-     - 188
-     - 218
-     - 275
-     - 152
-     - 176
-     - 303
+     - 172
+     - 206
+     - 266
+     - 137
+     - 157
+     - 295
+   * - supply current over the 2 ns after a test_en edge, mA (testmode)
+     - 8.8
+     - 10.6
+     - 11.0
+     - 9.4
+     - 8.7
+     - 10.3
+   * - mission currents back after the test sequence, % (testbus)
+     - 0.02
+     - 0.02
+     - 0.15
+     - 0.12
+     - 0.15
+     - 0.02
 
-Two budget lines of the plan are missed at more corners than the pending list names. The interpolator
-pairs' forward Vbc reaches 311 mV at fast_hot_low and 302 mV at fast_hot_wcs against the 300 mV
-budget, below the 325 mV of fast_hot. The smallest swing is 347 mVpp at slow_cold_bcs and
-slow_cold_high and 359 mVpp at fast_cold_high against the 400 mVpp target, above the 343 mVpp of
-slow_cold. The swing follows the cold end rather than the process, because the PTAT tails carry least
-current there. The level shift at slow_cold_high, with 1.08 V logic into 1.89 V drivers, gave no edge
-error and left 176 ps of overlap, against 188 ps at slow_cold_bcs.
+Two budget lines of the plan are missed at more corners than the locked ones. The interpolator pairs'
+forward Vbc reaches 310 mV at fast_hot_low and 302 mV at fast_hot_wcs against the 300 mV budget, below
+the 325 mV of fast_hot. The smallest swing is 347 mVpp at slow_cold_bcs and slow_cold_high and 359 mVpp
+at fast_cold_high against the 400 mVpp target, above the 343 mVpp of slow_cold. The swing follows the
+cold end rather than the process, because the PTAT tails carry least current there. The level shift at
+slow_cold_high, with 1.08 V logic into 1.89 V drivers, gave no edge error and left 157 ps of overlap.
+The least overlap, 137 ps at slow_hot_low, still leaves the new switch on 100 ps before the old one is
+off, as the plan asks.
 
 The direction gap splits by code as under Direction gap traced. The table gives the mean and largest
-difference, in degrees, between a code reached from below and from above, read from each ``steps`` run's
-waveforms.
+difference, in degrees, between a code reached from below and from above, read from the waveforms of
+each ``steps`` run of the first set, whose totals lie within 0.02 degrees of the second set's.
 
 .. list-table::
    :header-rows: 1
