@@ -924,6 +924,14 @@ The same run holds the committed drivers to every row. Its plain runs read a sma
 343.1 and 513.8 mVpp at tt, slow_cold and fast_hot, and ``steps`` a direction gap of 0.22, 0.92 and
 0.10 degrees, with no edge error.
 
+The drivers then lost their kill series devices to ``tm_buf``'s mission rail (Test-mode drive), 384
+driver MOS in place of 448, and the model, the sequencer's bench and flow, the test-mode bench and two
+more faults joined CI. The next whole CI on a clean clone (af30c9d) took 156 CPU minutes in 28 minutes
+(privane 150.2, pi_core 4.7), within the budget. Its summed run times were 84.9 minutes for rotate, 34.1
+for testbus, 17.8 for steps, 4.6 for the model, 4.5 for startup, 2.3 for testmode, 1.1 for the
+sequencer's flow and 0.4 for tailnoise. Rotate fell by more than the side-by-side runs showed (10 %), so
+part of the fall is the machine's load, which varied by 7 % between two runs of the same sources before.
+
 Test-mode drive
 ---------------
 The 32 kill inputs loaded ``tm`` with about 13 pF of thin-oxide gate. Driven through 1 kohm, as the

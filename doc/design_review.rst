@@ -26,15 +26,16 @@ names another run.
        worst code of 8 mismatch samples is about 2 degrees off.
      - serious
      - Every matched npn13G2 is four or more separate instances (pair devices, delta-Vbe core).
-     - ``rotate``, row phase_error, 8 samples a corner: worst 0.70 deg (fast_hot, sample 1).
+     - ``rotate``, row phase_error, 8 samples a corner: worst 0.65 deg at tt, 0.50 at slow_cold, 0.79 at
+       fast_hot (sample 2).
    * - R2
      - Load resistors that put the output CM at vdd - 250 mV drive the buffer's Vbc to 0.5 to 0.6 V.
      - serious
      - A shared level-shift resistor over each pair of load resistors, in the interpolator and the
        buffer.
-     - ``rotate`` prints ``vbc_max_mv``: 237 mV at tt, 173 at slow_cold, 325 at fast_hot (340 in sample
-       7), where the interpolator pairs peak during a code change. Buffer 261 mV and sampler 141 mV at
-       worst. The interpolator's peak at fast_hot is open (pending list, design notes).
+     - ``rotate`` prints ``vbc_max_mv``: 237 mV at tt, 172 at slow_cold, 325 at fast_hot (336 in sample
+       4), where the interpolator pairs peak during a code change. The interpolator's peak at fast_hot is
+       open (pending list, design notes).
    * - R3
      - The CPU table of the plan did not add up and left out the planted faults.
      - serious
@@ -45,7 +46,7 @@ names another run.
      - serious
      - A 1.0 degree line. Half-size dummy switches on the complementary gates also even out the
        emitter nodes.
-     - ``rotate`` prints ``split_deg``: -0.46 deg at tt, 0.00 at slow_cold, -0.86 at fast_hot.
+     - ``rotate`` prints ``split_deg``: -0.50 deg at tt, -0.05 at slow_cold, -0.90 at fast_hot.
    * - R5
      - A newly selected idle emitter node dumps its charge into the tail, and the load current drops to
        a quarter for about 100 ps.
@@ -57,26 +58,26 @@ names another run.
      - An NMOS mission switch on the reference output is off at the master's Vgs, so every tail starves.
      - serious
      - PMOS mission and test switches on the reference output, driven true and inverted.
-     - ``rotate`` rotates at every corner. ``testbus`` reads a mission reference of 96 to 102 uA at tt
+     - ``rotate`` rotates at every corner. ``testbus`` reads a mission reference of 96 to 104 uA at tt
        over 16 samples.
    * - R7
      - The nbias filter at the plan's first bounds leaves 27 to 37 pA of resistor noise.
      - minor
      - 25 kohm and 72 pF (four cap_cmim plates).
-     - ``tailnoise``: 16.3 pA/rtHz at tt, 13.4 at slow_cold, 20.5 at fast_hot.
+     - ``tailnoise``: 16.2 pA/rtHz at tt, 13.4 at slow_cold, 20.5 at fast_hot.
    * - R8
      - The reference output moves 0.5 V and the tails 0.35 V between modes, which costs up to 2.8 % of
        the 3 % row.
      - minor
      - Wide test switches hold each tail's Vds near its mission value. The reference switches cascode
        its output.
-     - ``testbus``, 16 samples a corner: worst 0.97 % at tt, 0.48 % at slow_cold, 1.40 % at fast_hot.
+     - ``testbus``, 16 samples a corner: worst 0.96 % at tt, 0.47 % at slow_cold, 1.39 % at fast_hot.
    * - R9
      - A steering switch conducts only above about 0.85 vdda, so 100 ps of overlap at the pins can
        leave a gap.
      - minor
      - 400 ps of overlap at the pins, and drivers whose new output is up before the old one falls.
-     - ``steps`` prints ``overlap_ps``: 258 ps at tt, 188 at slow_cold, 274 at fast_hot.
+     - ``steps`` prints ``overlap_ps``: 249 ps at tt, 172 at slow_cold, 266 at fast_hot.
    * - R10
      - The output CM is PTAT, so it is not 250 mV below the supply at the temperature extremes.
      - minor
@@ -85,25 +86,30 @@ names another run.
    * - R11
      - A sequencer register that powers up at "ref" steers the reference onto the floating bus.
      - minor
-     - The sequencer's outputs are gated by test_en.
-     - Not built yet: the sequencer is on the pending list.
+     - The sequencer's outputs are gated by test_en, and test_en low also clears its register (U1).
+     - ``startup`` runs with the register preset to ref and test_en low: 0.08 % at tt, under 0.01 % at
+       slow_cold, 0.24 % at fast_hot (100 us ramp). ``seq_bench`` checks the gating from an unknown
+       register.
    * - S1
      - With 0.6 ns per code and 400 ps of overlap, the rotate bench measures the split state between
        two codes, so a native error of +5 and a midpoint error of -5 degrees average away.
      - serious
      - Each code is held for 1.4 ns, three periods after the old switch is off at slow_cold. The bench
        measures the last two periods and fails the run if they differ by more than 0.5 degrees.
-     - ``rotate`` prints ``settle_deg``: 0.10 deg at tt, 0.12 at slow_cold, 0.07 at fast_hot, and 0.17
-       at worst over the samples (slow_cold, sample 3). The first driver failed this check at tt with
+     - ``rotate`` prints ``settle_deg``: 0.10 deg at tt, 0.17 at slow_cold (sample 3), 0.08 at fast_hot
+       (sample 8), worst over the plain runs and samples. The first driver failed this check at tt with
        2.3 degrees (design notes).
    * - S2
      - A reference that never starts passes the start-up row, because the bench compares the current
        with its own final value.
      - serious
-     - The final value comes from an operating point in the conducting state at the same corner and
-       supply, and a final value under 10 uA fails the run.
-     - ``startup``, worst departure from 2 us to the end of the record: 0.24 % at fast_hot, 100 us ramp. The planted fault ``dead_startup`` (kick
-       device gated off) fails the row at slow_cold, 100 % off, in the faults check.
+     - The final value came from an operating point in the conducting state. The sequencer's
+       co-simulation serves one analysis only, so it now comes from the end of a record that runs 20 us
+       past 1.71 V, and a reference under 10 uA there, or still moving by more than 0.01 % over its last
+       10 us, counts as 100 % off.
+     - ``startup``, worst departure from 2 to 5 us after vdda reaches 1.71 V: 0.24 % at fast_hot, 100 us
+       ramp. The planted fault ``dead_startup`` (kick device gated off) fails the row, 100 % off, in the
+       faults check.
    * - T1
      - Pair k and twin k+8 placed mirror-symmetric about the centre put phase 0's net over one slice and
        phase 7's over fifteen, about 2.4 degrees at codes 14 and 16 from wire alone.
@@ -112,8 +118,9 @@ names another run.
        eight slices. A vss shield runs between the phase tracks and a vss line fills each track outside
        its span.
      - ``make extract``: the sixteen phase nets carry 122.0 to 122.6 fF. ``core`` (row
-       core_phase_error, extracted core alone): 0.47 deg at tt, 0.60 at slow_cold, 0.29 at fast_hot. ``rotate`` on the extracted core: row
-       phase_error 0.70 deg worst at tt, 0.58 at slow_cold, 0.82 at fast_hot (sample 4 each).
+       core_phase_error, extracted core alone): 0.47 deg at tt, 0.60 at slow_cold, 0.29 at fast_hot.
+       ``rotate`` on the extracted core: row phase_error 0.65 deg worst at tt, 0.50 at slow_cold, 0.79 at
+       fast_hot.
    * - T2
      - The test-bus bench probed the tail devices inside the core, whose names the extraction changes, so
        every run would lose its mission current.
@@ -121,31 +128,39 @@ names another run.
      - No MOS inside the core is probed. npn13G2 names do not survive either, because each side of a
        pair is four parallel instances, so the bench writes an operating-point table of every bipolar in
        mission mode and sums each branch by emitter net from the simulated netlist.
-     - ``testbus`` on the extracted core, 16 samples a corner: row testbus 0.97 % worst at tt, 0.48 % at slow_cold, 1.40 % at fast_hot (sample 6 each).
+     - ``testbus`` on the extracted core, 16 samples a corner: row testbus 0.96 % worst at tt, 0.47 % at
+       slow_cold, 1.39 % at fast_hot (sample 6 each).
    * - T3
      - The CPU table priced rotate too low, and the model, sequencer, core configuration and faults were
        still to come, so CI would overrun the 120 minutes of a 2-core machine.
      - serious
      - rotate cheaper without easing anything (tolerance, first window, a 6 ps step limit), steps on the
-       same settings, the test-bus bench on a longer maximum step, each MOS's extracted fingers merged
-       into one device, 448 driver MOS in place of 504, and the two configurations run side by side.
-     - The whole CI: 203 CPU minutes in 28 minutes, over the 180-minute budget (pending list). The table
-       below.
+       same settings, each MOS's extracted fingers merged into one device, 384 driver MOS in place of
+       504 (the test lines on their own driver, the kill series devices replaced by tm_buf's mission
+       rail), and the two configurations run side by side.
+     - The whole CI: 156 CPU minutes in 28 minutes, within the 180-minute budget. The table below.
    * - T4
      - The 32 kill inputs load tm with 13 to 18 pF, which a standard cell cannot drive through 1 kohm.
      - serious
-     - tm_buf, an inverter chain sized for 18 pF.
-     - Not built yet: the sequencer and tm_buf are on the pending list.
+     - tm_buf, an inverter chain on dvdd, drives a kill line that now sees only each driver's 48 um
+       kill_n gate (about 4 pF with wire) and a mission rail that replaces each driver's kill series
+       PMOS. The sequencer's tm sees about 12 fF of gate, by area, and 10 fF of estimated wire. The flow
+       is given 0.15 pF on each tsel line.
+     - ``testmode``, entry and exit during a rotation: kill edge at the farthest drivers 128 ps at tt and
+       157 ps at slow_cold (goal 200 ps), supply current over the 2 ns after test_en rises 9.6 mA at tt
+       (goal 12 mA), first correct output edge 1.86 ns after test_en falls. ``seq_flow``: setup slack
+       4.66 ns, hold slack 0.15 ns.
    * - T5
      - Start-up with the sequencer register at "ref" had no bench.
      - minor
-     - startup runs with the register preset to ref and test_en low.
-     - Not built yet: the sequencer is on the pending list.
+     - startup runs with the register preset to ref and test_en low, and fails unless its log shows the
+       preset (U4).
+     - ``startup`` at every corner, both ramps: 0.24 % worst (fast_hot, 100 us ramp).
    * - T6
      - A model that predicted no error at all would still meet the 1 degree agreement row.
      - minor
      - The model bench also prints split_gap_deg, held to 0.25 degrees by a goal.
-     - Not built yet: the model is on the pending list.
+     - ``model`` at tt: error_gap_deg 0.24, split_gap_deg 0.21 (model -0.71, transistors -0.50).
    * - T7
      - A midpoint code's phase still moved by up to 0.45 degrees after rotate had measured it, with a sign
        that followed the direction of the change, because the dummy gate of the old switch rose over
@@ -154,9 +169,10 @@ names another run.
      - The dummy gate is driven by an inverter on the driver's output, and rises about 150 ps after the
        old switch is off. The remaining drift is not removed by any driver edge tried (design notes, "Late
        dummy gate").
-     - ``steps`` prints ``direction_gap_deg``: 0.22 deg at tt, 0.92 at slow_cold, 0.10 at fast_hot, against the 0.2 degree goal (pending
-       list). ``rotate`` prints ``settle_deg``: 0.10 deg at tt, 0.12 at slow_cold, 0.07 at fast_hot. The remaining gap is traced to
-       the two tail nodes settling apart after a change to a midpoint code (design notes, "Direction gap traced").
+     - ``steps`` prints ``direction_gap_deg``: 0.22 deg at tt, 0.89 at slow_cold, 0.10 at fast_hot,
+       against the 0.2 degree goal (pending list). ``rotate`` prints ``settle_deg``: 0.17 deg at worst.
+       The remaining gap is traced to the two tail nodes settling apart after a change to a midpoint code
+       (design notes, "Direction gap traced").
    * - U1
      - The sequencer returned to idle only on a rising tck while test_en was low, so a tester that
        stopped tck, lowered test_en and raised it again read tail A where it expected the idle leakage,
@@ -171,14 +187,16 @@ names another run.
      - minor
      - Both lines are 4 um of Metal3, entered as four RC sections, and the kill edge is read at the
        farthest drivers.
-     - ``testmode`` (goal kill_edge, 200 ps).
+     - ``testmode`` (goal kill_edge, 200 ps): 128 ps at tt, 157 ps at slow_cold. ``steps`` at slow_cold:
+       172 ps of overlap.
    * - U3
      - The recovery after test mode was judged against the output's own last periods, so an output that
        came back one code off passed, and no bench read the mission currents after a full test sequence.
      - minor
      - Recovery is judged against the phase before entry and held by a goal, and ``testbus`` reads the
        reference and buffer currents again after the sequence and fails beyond 1 %.
-     - ``testmode`` (goal testmode_recovery, 3 ns) and ``testbus`` (``return_pct``).
+     - ``testmode`` (goal testmode_recovery, 3 ns): 1.86 ns at tt, 1.67 at slow_cold. ``testbus``
+       (``return_pct``): at most 0.14 % over the 48 samples.
    * - U4
      - Nothing checked that the start-up bench's register was really preset to ref, which changes no
        electrical output while test_en is low.
@@ -190,7 +208,8 @@ CPU time
 --------
 The whole CI run named above ran the two configurations side by side on 8 cores, one thread a run, and
 ``.ci/run`` printed the CPU time of each. The bench figures are the summed run times of each bench's
-runs, from the times of each run's files, with every core busy, so they are a little above CPU time.
+runs, from the times of the files in each run folder, with every core busy, so they are a little above
+CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -201,28 +220,43 @@ runs, from the times of each run's files, with every core busy, so they are a li
      - longest run, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
-     - 119.1
-     - 4.9
-   * - steps
-     - 3
-     - 25.0
-     - 8.9
+     - 84.9
+     - 3.8
    * - testbus
      - 48 samples
-     - 44.5
-     - 1.4
+     - 34.1
+     - 1.1
+   * - steps
+     - 3
+     - 17.8
+     - 6.3
+   * - model
+     - 1 (tt)
+     - 4.6
+     - 4.6
    * - startup
      - 6
-     - 5.9
-     - 1.5
+     - 4.5
+     - 1.0
+   * - testmode
+     - 2 (tt, slow_cold)
+     - 2.3
+     - 1.2
+   * - seq_flow
+     - 1
+     - 1.1
+     - 1.1
    * - tailnoise
      - 3
-     - 0.7
-     - 0.3
+     - 0.4
+     - 0.2
+   * - seq_bench
+     - 1
+     - under 0.1
+     - under 0.1
 
-``signoff/privane.toml``, faults included, took 195.5 CPU minutes, and ``signoff/pi_core.toml``
-(DRC, LVS, extraction, three core runs and the layout fault) 5.7 on two cores. The whole CI took 203
-CPU minutes in 28 minutes, and a second run of the same sources 189 in 26, against the 180 CPU-minute
-budget, which is on the pending list. The CI
-before the three savings of the design notes ("CI run time") took 273 CPU minutes in 37 minutes, and
-the CI before the core was drawn 170 CPU minutes on the schematic.
+``signoff/privane.toml``, its three faults included, took 150.2 CPU minutes in 24.8 minutes, and
+``signoff/pi_core.toml`` (DRC, LVS, extraction, three core runs and the layout fault) 4.7 CPU minutes in
+3.5 minutes on two cores. The whole CI took 156 CPU minutes in 28 minutes, within the 180 CPU-minute
+budget. The CI runs before the test-mode drive took 203 and 189 CPU minutes without the model and the
+sequencer, and the one before the three savings of the design notes ("CI run time") 273.

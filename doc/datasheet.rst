@@ -1,0 +1,405 @@
+Privane datasheet
+=================
+
+Privane is a clock phase interpolator for the half-rate CDR of a 10 Gb/s receiver on IHP SG13G2. You
+give it the eight phases of a 5 GHz clock, 22.5 degrees apart, and a code from 0 to 31 as two one-hot
+select words, and it gives you the clock turned by the code times 11.25 degrees, as CML at the input
+pair of your sampler. A DC test mode puts each bias branch in turn on an analog test bus, so your
+tester can read every bias current.
+
+Function
+--------
+
+Sixteen npn13G2 differential pairs share one rppd load: eight pairs on the eight phases and eight
+cross-wired twins that give the inverted phases, so branch ``b`` gives ``b`` times 22.5 degrees. Two
+unit tails of 1 mA each are steered to the branches by sg13_hv switches. Code ``c`` puts tail A on
+branch ``floor(c/2)`` and tail B on branch ``ceil(c/2) mod 16``. Both tails on one branch give a native
+phase, and one tail on each of two neighbouring branches gives the midpoint, so the load current is the
+same at every code. A CML buffer with its own tail drives your sampler. The tails are PTAT, so every
+current and every I*R drop in the IP scales by about 0.88 at -10 C and 1.24 at 100 C against 27 C.
+
+.. code-block:: text
+
+    ph_p/n[7:0] --> pi_core --------------------> cml_buf --> out_p/n --> your sampler
+                    16 steered pairs, 2 tails
+    sel_a[15:0] --> sel_drv x32 --> switch gates
+    sel_b[15:0] -->   (dvdd to vdda) <-- kill, mission rail <-- tm_buf <-- tm <--+
+                                                                               seq <-- test_en, tck, trst_n
+                    test and mission switches <-- test_driver x4 <-- tsel[3:0] <-+
+                    (reference, tails, buffer) --> tbus
+    bias: PTAT core --> master --> RC filter --> nbias --> tails, buffer tail, keep-alives
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - use
+   * - ``ph_p[7:0]``, ``ph_n[7:0]``
+     - in
+     - CML, common mode vdd - 250 mV, 400 mVpp differential
+     - phase ``k`` leads at ``k`` times 22.5 degrees
+   * - ``sel_a[15:0]``, ``sel_b[15:0]``
+     - in
+     - dvdd CMOS
+     - one-hot each, tail A's and tail B's branch
+   * - ``out_p``, ``out_n``
+     - out
+     - CML
+     - to the sampler's input pair
+   * - ``test_en``
+     - in
+     - dvdd CMOS
+     - high for the DC test mode, low in mission mode
+   * - ``tck``
+     - in
+     - dvdd CMOS
+     - tester clock, the sequence advances on each rising edge
+   * - ``trst_n``
+     - in
+     - dvdd CMOS
+     - asynchronous reset of the sequencer, active low
+   * - ``tbus``
+     - analog
+     - forced at 0.60 V by the tester
+     - test bus, one branch at a time
+   * - ``vddpi``, ``vddbuf``, ``vdda``
+     - supply
+     - 1.71 to 1.89 V
+     - interpolator load, buffer load, bias and drivers
+   * - ``dvdd``
+     - supply
+     - 1.08 to 1.32 V
+     - logic side of the drivers, the sequencer and ``tm_buf``
+   * - ``vss``
+     - ground
+     - 0 V
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - vddpi, vddbuf, vdda
+     - 1.71 to 1.89 V, all three at the same voltage
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -10 to 100 C
+   * - input phases
+     - 5 GHz CML through about 100 ohm a side, common mode vdd - 250 mV, 400 mVpp differential, 40 ps
+       edges (10 to 90 % of a 40 ps linear edge)
+   * - select inputs
+     - dvdd CMOS, through about 1 kohm with 50 ps edges
+   * - load
+     - the sampler's npn13G2 input pair with about 30 fF of wire on each output
+   * - test bus
+     - forced at 0.60 V by the tester in test mode, left forced or open in mission mode
+
+Every figure below comes from three corners: tt (1.80 V, 27 C, dvdd 1.20 V), slow_cold (ss, 1.71 V,
+-10 C, resistors, capacitors and HBTs wcs, dvdd 1.08 V) and fast_hot (ff, 1.89 V, 100 C, bcs, dvdd
+1.32 V), with fixed-seed mismatch samples where the row asks for them.
+
+Characteristics
+---------------
+
+Every figure in this section comes from the ``signoff run`` of ``signoff/privane.toml`` and
+``signoff/pi_core.toml`` that ``.ci/run`` made on a clean clone of this tree (af30c9d), unless it
+names another run. The steered core (``pi_core``) is simulated as its extracted layout, capacitance
+only, and the select drivers, ``tm_buf``, bias and buffer as schematics with estimated wire loads. The
+column "from" says which. Rows with mismatch give the worst of their fixed-seed samples: 8 a corner for
+the rotate bench and 16 for the test bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - from
+   * - codes that step 5.6 to 16.9 degrees past the previous one, 31 to 0 included
+     - 32
+     - 32
+     - 32
+     - 32
+     - extracted core, plain and every sample
+   * - phase error from the 11.25 degree grid, common offset removed, worst code (deg)
+     - at most 4
+     - 0.65
+     - 0.50
+     - 0.79
+     - extracted core, worst of 8 samples
+   * - the same without mismatch (deg)
+     -
+     - 0.32
+     - 0.11
+     - 0.52
+     - extracted core
+   * - native-to-midpoint split, mean error of midpoint less native codes (deg)
+     -
+     - -0.50
+     - -0.05
+     - -0.90
+     - extracted core
+   * - smallest differential swing at the sampler input (mVpp)
+     - at least 300
+     - 380
+     - 322
+     - 486
+     - extracted core, worst of 8 samples
+   * - swing spread over the 32 codes (dB)
+     - at most 1
+     - 0.04
+     - 0.08
+     - 0.03
+     - extracted core, worst of 8 samples
+   * - output common mode below vddbuf (mV)
+     -
+     - 244
+     - 211
+     - 309
+     - extracted core
+   * - duty-cycle error at the sampler input, worst code (%)
+     -
+     - 1.26
+     - 1.26
+     - 1.20
+     - extracted core
+   * - missing or extra output edges over 64 one-step code changes
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - a code reached from below against from above, largest difference (deg)
+     -
+     - 0.22
+     - 0.89
+     - 0.10
+     - extracted core
+   * - unit-tail noise at 1 MHz, ``.noise`` estimate (pA/rtHz)
+     - at most 60
+     - 16.2
+     - 13.4
+     - 20.5
+     - extracted core
+   * - reference current 2 to 5 us after vdda reaches 1.71 V, against its final value, 1 and 100 us ramps (%)
+     - at most 1
+     - 0.08
+     - under 0.01
+     - 0.24
+     - extracted core
+   * - test-bus reading against its branch's own current (%)
+     - at most 3
+     - 0.96
+     - 0.47
+     - 1.39
+     - extracted core, worst of 16 samples
+   * - the core alone, worst phase error with the buffer's input pair as load (deg)
+     - at most 4
+     - 0.47
+     - 0.60
+     - 0.29
+     - extracted core (``pi_core.toml``)
+   * - added rms jitter from 1 to 100 MHz (fs)
+     - at most 40, stretch
+     - 10.7
+     -
+     -
+     - model, ``.noise`` estimates of the extracted core
+   * - model against transistors, largest per-code difference of the phase error (deg)
+     - at most 1
+     - 0.24
+     -
+     -
+     - model and extracted core
+
+The forward base-collector voltage of every npn13G2 stays at or below 336 mV, which the
+interpolator pairs reach at fast_hot during a code change. The output common mode is PTAT, so you should
+bias your sampler for the drift in the table.
+
+Select timing
+-------------
+
+Each code is set by one line of ``sel_a`` and one of ``sel_b``. A one-step change of the code, 31 to 0
+included, moves exactly one tail by one branch, so only one of the two words changes. Raise the new line
+at least 400 ps before you drop the old one, through about 1 kohm with edges of 50 ps or less. The new
+switch is then on, at 0.85 vdda, at least 172 ps before the old one turns off (249, 172
+and 266 ps at tt, slow_cold and fast_hot, ``steps``), and the output passes through an
+intermediate phase with no missing or extra edge. During the change the load current dips by at most
+9.1 % (7.5, 9.1 and 5.9 %).
+
+The rotate bench reads each code in the last two of the seven clock periods that follow its select
+change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.17
+degrees at most over every corner and sample. The phase keeps moving by a few tenths of a degree after
+that, with a sign that follows the direction of the change, so a code reached from below and from above
+differ by up to 0.89 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rotating, one code change every 1.4 ns, every supply (mA)
+     - 6.55
+     - 5.43
+     - 8.69
+   * - the same, vddpi / vddbuf / vdda / dvdd (mA)
+     - 2.06 / 1.97 / 1.73 / 0.79
+     - 1.63 / 1.56 / 1.58 / 0.66
+     - 2.86 / 2.72 / 2.04 / 1.06
+   * - fixed code, every supply (mA)
+     - 4.64
+     - 3.68
+     -
+   * - mean over the 2 ns after ``test_en`` rises / falls (mA)
+     - 9.6 / 7.8
+     - 8.3 / 6.2
+     -
+
+The specification limits the supply current to 12 mA at typical. The fixed-code figure is the mean over
+the two clock periods before the ``testmode`` bench enters test mode, with code 3 held for 5 ns. The
+sampler's own supply is not included. Entering test mode draws a short peak, mostly the charge of the
+kill line from dvdd (about 5 pC): the largest mean over one clock period is 41 mA at tt.
+
+Supply sequencing
+-----------------
+
+You can ramp every supply together. The reference current is within 1 % of its final value 2 us after
+vdda reaches 1.71 V for 1 and 100 us ramps (table above). Keep ``test_en`` low while the supplies come
+up: the sequencer's outputs are gated by ``test_en`` and its register is cleared while ``test_en`` is
+low, so the IP starts in mission mode whatever state the register powers up in, and mission mode needs
+no reset. The start-up bench runs with the register preset to ref and ``test_en`` low. With dvdd down,
+every select driver rests in its mission state, with the steering switches off and the mission switches
+of the reference and the buffer on.
+
+Input swing
+-----------
+
+At tt every row of the rotate bench holds with 75 mVpp a side (150 mVpp differential) on every phase
+and 10 to 90 % edges up to 49 ps, and with 50 mVpp a side at 33 ps edges (``make input-swing``,
+``doc/input_swing.rst``). The swing row is the first to fail below that. The sweep was run at tt without
+mismatch only. At slow_cold the full 200 mVpp input gives 343 mVpp at the sampler against 403
+at tt, so give at least 200 mVpp a side there, as the sign-off does.
+
+Test mode
+---------
+
+Raise ``test_en`` and the sequencer enters its idle state with ``tm`` high, which kills all 32 steering
+switches through ``tm_buf``, so a tail on the bus has no other path. Each rising edge of ``tck`` then
+puts one branch on ``tbus``: ref, tail_a, tail_b, buf, and back to idle. Lower ``test_en`` and the IP
+returns to mission mode at once. The ``testmode`` bench enters and leaves test mode during a rotation:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+   * - ``test_en`` rising to the kill line at the farthest drivers, 10 % (ps)
+     - 398
+     - 497
+   * - kill edge at the farthest drivers, slower of rise and fall, 10 to 90 % (ps)
+     - 128
+     - 157
+   * - ``test_en`` falling to the first output edge within 1 degree of the code's phase before test mode (ns)
+     - 1.86
+     - 1.67
+
+DC test procedure
+-----------------
+
+The test mode reads each bias branch's own current on ``tbus``, so no replica mismatch enters the
+reading. The reference output is sourced into the bus and the tails and the buffer tail are sunk from
+it. The currents are PTAT, so compare them with the ranges for the die temperature, or use the ratios,
+which hold at every corner.
+
+#. Power up with ``test_en`` low, apply the clock phases and any code, and force ``tbus`` at 0.60 V.
+#. Raise ``test_en``. The IP is in idle with every branch off. Read ``tbus`` after at least 10 us.
+#. Give a rising edge on ``tck`` and read after at least 50 us: the reference. The 50 us cover the
+   recovery of the filtered ``nbias`` after this step.
+#. Give a rising edge on ``tck`` and read after at least 50 us: tail A.
+#. Give a rising edge on ``tck`` and read after at least 50 us: tail B.
+#. Give a rising edge on ``tck`` and read after at least 50 us: the buffer tail.
+#. Give a rising edge on ``tck`` (idle) and lower ``test_en``. The IP is back in mission mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - current on tbus
+     - tt
+     - slow_cold
+     - fast_hot
+   * - idle
+     - leakage, every branch off
+     - under 0.01 nA
+     - under 0.01 nA
+     - under 3.1 nA
+   * - ref
+     - sourced
+     - 95.6 to 103.9
+     - 76.4 to 83.0
+     - 131.8 to 143.1
+   * - tail_a
+     - sunk
+     - 938 to 1040
+     - 742 to 826
+     - 1304 to 1439
+   * - tail_b
+     - sunk
+     - 940 to 1041
+     - 744 to 826
+     - 1306 to 1440
+   * - buf
+     - sunk
+     - 1864 to 2061
+     - 1475 to 1635
+     - 2585 to 2847
+
+The ranges are in uA. For the idle step the range is the largest leakage over the 16 mismatch samples
+of the test-bus bench at that corner. For the other steps it is the lowest and highest current that the
+branch carries in mission mode over the same samples, and every reading lies within 1.39 % of its
+own branch's mission current, so widen each range by that much for the reading. Over all 48 samples
+the ratio of tail A to the reference lies between 9.71 and 10.06, tail B to tail A
+between 0.996 and 1.003, and the buffer tail to the reference between 19.29
+and 19.95. A reading far outside these points at the branch: a dead reference reads near 0 at
+every step, and a broken tail or buffer switch reads near 0 at its own step.
+
+Plots
+-----
+
+.. image:: phase_error.png
+
+.. image:: output_swing.png
+
+.. image:: output_waveform.png
+
+.. image:: startup_current.png
+
+The four plots are drawn by ``make datasheet-plots`` (``doc/plots.py``) from the plain runs of the same
+sign-off run, and the layout plot by ``make layout-plot``.
+
+Layout
+------
+
+.. image:: pi_core_layout.png
+
+The steered core is drawn in Magic (874 by 127 um): sixteen branch slices in natural order,
+the load at the centre and the two tails interdigitated in one array. The other blocks are schematics
+with estimated wire loads.

@@ -32,29 +32,42 @@ logic raises the new select line at least 400 ps before it drops the old one.
 ## Results
 
 Every figure comes from the `signoff run` of `signoff/privane.toml` and `signoff/pi_core.toml` that
-`.ci/run` made on a clean clone of this tree, which leaves its tables in `build/signoff/privane/spec/`
-and `build/signoff/pi_core/spec/`. The steered core is simulated as its extracted layout (capacitance
-only, fingers merged), and the select drivers, bias and buffer as schematics with estimated wire loads.
-The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C) and fast_hot (ff, 1.89 V, 100 C). Rows
-with mismatch give the worst of their fixed-seed samples.
+`.ci/run` made on a clean clone of this tree at af30c9d, which leaves its tables in
+`build/signoff/privane/spec/` and `build/signoff/pi_core/spec/`. The steered core is simulated as its
+extracted layout (capacitance only, fingers merged), and the select drivers, `tm_buf`, bias and buffer
+as schematics with estimated wire loads. The sequencer runs as its RTL in Icarus where it acts
+(`testbus`, `startup`, `testmode`). The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C)
+and fast_hot (ff, 1.89 V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The
+datasheet, `doc/datasheet.rst`, gives the same figures with the tester procedure.
 
 | row | limit | tt | worst corner or sample | status |
 |---|---|---|---|---|
 | rotation_tt: codes stepping 5.6 to 16.9 degrees, 31 to 0 included | 32 codes | 32 | 32 at tt | met |
 | rotation: the same at every corner | 32 codes | 32 | 32 at every corner and sample | met |
-| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.32 (plain), 0.70 (samples) | 0.82 at fast_hot, sample 4 | met |
-| swing: smallest differential swing at the sampler | at least 300 mVpp | 403 | 326 at slow_cold, sample 6 | met |
-| swing_spread: largest over smallest swing | at most 1 dB | 0.03 | 0.08 at slow_cold, sample 7 | met |
+| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.32 (plain), 0.65 (samples) | 0.79 at fast_hot, sample 2 | met |
+| swing: smallest differential swing at the sampler | at least 300 mVpp | 403 | 343 at slow_cold (322 in sample 3) | met |
+| swing_spread: largest over smallest swing | at most 1 dB | 0.03 | 0.05 at slow_cold (0.08 in sample 8) | met |
 | supply_current: every supply, rotating | at most 12 mA | 6.55 | (tt only) | met |
-| tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.3 | 20.5 at fast_hot | met |
+| tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.2 | 20.5 at fast_hot | met |
 | startup: worst departure from 2 us after vdda reaches 1.71 V to 3 us later, 1 and 100 us ramps | at most 1 % | 0.08 | 0.24 at fast_hot, 100 us ramp | met |
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
-| testbus: worst reading, 16 mismatch samples | at most 3 % | 0.97 | 1.40 at fast_hot, sample 6 | met |
+| testbus: worst reading, 16 mismatch samples | at most 3 % | 0.96 | 1.39 at fast_hot, sample 6 | met |
+| model_agreement: largest per-code difference, model against transistors | at most 1 deg | 0.24 | (tt only) | met |
+| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | 10.7 | (tt only) | met |
+| sequencer_bench: failures of the Icarus bench and reset test | 0 | 0 | | met |
+| sequencer_setup, sequencer_hold: worst slack at the slow and fast corners, 5 % derate | at least 0 ns | 4.66, 0.15 | | met |
+| sequencer_route: detailed-routing violations | 0 | 0 | | met |
 | core_phase_error: the core alone, buffer input pair as load (`pi_core.toml`) | at most 4 deg | 0.47 | 0.60 at slow_cold | met |
-| model_agreement | at most 1 deg | | | pending, no model yet |
-| jitter (stretch, gates nothing) | at most 40 fs | | | not measured, no model yet |
-| direction_gap (stretch, held by a project goal of 0.2 deg) | at most 0.2 deg | 0.22 | 0.92 at slow_cold | pending |
-| sequencer_bench, sequencer_setup, sequencer_hold, sequencer_route | | | | pending, no sequencer yet |
+
+The project adds goals of its own, each printed by a stretch row:
+
+| goal | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| direction_gap: a code reached from below against from above (`steps`) | at most 0.2 deg | 0.22 | 0.89 at slow_cold | open, on the pending list |
+| split_gap: model's native-to-midpoint split against the transistors' (`model`) | at most 0.25 deg | 0.21 | (tt only) | met |
+| kill_edge: kill line at the farthest drivers, 10 to 90 % (`testmode`) | at most 200 ps | 128 | 157 at slow_cold | met |
+| testmode_current: every supply over the 2 ns after a test_en edge (`testmode`) | at most 12 mA | 9.6 | (tt only) | met |
+| testmode_recovery: test_en falling to the first edge back at its phase (`testmode`) | at most 3 ns | 1.86 | 1.86 at tt | met |
 
 Other figures of the same run:
 
@@ -62,21 +75,28 @@ Other figures of the same run:
 |---|---|---|---|---|
 | native-to-midpoint split (deg) | -0.50 | -0.05 | -0.90 | rotate |
 | duty cycle error at the sampler input, worst code (%) | 1.26 | 1.26 | 1.20 | rotate |
-| duty cycle error, worst mismatch sample (%) | 2.07 (sample 4) | 2.11 (sample 4) | 2.09 (sample 5) | rotate |
+| duty cycle error, worst mismatch sample (%) | 2.48 (sample 3) | 2.59 (sample 3) | 2.49 (sample 5) | rotate |
 | output CM below vddbuf (mV) | 244 | 211 | 309 | rotate |
-| worst forward Vbc, interpolator / buffer / sampler (mV) | 237 / 196 / 133 | 173 / 164 / 115 | 325 / 250 / 132 | rotate |
-| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.06 / 1.97 / 1.73 / 0.80 | 1.63 / 1.56 / 1.58 / 0.67 | 2.86 / 2.72 / 2.04 / 1.06 | rotate |
+| worst forward Vbc of the interpolator pairs, plain / worst sample (mV) | 237 / 245 | 172 / 181 | 325 / 336 | rotate |
+| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.06 / 1.97 / 1.73 / 0.79 | 1.63 / 1.56 / 1.58 / 0.66 | 2.86 / 2.72 / 2.04 / 1.06 | rotate |
 | load current dip during a code change (%) | 7.5 | 9.1 | 5.9 | steps |
-| new switch on before the old one is off, at 0.85 vdda (ps) | 258 | 188 | 274 | steps |
-| mission-mode reference current over 16 samples (uA) | 95 to 102 | 76 to 82 | 131 to 141 | testbus |
+| new switch on before the old one is off, at 0.85 vdda (ps) | 249 | 172 | 266 | steps |
+| mission-mode reference current over 16 samples (uA) | 96 to 104 | 76 to 83 | 132 to 143 | testbus |
+| test_en rising to the kill line at the farthest drivers (ps) | 398 | 497 | | testmode |
 
-The duty cycle error is largest at code 0, the first code read after the operating point. At tt it falls
-from 1.26 % there to 0.05 % by code 21, so at the plain corners it mostly shows a slow node settling
-from the operating point. Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
-forward Vbc at fast_hot (325 mV, 340 mV in sample 7, against 300 mV), the swing target at slow_cold (343,
-326 in sample 6, against 400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at
-cap_bcs (65 against 70 pF). Nor is the CI budget of 180 CPU minutes (203 and 189 in the last two runs). They stand
-on the pending list, and `doc/design_notes.rst` gives their causes.
+The duty cycle error is largest at code 0, the first code read after the operating point, so at the
+plain corners it mostly shows a slow node settling from the operating point. Four budget lines of the
+plan are not met, although every row above holds: the interpolator pairs' forward Vbc at fast_hot (325
+mV, 336 mV in sample 4, against 300 mV), the swing target at slow_cold (343, 322 in sample 3, against
+400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at
+cap_bcs (65 against 70 pF). They stand on the pending list with the direction gap, and
+`doc/design_notes.rst` gives their causes. The whole CI took 156 CPU minutes in 28 minutes of wall time
+on 8 cores (privane 150.2, pi_core 4.7, the rest tests, layout and extraction), within the plan's
+180-minute budget.
+
+Each block's shortest bench was also run once at six crossings of the corners outside CI
+(`make crossed`, `records/crossed.toml`). Every row held there, and only the direction-gap goal was
+missed, at four of the six (design notes, "Crossed corners").
 
 ## The drawn core
 
@@ -115,9 +135,11 @@ Both commands build what they need first. The steered core (`pi_core`) is drawn 
 (device cells from the kit's PCells, then the Magic script `layout/pi_core.tcl`) into
 `build/layout/pi_core.gds`, and `make extract` extracts it and merges each MOS's fingers into
 `build/extracted/pi_core.merged.spice`, the netlist that every bench simulates. `make help` lists the
-other targets: one bench at one corner (`make bench BENCH=steps CORNER=slow_cold`), the picture of the
-layout (`make layout-plot`), and the whole sign-off of both configurations (`make signoff`), which took
-28 minutes on 8 cores in the last CI run.
+other targets: one bench at one corner (`make bench BENCH=steps CORNER=slow_cold`), the sequencer's
+bench and flow (`make seq`, `make flow`), the model's records (`make model-yield`, `make model-jitter`),
+the crossed corners (`make crossed`), the input-swing sweep (`make input-swing`), the datasheet plots
+(`make datasheet-plots`), the picture of the layout (`make layout-plot`), and the whole sign-off of both
+configurations (`make signoff`), which took 28 minutes on 8 cores in the last CI run.
 
 ## Layout of the repository
 
