@@ -102,7 +102,8 @@ Operating conditions
    * - load
      - the sampler's npn13G2 input pair with about 30 fF of wire on each output
    * - test bus
-     - forced at 0.60 V by the tester in test mode, left forced or open in mission mode
+     - forced at 0.60 V by the tester in test mode. The benches hold it at 0.60 V in mission mode too,
+       and an open bus in mission mode was not simulated
 
 Every figure below comes from three corners: tt (1.80 V, 27 C, dvdd 1.20 V), slow_cold (ss, 1.71 V,
 -10 C, resistors, capacitors and HBTs wcs, dvdd 1.08 V) and fast_hot (ff, 1.89 V, 100 C, bcs, dvdd
@@ -378,8 +379,9 @@ branch carries in mission mode over the same samples, and every reading lies wit
 own branch's mission current, so widen each range by that much for the reading. Over all 48 samples
 the ratio of tail A to the reference lies between 9.71 and 10.06, tail B to tail A
 between 0.996 and 1.003, and the buffer tail to the reference between 19.29
-and 19.95. A reading far outside these points at the branch: a dead reference reads near 0 at
-every step, and a broken tail or buffer switch reads near 0 at its own step.
+and 19.95. A reading far outside these points at the branch: every bias current comes from the reference, so a
+dead reference leaves every step near 0, while a broken tail or buffer switch leaves only its own step
+near 0.
 
 Plots
 -----
