@@ -94,7 +94,7 @@ flow: ## place and route the sequencer with the stock OpenROAD flow in build/flo
 MODEL_DRAWS ?= 100000
 
 model-yield: setup extract ## phase-error yield of the model over mismatch draws, from its bench at every corner
-	signoff sim $(CONFIG) model --samples 0 -j 2 --out build/model
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --samples 0 -j 2 --out build/model
 	$(PYTHON) -m model.mismatch build/model/spec/model/tt build/model/spec/model/slow_cold build/model/spec/model/fast_hot --draws $(MODEL_DRAWS) --seed 1 --table build/model/yield.csv
 
 model-jitter: setup extract ## jitter spectrum of the model at tt, drawn into doc/model_jitter.png

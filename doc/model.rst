@@ -62,7 +62,9 @@ Results
 -------
 
 All figures below come from ``signoff sim signoff/privane.toml model --corner CORNER --samples 0 -j 1``
-with the extracted core, without mismatch samples. CI runs the bench at tt only.
+with the extracted core, without mismatch samples. CI runs the bench at tt only. ``make model-yield``
+and ``make model-jitter``, run on the final design of this tree, gave the same figures to the digits
+shown here, the same yield table and the same jitter picture.
 
 .. list-table::
    :header-rows: 1
