@@ -13,14 +13,14 @@ xtaper2_p tm_2 tm_1 dvdd dvdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p 
 
 * kill line
 * Drives the 32 kill_n gates, about 4 pF with wire, and the mission stage.
-xkill_n kill tm_2 vss vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u       $ kill falls in 100 ps at slow_cold
-xkill_p kill tm_2 dvdd dvdd sg13_lv_pmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u     $ kill rises in 150 ps at slow_cold
+xkill_n kill tm_2 vss vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u       $ kill falls in about 105 ps at the farthest drivers, slow_cold
+xkill_p kill tm_2 dvdd dvdd sg13_lv_pmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u     $ kill rises in about 160 ps at the farthest drivers, slow_cold
 
 * mission rail
 * The rail supplies every gate_p and holds every outb_n gate, about 10 pF of gate, so it is driven as
 * a supply. It follows kill, so the drivers are held low before their enable path opens.
-xmission_n mission kill vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u         $ rail down within 0.5 ns
-xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u     $ a few ohms, so an enable edge droops the rail under 30 mV
+xmission_n mission kill vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u         $ rail down about 0.4 ns after the kill line
+xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u     $ a few ohms, so an enable edge droops the rail's far end by under 50 mV
 
 * wire load
 cw_tm_b tm_b vss 2f   $ 20 um of metal1

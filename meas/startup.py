@@ -24,20 +24,26 @@ NOT_STARTED_PCT = 100.0
 PRESET_LINE = "seq_cosim: register preset to ref"
 
 
+def supply_ready(table):
+    """The moment vdda first reaches 1.71 V."""
+    ready = crossings(table["time"], table["v(vdda)"] - (SUPPLY_READY - 1e-6), rising=True)
+    if len(ready) == 0:
+        raise MeasureError("vdda never reaches 1.71 V")
+    return ready[0]
+
+
 def measure_table(table, final):
     reference = final["final"]
     time = table["time"]
-    ready = crossings(time, table["v(vdda)"] - (SUPPLY_READY - 1e-6), rising=True)
-    if len(ready) == 0:
-        raise MeasureError("vdda never reaches 1.71 V")
-    at = ready[0] + SETTLE_AFTER
+    ready = supply_ready(table)
+    at = ready + SETTLE_AFTER
     if time[-1] < at + HOLD:
         raise MeasureError("the record ends less than 5 us after vdda reaches 1.71 V")
 
-    figures = {"reference_ua": 1e6 * reference, "ready_us": 1e6 * ready[0],
+    figures = {"reference_ua": 1e6 * reference, "ready_us": 1e6 * ready,
                "final_drift_pct": final.get("drift_pct", 0.0)}
     if reference < MIN_REFERENCE or figures["final_drift_pct"] > FINAL_DRIFT_PCT:
-        figures.update(settle_err_pct=NOT_STARTED_PCT, settle_worst_us=1e6 * (time[-1] - ready[0]))
+        figures.update(settle_err_pct=NOT_STARTED_PCT, settle_worst_us=1e6 * (time[-1] - ready))
         return figures
 
     # take the worst departure from the settle point to the end of the hold
@@ -46,18 +52,15 @@ def measure_table(table, final):
     worst = int(np.argmax(np.abs(current - reference)))
     worst_at = at if worst == 0 else time[watched][worst - 1]
     figures.update(settle_err_pct=100 * abs(current[worst] - reference) / reference,
-                   settle_worst_us=1e6 * (worst_at - ready[0]))
+                   settle_worst_us=1e6 * (worst_at - ready))
     return figures
 
 
 def settled_final(table):
     """The reference's value at the end of the record, and how far it moved over the last 10 us (%)."""
     time = table["time"]
-    ready = crossings(time, table["v(vdda)"] - (SUPPLY_READY - 1e-6), rising=True)
-    if len(ready) == 0:
-        raise MeasureError("vdda never reaches 1.71 V")
     end = time[-1]
-    if end < ready[0] + FINAL_AFTER:
+    if end < supply_ready(table) + FINAL_AFTER:
         raise MeasureError("the record ends less than 20 us after vdda reaches 1.71 V, before the final value")
     final = mean_between(time, table[REFERENCE], end - FINAL_SPAN, end)
     earlier = mean_between(time, table[REFERENCE], end - 10e-6 - FINAL_SPAN, end - 10e-6)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas.rotate import phase_of
+from meas.rotate import circular_mean, phase_of
 from meas.waves import MeasureError, crossings, cubic_crossings, main, mean_between, read_table, read_values, wrap180
 
 COLUMNS = ("v(xphase0.src_p)", "v(xphase0.src_n)", "v(out_p)", "v(out_n)", "v(test_en)", "v(xdut.kill_4)",
@@ -43,10 +43,6 @@ def edge_phases(time, reference, output, period):
     return edges, phase_of(edges, ref_edges, period)
 
 
-def circular_mean(degrees):
-    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(degrees))))))
-
-
 def recovery(time, reference, output, period, entry, leave):
     """Time from test_en falling to the first output edge from which every edge has the phase of before."""
     edges, phases = edge_phases(time, reference, output, period)
@@ -54,10 +50,10 @@ def recovery(time, reference, output, period, entry, leave):
     after = edges > leave
     if np.count_nonzero(before) < FINAL_PERIODS - 1 or np.count_nonzero(after) < FINAL_PERIODS + 2:
         raise MeasureError("too few output edges before test_en rises or after it falls")
-    held = circular_mean(phases[before])
+    held = float(circular_mean(phases[before]))
     wrong = np.abs(wrap180(phases[after] - held)) > CORRECT_DEG
     if np.any(wrong[-FINAL_PERIODS:]):
-        late = circular_mean(phases[after][-FINAL_PERIODS:])
+        late = float(circular_mean(phases[after][-FINAL_PERIODS:]))
         raise MeasureError(f"the output returns {wrap180(late - held):+.2f} deg from its phase before test mode")
     first_good = 0 if not np.any(wrong) else int(np.nonzero(wrong)[0][-1]) + 1
     return edges[after][first_good] - leave
