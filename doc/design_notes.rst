@@ -931,6 +931,13 @@ more faults joined CI. The next whole CI on a clean clone (af30c9d) took 156 CPU
 for testbus, 17.8 for steps, 4.6 for the model, 4.5 for startup, 2.3 for testmode, 1.1 for the
 sequencer's flow and 0.4 for tailnoise. Rotate fell by more than the side-by-side runs showed (10 %), so
 part of the fall is the machine's load, which varied by 7 % between two runs of the same sources before.
+A second whole CI of the same design (5f6db2e, only comments and two measurement refactors changed)
+gave all 1138 figures of the first exactly, yet took 218 CPU minutes in 37 minutes (privane 211.1,
+pi_core 5.8). Every bench rose alike: summed run times of 105.2 minutes for rotate, 58.5 for testbus,
+28.5 for steps, 7.8 for the model, 5.4 for startup and 4.2 for testmode. A copy of the tt test-bus deck
+took 25.3 s of CPU before the two CI runs, beside other runs, and 24.8 s alone after the second, so a
+run alone did not slow down. The spread between the two CI runs is the machine's load while eight runs share it, and the
+budget stays on the pending list with both figures.
 
 Test-mode drive
 ---------------
