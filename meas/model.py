@@ -125,11 +125,11 @@ def spice_number(text):
 
 
 def clock_shape():
-    """Period and edge of the clock phases, read from their include."""
+    """Period, edge and amplitude (peak, one side) of the clock phases, read from their include."""
     text = (ROOT / CLOCK_INPUTS).read_text()
-    found = {name: re.search(rf"\b{name}=(\S+)", text) for name in ("period", "edge")}
+    found = {name: re.search(rf"\b{name}=(\S+)", text) for name in ("period", "edge", "amplitude")}
     if not all(found.values()):
-        raise MeasureError(f"{CLOCK_INPUTS}: no period or edge parameter")
+        raise MeasureError(f"{CLOCK_INPUTS}: no period, edge or amplitude parameter")
     return {name: spice_number(match.group(1)) for name, match in found.items()}
 
 
@@ -138,7 +138,7 @@ def held_phase_levels(instant_deg):
     shape = clock_shape()
     sharp = 2.1972 * shape["period"] / (2 * np.pi * 0.8 * shape["edge"])
     angles = np.radians(instant_deg - 22.5 * np.arange(8))
-    return list(0.2 * np.tanh(sharp * np.sin(angles)) / np.tanh(sharp))
+    return list(2 * shape["amplitude"] * np.tanh(sharp * np.sin(angles)) / np.tanh(sharp))
 
 
 def static_drive(code, instant_deg, tail_a_on_bus=False):
