@@ -114,7 +114,7 @@ Characteristics
 
 Every figure in this section comes from the ``signoff run`` of ``signoff/privane.toml`` and
 ``signoff/pi_core.toml`` that ``.ci/run`` made on a clean clone of this tree (af30c9d, and again at
-5f6db2e with every figure the same), unless it names another run. The steered core (``pi_core``) is simulated as its extracted layout, capacitance
+5f6db2e and c0f20b1 with every figure the same), unless it names another run. The steered core (``pi_core``) is simulated as its extracted layout, capacitance
 only, and the select drivers, ``tm_buf``, bias and buffer as schematics with estimated wire loads. The
 column "from" says which. Rows with mismatch give the worst of their fixed-seed samples: 8 a corner for
 the rotate bench and 16 for the test bus.

@@ -937,7 +937,9 @@ pi_core 5.8). Every bench rose alike: summed run times of 105.2 minutes for rota
 28.5 for steps, 7.8 for the model, 5.4 for startup and 4.2 for testmode. A copy of the tt test-bus deck
 took 25.3 s of CPU before the two CI runs, beside other runs, and 24.8 s alone after the second, so a
 run alone did not slow down. The spread between the two CI runs is the machine's load while eight runs share it, and the
-budget stays on the pending list with both figures.
+budget stays on the pending list. A third run (c0f20b1, documents and the pending
+list changed) again gave every figure the same, and took 184 CPU minutes in 32 minutes (privane 178.4,
+pi_core 4.8).
 
 Test-mode drive
 ---------------

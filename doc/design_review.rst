@@ -138,8 +138,8 @@ names another run.
        same settings, each MOS's extracted fingers merged into one device, 384 driver MOS in place of
        504 (the test lines on their own driver, the kill series devices replaced by tm_buf's mission
        rail), and the two configurations run side by side.
-     - The whole CI: 156 CPU minutes in 28 minutes, within the 180-minute budget, and 218 in 37 in a
-       second run of the same sources (pending list). The table below.
+     - The whole CI: 156 CPU minutes in 28 minutes, within the 180-minute budget, and 218 and 184 in
+       two later runs of the same design (pending list). The table below.
    * - T4
      - The 32 kill inputs load tm with 13 to 18 pF, which a standard cell cannot drive through 1 kohm.
      - serious
@@ -261,5 +261,6 @@ CPU time.
 3.5 minutes on two cores. The whole CI took 156 CPU minutes in 28 minutes, within the 180 CPU-minute
 budget. A second run of the same sources (5f6db2e), whose figures all agree with these, took 218 CPU
 minutes in 37 minutes, with every bench's run time higher alike (testbus 58.5, rotate 105.2, steps
-28.5 summed minutes), so the budget stays on the pending list. The CI runs before the test-mode drive took 203 and 189 CPU minutes without the model and the
+28.5 summed minutes), and a third (c0f20b1) 184 in 32 minutes, so the budget stays on the pending
+list. The CI runs before the test-mode drive took 203 and 189 CPU minutes without the model and the
 sequencer, and the one before the three savings of the design notes ("CI run time") 273.

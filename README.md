@@ -32,8 +32,8 @@ logic raises the new select line at least 400 ps before it drops the old one.
 ## Results
 
 Every figure comes from the `signoff run` of `signoff/privane.toml` and `signoff/pi_core.toml` that
-`.ci/run` made on a clean clone of this tree at af30c9d (a second run at 5f6db2e gave every figure the
-same), which leaves its tables in
+`.ci/run` made on a clean clone of this tree at af30c9d (runs at 5f6db2e and c0f20b1 gave every figure
+the same), which leaves its tables in
 `build/signoff/privane/spec/` and `build/signoff/pi_core/spec/`. The steered core is simulated as its
 extracted layout (capacitance only, fingers merged), and the select drivers, `tm_buf`, bias and buffer
 as schematics with estimated wire loads. The sequencer runs as its RTL in Icarus where it acts
@@ -93,8 +93,9 @@ mV, 336 mV in sample 4, against 300 mV), the swing target at slow_cold (343, 322
 cap_bcs (65 against 70 pF). They stand on the pending list with the direction gap, and
 `doc/design_notes.rst` gives their causes. The whole CI took 156 CPU minutes in 28 minutes of wall time
 on 8 cores (privane 150.2, pi_core 4.7, the rest tests, layout and extraction), within the plan's
-180-minute budget, and the second run of the same sources 218 CPU minutes in 37 minutes (privane 211.1,
-pi_core 5.8), over it. Every bench's run time rose alike between the two, so the CPU count follows the
+180-minute budget. Two later runs of the same design gave every figure the same and took 218 CPU
+minutes in 37 minutes (5f6db2e, privane 211.1, pi_core 5.8) and 184 in 32 (c0f20b1, privane 178.4,
+pi_core 4.8). Every bench's run time rose alike between the runs, so the CPU count follows the
 machine's load, and the budget stays on the pending list.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI
@@ -142,7 +143,7 @@ other targets: one bench at one corner (`make bench BENCH=steps CORNER=slow_cold
 bench and flow (`make seq`, `make flow`), the model's records (`make model-yield`, `make model-jitter`),
 the crossed corners (`make crossed`), the input-swing sweep (`make input-swing`), the datasheet plots
 (`make datasheet-plots`), the picture of the layout (`make layout-plot`), and the whole sign-off of both
-configurations (`make signoff`), which took 28 and 37 minutes on 8 cores in the last two CI runs.
+configurations (`make signoff`), which took 28, 37 and 32 minutes on 8 cores in the last three CI runs.
 
 ## Layout of the repository
 
