@@ -53,17 +53,27 @@ crossed: setup extract ## run each block's shortest bench once at the crossed co
 lock: ## compare the locked limits with their copy
 	signoff lock
 
-layout: ## draw the steered core into build/layout/pi_core.gds (kit PCells, then the Magic script)
-	mkdir -p build/layout
-	rm -f build/layout/pi_core.gds
-	$(LAYOUT_PYTHON) layout/pi_core_devices.py build/layout/pi_core_devices.gds
-	$(MAGIC) layout/pi_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -E "^(wrote|Error)" build/layout/magic.log
-	@test -s build/layout/pi_core.gds
+# Every block with a Magic script under layout/ is drawn and extracted, each against its own
+# configuration signoff/BLOCK.toml, whose "merged" variable names the netlist that the benches simulate.
+BLOCKS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-extract: layout ## extract the drawn core and merge each MOS's fingers into build/extracted/pi_core.merged.spice
-	signoff extract signoff/pi_core.toml -D merged= pi_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/pi_core.spice build/extracted/pi_core.merged.spice
+layout: ## draw every block into build/layout/BLOCK.gds (kit PCells, then the block's Magic script)
+	mkdir -p build/layout
+	@for block in $(BLOCKS); do \
+		echo "== layout $$block"; \
+		rm -f build/layout/$$block.gds; \
+		$(LAYOUT_PYTHON) layout/devices.py $$block build/layout/$${block}_devices.gds || exit 1; \
+		$(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.magic.log 2>&1; \
+		grep -E "^(wrote|Error)" build/layout/$$block.magic.log; \
+		test -s build/layout/$$block.gds || { echo "no build/layout/$$block.gds"; exit 1; }; \
+	done
+
+extract: layout ## extract every drawn block and merge each MOS's fingers into build/extracted/BLOCK.merged.spice
+	@for block in $(BLOCKS); do \
+		echo "== extract $$block"; \
+		signoff extract signoff/$$block.toml -D merged= $$block || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
+	done
 
 layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png

@@ -6,7 +6,7 @@
 
 * test-bus sequencer and kill buffer
 xseq test_en tck trst_n tm tsel0 tsel1 tsel2 tsel3 dvdd vss seq
-xtm_buf tm kill mission dvdd vss tm_buf
+xtm_buf tm kill mission dvdd vdda vss tm_buf
 
 * steering drivers, killed in test mode
 xdrive_a0 sel_a0 kill_1 mission_1 ga0 ga0_off dvdd vdda vss sel_drv
@@ -71,25 +71,25 @@ cw_tsel2 tsel2 vss 10f
 cw_tsel3 tsel3 vss 10f
 
 * kill line and mission rail along the drivers
-* Each runs 600 um from tm_buf past the drivers in branch order, 4 um of Metal3: 15.5 ohm at 0.103
-* ohm/sq and about 0.16 fF/um, in four sections of eight drivers. At 1 um width the far drivers saw a
-* 250 ps kill edge and a 90 mV rail droop at slow_cold.
-rw_kill_1 kill kill_1 3.9
-rw_kill_2 kill_1 kill_2 3.9
-rw_kill_3 kill_2 kill_3 3.9
-rw_kill_4 kill_3 kill_4 3.9
-cw_kill_1 kill_1 vss 24f
-cw_kill_2 kill_2 vss 24f
-cw_kill_3 kill_3 vss 24f
-cw_kill_4 kill_4 vss 24f
-rw_mission_1 mission mission_1 3.9
-rw_mission_2 mission_1 mission_2 3.9
-rw_mission_3 mission_2 mission_3 3.9
-rw_mission_4 mission_3 mission_4 3.9
-cw_mission_1 mission_1 vss 24f
-cw_mission_2 mission_2 vss 24f
-cw_mission_3 mission_3 vss 24f
-cw_mission_4 mission_4 vss 24f
+* Each runs the driver row's 872 um from tm_buf past the drivers in branch order, 4 um of Metal3:
+* 22.4 ohm at 0.103 ohm/sq and about 0.16 fF/um, in four sections of eight drivers. At 1 um width the
+* far drivers saw a 250 ps kill edge and a 90 mV rail droop at slow_cold.
+rw_kill_1 kill kill_1 5.6
+rw_kill_2 kill_1 kill_2 5.6
+rw_kill_3 kill_2 kill_3 5.6
+rw_kill_4 kill_3 kill_4 5.6
+cw_kill_1 kill_1 vss 35f
+cw_kill_2 kill_2 vss 35f
+cw_kill_3 kill_3 vss 35f
+cw_kill_4 kill_4 vss 35f
+rw_mission_1 mission mission_1 5.6
+rw_mission_2 mission_1 mission_2 5.6
+rw_mission_3 mission_2 mission_3 5.6
+rw_mission_4 mission_3 mission_4 5.6
+cw_mission_1 mission_1 vss 35f
+cw_mission_2 mission_2 vss 35f
+cw_mission_3 mission_3 vss 35f
+cw_mission_4 mission_4 vss 35f
 
 * wire from the drivers to the core
 * About 150 um of Metal2 per gate line at 0.1 fF/um, 15 fF each.

@@ -1,9 +1,17 @@
 * Test-mode kill buffer
-.subckt tm_buf tm kill mission dvdd vss
+.subckt tm_buf tm kill mission dvdd vdda vss
 
-* input stage
-xin_n tm_b tm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ with in_p about 12 fF on tm
-xin_p tm_b tm dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ as in_n
+* supply order
+* With vdda down, sense is high and forces the kill, so the mission rail is at 0 V. Every sel_drv
+* then holds its outb_n off and cannot lift shift_b, a drain in an n-well on vdda, from dvdd.
+xsense_n sense vdda vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ gate on vdda, only a flag
+xsense_p sense vdda dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ n-well on dvdd; off once vdda is above dvdd less a threshold
+
+* input stage, tm_b = not (tm or sense)
+xin_n tm_b tm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ with in_p about 12 fF on tm
+xin_p tm_b tm hold dvdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u       $ twice the inverter's, in series with hold_p
+xhold_n tm_b sense vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ as in_n
+xhold_p hold sense dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ as in_p
 
 * taper
 xtaper1_n tm_1 tm_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u        $ fanout about 5
@@ -24,6 +32,8 @@ xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=
 
 * wire load
 cw_tm_b tm_b vss 2f   $ 20 um of metal1
+cw_sense sense vss 1f $ 10 um of metal1
+cw_hold hold vss 1f   $ 10 um of metal1
 cw_tm_1 tm_1 vss 3f   $ 30 um of metal1
 cw_tm_2 tm_2 vss 5f   $ 50 um of metal1 along the kill fingers
 .ends tm_buf

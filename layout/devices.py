@@ -1,4 +1,4 @@
-# pi_core device cells
+# Block device cells from the kit
 import os
 import sys
 
@@ -11,17 +11,28 @@ sys.path += [
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pi_core_devices.gds"
+if len(sys.argv) != 3:
+    sys.exit("usage: devices.py BLOCK OUTPUT.gds (device list in layout/BLOCK.devices)")
+block, output = sys.argv[1], sys.argv[2]
 
-devices = [
-    ("pi_switch", "nmosHV", {"w": "128u", "l": "0.45u", "ng": "8"}),
-    ("pi_dummy", "nmosHV", {"w": "64u", "l": "0.45u", "ng": "4"}),
-    ("pi_keep", "nmosHV", {"w": "2.5u", "l": "2u", "ng": "1"}),
-    ("pi_tail", "nmosHV", {"w": "50u", "l": "2u", "ng": "5"}),
-    ("pi_load_common", "rppd", {"w": "8u", "l": "2.03u", "b": "0"}),
-    ("pi_load_side", "rppd", {"w": "4u", "l": "1u", "b": "0"}),
-    ("pi_tap", "ptap1", {"w": "1u", "l": "1u"}),
-]
+
+# read the device list: name, PCell, then key=value parameters
+def read_devices(path):
+    devices = []
+    with open(path) as table:
+        for number, line in enumerate(table, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            if len(words) < 3 or not all("=" in word for word in words[2:]):
+                sys.exit(f"{path}:{number}: expected NAME PCELL key=value ..., got {line.strip()!r}")
+            devices.append((words[0], words[1], dict(word.split("=", 1) for word in words[2:])))
+    if not devices:
+        sys.exit(f"{path}: no devices")
+    return devices
+
+
+devices = read_devices(os.path.join(os.path.dirname(os.path.abspath(__file__)), f"{block}.devices"))
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
