@@ -5,10 +5,13 @@
 * wire. Its edges are tanh shaped with 32 ps from 10 to 90 %, the same as a 40 ps linear edge. A pulse
 * source would set a breakpoint at every corner of sixteen waveforms and hold the simulator near 1 ps
 * steps.
+* The amplitude rises from zero over the first period, so the operating point has every pair balanced.
+* The kit's npn13G2 heats itself with a 5 ns time constant, and a pair that starts with one side fully
+* on drifts the output's duty cycle by about 1.3 % over the first 20 ns.
 .param period=200p edge=40p amplitude=0.1 vcm={vdd-0.25} sharp={2.1972*period/(6.2831853*0.8*edge)}
 .subckt clock_phase pin_p pin_n vss delay=0
-bsource_p src_p vss v={vcm} + {amplitude}*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
-bsource_n src_n vss v={vcm} - {amplitude}*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
+bsource_p src_p vss v={vcm} + {amplitude}*min(time/{period}, 1)*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
+bsource_n src_n vss v={vcm} - {amplitude}*min(time/{period}, 1)*tanh({sharp}*sin(2*pi*(time-{delay})/{period} - pi*{edge}/{period}))/tanh({sharp})
 rsource_p src_p pin_p 100
 rsource_n src_n pin_n 100
 cwire_p pin_p vss 30f
