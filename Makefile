@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff crossed lock layout extract layout-plot datasheet-plots input-swing cosim seq flow model-yield model-jitter
+.PHONY: help setup demo test bench signoff crossed lock layout extract layout-plot datasheet-plots input-swing direction-record cosim seq flow model-yield model-jitter
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -27,11 +27,10 @@ test: setup ## run the measurement tests
 bench: setup extract cosim ## run one bench at one corner (make bench BENCH=steps CORNER=slow_cold)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup extract cosim ## run the whole sign-off, both configurations, and print what is still pending
-	signoff run $(CONFIG)
-	signoff run signoff/pi_core.toml
-	@echo "Pending:"
-	@cat signoff/pending
+signoff: setup extract cosim ## run the whole sign-off, every configuration, and print what is still pending
+	@status=0; for config in $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; \
+	done; echo "Pending:"; cat signoff/pending; exit $$status
 
 CROSSED := records/crossed.toml
 CROSSED_CORNERS ?= slow_cold_bcs fast_hot_low fast_hot_wcs slow_hot_low slow_cold_high fast_cold_high
@@ -100,6 +99,12 @@ seq: ## run the sequencer's Icarus bench against its reference model and print t
 
 flow: ## place and route the sequencer with the stock OpenROAD flow in build/flow and print its slack and violations
 	sh flow/run.sh
+
+DIRECTION_RUN := signoff sim records/direction.toml direction --corner tt,slow_cold --samples 0 -j 2 --out build/direction
+
+direction-record: setup extract cosim ## codes 5 and 29 reached from below and from above, period by period, into doc/direction_gap.rst
+	$(DIRECTION_RUN)
+	$(PYTHON) doc/direction_gap.py build/direction/spec doc/direction_gap.rst --command "$(DIRECTION_RUN)"
 
 MODEL_DRAWS ?= 100000
 
