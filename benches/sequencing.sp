@@ -18,7 +18,7 @@ vdig dvdd 0 dc {dvdd} pwl(0 0 {digital_ramp} {dvdd})
 vpi vddpi 0 dc {vdd} pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd})
 vbuf vddbuf 0 dc {vdd} pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd})
 vana vdda_source 0 dc {vdd} pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd})
-rana vdda_source vdda {vdda_open > 0.5 ? 1e12 : 1e-3}
+rana vdda_source vdda {vdda_open > 0.5 ? 1e9 : 1e-3}
 cpad vdda 0 5p
 
 * held phases, rising with the analog supplies

@@ -3,8 +3,9 @@
 
 * supply order
 * With vdda down, sense is high and forces the kill, so the mission rail is at 0 V. Every sel_drv
-* then holds its outb_n off and cannot lift shift_b, a drain in an n-well on vdda, from dvdd.
-xsense_n sense vdda vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ gate on vdda, only a flag
+* then holds its outb_n off and cannot lift out_b, a drain in an n-well on vdda, from dvdd.
+xsense_n sense vdda sense_source vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ gate on vdda, only a flag
+xsense_diode sense_source sense_source vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lifts the trip point by a threshold, so an open vdda floating to 0.35 V still holds the kill
 xsense_p sense vdda dvdd dvdd sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ n-well on dvdd; off once vdda is above dvdd less a threshold
 
 * input stage, tm_b = not (tm or sense)
@@ -33,6 +34,7 @@ xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=
 * wire load
 cw_tm_b tm_b vss 2f   $ 20 um of metal1
 cw_sense sense vss 1f $ 10 um of metal1
+cw_sense_source sense_source vss 1f $ 10 um of metal1
 cw_hold hold vss 1f   $ 10 um of metal1
 cw_tm_1 tm_1 vss 3f   $ 30 um of metal1
 cw_tm_2 tm_2 vss 5f   $ 50 um of metal1 along the kill fingers
