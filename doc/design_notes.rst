@@ -1390,3 +1390,150 @@ judged against the phase before entry, and a phase more than 1 degree from it fa
 test-bus bench now reads the reference and buffer currents again after the sequence (``return_pct``,
 0.02 % at fast_hot and 0.14 % at slow_cold in sample 6), and fails beyond 1 %. The start-up bench fails
 unless its log shows the register preset to ref.
+
+Supply back-feed
+----------------
+With dvdd up and vdda held at 0 V, every deselected ``sel_drv`` passed dvdd from in_b through
+``outb_n``, whose gate sat on the mission rail at dvdd, onto shift_b, the drain of ``release_p`` in an
+n-well on vdda. Each test driver's out_b was lifted the same way through ``shift_n``, gated by dvdd. The
+``sequencing`` bench, run on the design before the fix (a copy of 6d3f509 with the new bench added),
+read 691 uA from dvdd at tt, 17 uA at slow_cold and 4604 uA at fast_hot while vdda was held down.
+
+Two changes close the paths. ``tm_buf`` senses vdda with an hv inverter on dvdd and forces the kill
+while vdda is down, so the mission rail sits at 0 V and every ``outb_n`` is off. No device was added to
+the 32 select drivers. ``test_driver`` gets ``block_n``, an hv NMOS gated by vdda in series with
+``shift_n``. The sense first tripped with vdda one threshold above ground. An open vdda pin floated up
+to that level at fast_hot, the kill let go, and 257 uA flowed from dvdd with vdda at 0.76 V
+(``sequencing`` with ``vdda_open=1``). A diode-connected hv NMOS under the sense device lifts the trip
+point by a threshold, and the open pin then stays near 0.3 V with the kill held. The figures after the
+fix are those of ``signoff sim signoff/privane.toml sequencing --corner tt,slow_cold,fast_hot`` (held)
+and the same with ``--at vdda_open=1`` (open, 100 Mohm from the source and 5 pF on the pin).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - dvdd current with vdda held at 0 V, before (uA)
+     - 691
+     - 16.7
+     - 4604
+   * - the same after (uA)
+     - 0.20
+     - 0.016
+     - 8.6
+   * - dvdd current with vdda open, after (uA)
+     - 0.20
+     - 0.017
+     - 8.5
+   * - vdda of the open pin, after (V)
+     - 0.31
+     - 0.32
+     - 0.34
+
+Once both supplies are up, every gate and dummy line holds code 0 and the reference is within 0.001 %
+of its final value 2 us after vdda reaches 1.71 V, at every corner.
+
+Driver with nine MOS
+--------------------
+The drivers were about 70 % of the device work of every whole-circuit run, so each MOS that leaves
+``sel_drv`` takes a few percent off ``rotate``, ``steps`` and ``testbus``. The output inverter that
+drove the dummy gate has gone. The shifter node out_b now drives the dummy as well as ``out_p``, and
+``release_p`` is 48 um instead of 12 um, so out_b rises as fast as the inverter's output did. With
+enable high, ``release_p`` sees only vdda less dvdd at its gate and passes up to 44 uA at fast_hot in
+each of the two selected drivers (46 uA in the bench below). The driver has 9 MOS instead of 11, and ``out_n``, ``out_p`` and
+``outb_n`` were sized again (60, 72 and 200 um).
+
+``signoff/sel_drv.toml`` holds the handover on the driver alone with ``benches/drive_overlap.sp``: two
+drivers, one select rising and the other falling 400 ps later, each loaded by its 128 um switch, its
+64 um dummy and 15 fF of line on each output. The table compares the old driver and the new one on the
+schematic (``signoff sim signoff/sel_drv.toml drive_overlap --corner tt,slow_cold,fast_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 11 MOS
+     - tt, 9 MOS
+     - slow_cold, 11 MOS
+     - slow_cold, 9 MOS
+     - fast_hot, 11 MOS
+     - fast_hot, 9 MOS
+   * - new switch above 0.85 vdda before the old one falls below it (ps)
+     - 232
+     - 246
+     - 159
+     - 154
+     - 247
+     - 264
+   * - dummy gate against main gate at 0.5 vdda, the larger (ps)
+     - 82
+     - 38
+     - 98
+     - 69
+     - 82
+     - 23
+   * - pin to main gate rising, 50 % (ps)
+     - 252
+     - 271
+     - 374
+     - 413
+     - 197
+     - 209
+   * - pin to main gate falling, 50 % (ps)
+     - 222
+     - 235
+     - 289
+     - 301
+     - 186
+     - 195
+
+The new driver is not faster. Each attempt to shorten the fall at slow_cold cost the rise more than it
+gained, on copies of the cell run through the same bench. Against the sizes above, a 48 um in_p took
+19 ps off the fall and added 26 ps to the rise, 64 um took 15 ps off and added 50 ps, a 16 um in_n with
+a 48 um in_p took 31 ps off and added 76 ps (38 ps of overlap), and a 160 um outb_n with a 64 um
+release_p took 25 ps off and added 43 ps. The rise waits for ``outb_n``,
+an hv NMOS with only dvdd (1.08 V) of gate drive, to pull out_b down against ``release_p``, and the
+fall waits for in_b, which also lifts out_b through ``outb_n``. The delay stays on the pending list.
+
+Balanced start
+--------------
+The clocked benches started from an operating point with every phase input at its value at t = 0, so
+the selected pair and the buffer pair had one side fully on. The kit's npn13G2 heats itself with a
+time constant of about 5 ns, and the duty cycle at the sampler then drifted from 48.7 % at code 0 to
+50.0 % by code 30 (1.26 % at tt plain in the CI run on 6d3f509). The clock inputs now rise from zero
+differential over the first period, and ``rotate`` at tt plain reads 0.04 % (``signoff sim
+signoff/privane.toml rotate --corner tt --samples 0``), the circuit's own duty error.
+
+Kill line at the row's length
+-----------------------------
+Thirty-two 26.8 um drivers and the core's 14 um centre gap make the driver row 872 um long, so
+``privane.sp`` now enters the kill line and the mission rail at that length: 22.4 ohm and 140 fF each
+in four sections, in place of 600 um. With the new ``tm_buf`` input stage the kill edge at the farthest
+drivers is 170 ps rising and 111 ps falling at slow_cold, and test mode is left in 2.07 ns
+(``signoff sim signoff/privane.toml testmode --corner slow_cold --samples 0``), against 157, 103 and
+1.86 before.
+
+Direction gap, fourth attempt
+-----------------------------
+``doc/direction_gap.rst`` records codes 5 and 29, each reached from below (tail B moves) and from above
+(tail A moves), period by period through their seven-period windows at tt and slow_cold, with the mean
+levels of the gate, dummy gate, emitter and tail nodes (``make direction-record``). Every change lands at
+the same clock phase there. A code takes effect in the fourth or fifth period of its window, because the
+old switch turns off 400 ps after the new one is selected plus the driver's fall.
+
+The moving tail behaves alike in both directions. At tt, tail_b rising into code 5 from below and
+tail_a rising into it from above peak at 0.731 and 0.731 V in the third period and read 0.705 and
+0.706 V in the last. At slow_cold they peak at 0.608 and 0.607 V and end at 0.593 V both. So no
+asymmetry between the paths of tails A and B shows in this record, which matches the extraction, where
+tail_a carries 471 fF of wire and tail_b 469 fF. What differs is the direction from which the phase
+approaches its final value. From below it overshoots and from above it undershoots, and the remaining
+one or two periods of the window do not settle it. At slow_cold code 5 reads +0.76, +1.09 and +0.25
+degrees apart in periods 5 to 7, and code 29 +0.55, +1.34 and +0.27. At tt the last period differs by
+0.03 and 0.02 degrees. In ``steps`` the changes land at sixteen different clock phases, and a code that
+takes effect later has less of its window left. The cause of the gap is therefore the late handover at
+slow_cold, with the window that the CPU budget allows. The nine-MOS driver leaves the handover where it
+was (Driver with nine MOS), and ``steps`` at slow_cold reads 0.87 degrees against 0.89 before. The gap
+stays on the pending list.
