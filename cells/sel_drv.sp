@@ -20,14 +20,9 @@ xkill_n enable kill vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=10.9p ad=9.12p ps
 * main gate's fall. With enable high its gate sits at dvdd, so it passes a few uA from vdda in a
 * selected driver. With dvdd down the mission rail is down too and enable rests near 0 V, so
 * release_p holds out_b at vdda, out low, and the dummy switches on.
-xout_n out vdda enable vss sg13_hv_nmos w=60u l=0.45u ng=20 as=12p ad=12p ps=74u pd=74u             $ gate on vdda, low with enable or dvdd. Small drain on the gate line
-xout_p out out_b vdda vdda sg13_hv_pmos w=72u l=0.4u ng=18 as=14.4p ad=14.4p ps=85u pd=85u          $ switch gate to 0.85 vdda 400 ps after the pin at slow_cold
-xoutb_n out_b mission in_b vss sg13_hv_nmos w=200u l=0.45u ng=50 as=40p ad=40p ps=235u pd=235u    $ Vgs only dvdd, pulls out_b and the dummy line down against release_p
-xrelease_p out_b enable vdda vdda sg13_hv_pmos w=48u l=0.4u ng=12 as=9.6p ad=9.6p ps=56.4u pd=56.4u $ dummy gate up within 100 ps of the main gate's fall. 44 uA at fast_hot with enable high
+xout_n out vdda enable vss sg13_hv_nmos w=60u l=0.45u ng=20 as=12.3p ad=11.4p ps=74.2u pd=67.6u    $ gate on vdda, low with enable or dvdd. Small drain on the gate line
+xout_p out out_b vdda vdda sg13_hv_pmos w=72u l=0.4u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u  $ switch gate to 0.85 vdda 400 ps after the pin at slow_cold
+xoutb_n out_b mission in_b vss sg13_hv_nmos w=200u l=0.45u ng=50 as=40.4p ad=38p ps=236.2u pd=219u  $ Vgs only dvdd, pulls out_b and the dummy line down against release_p
+xrelease_p out_b enable vdda vdda sg13_hv_pmos w=48u l=0.4u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ dummy gate up within 100 ps of the main gate's fall. 44 uA at fast_hot with enable high
 
-* wire load
-cw_in_b in_b vss 5f              $ 50 um of metal1 and metal2 along the outb_n source fingers
-cw_enable enable vss 4f          $ 40 um of metal1 along the out_n source fingers
-cw_out_b out_b vss 6f          $ 60 um of metal1 and metal2 across the out_p gate fingers
-cw_out out vss 3f                $ 30 um of metal1 from the out_n and out_p drains
 .ends sel_drv
