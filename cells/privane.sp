@@ -71,9 +71,10 @@ cw_tsel2 tsel2 vss 10f
 cw_tsel3 tsel3 vss 10f
 
 * kill line and mission rail along the drivers
-* Each runs the driver row's 872 um from tm_buf past the drivers in branch order, 4 um of Metal3:
-* 22.4 ohm at 0.103 ohm/sq and about 0.16 fF/um, in four sections of eight drivers. At 1 um width the
-* far drivers saw a 250 ps kill edge and a 90 mV rail droop at slow_cold.
+* Each runs the driver row's 872 um from tm_buf past the drivers in branch order, in four sections of
+* eight drivers. The kill line is 4 um of Metal3, 22.4 ohm at 0.103 ohm/sq and about 0.16 fF/um. The
+* mission rail adds 8 um of TopMetal1 over its Metal3, joined in every driver (2.1 ohm in all at 21
+* mohm/sq), because an enable edge at the far end drooped the Metal3 rail alone by 114 mV at fast_hot.
 rw_kill_1 kill kill_1 5.6
 rw_kill_2 kill_1 kill_2 5.6
 rw_kill_3 kill_2 kill_3 5.6
@@ -82,14 +83,14 @@ cw_kill_1 kill_1 vss 35f
 cw_kill_2 kill_2 vss 35f
 cw_kill_3 kill_3 vss 35f
 cw_kill_4 kill_4 vss 35f
-rw_mission_1 mission mission_1 5.6
-rw_mission_2 mission_1 mission_2 5.6
-rw_mission_3 mission_2 mission_3 5.6
-rw_mission_4 mission_3 mission_4 5.6
-cw_mission_1 mission_1 vss 35f
-cw_mission_2 mission_2 vss 35f
-cw_mission_3 mission_3 vss 35f
-cw_mission_4 mission_4 vss 35f
+rw_mission_1 mission mission_1 0.52
+rw_mission_2 mission_1 mission_2 0.52
+rw_mission_3 mission_2 mission_3 0.52
+rw_mission_4 mission_3 mission_4 0.52
+cw_mission_1 mission_1 vss 59f
+cw_mission_2 mission_2 vss 59f
+cw_mission_3 mission_3 vss 59f
+cw_mission_4 mission_4 vss 59f
 
 * wire from the drivers to the core
 * About 150 um of Metal2 per gate line at 0.1 fF/um, 15 fF each.
