@@ -7,7 +7,10 @@ or in the benches. Cases R1 to R11 come from the first review, S1 and S2 from a 
 plan and the specification, T1 to T7 from a review of the core's floorplan, the model, the sequencer
 and the first cut's recorded figures, and U1 to U4 from a review of the test-mode drive as built
 (``tm_buf`` with its mission rail, the leaner select and test drivers, and the sequencer in the loop),
-which worked by reading, hand calculation and a few runs of its own. Every figure is from the ``signoff run`` of
+which worked by reading, hand calculation and a few runs of its own. V1 to V5 come from a review of
+the landed design as a whole (a fresh-clone CI run, its waveforms read period by period, and extra runs
+of its own), and W1 to W5 from a review of the plan for drawing the other blocks, the macro and
+power-down. Every figure is from the ``signoff run`` of
 ``signoff/privane.toml`` and ``signoff/pi_core.toml`` that ``.ci/run`` makes on a clean clone of this
 tree, with the steered core as its extracted layout and the other blocks as schematics, unless the row
 names another run.
@@ -204,6 +207,75 @@ names another run.
      - minor
      - The start-up measurement fails unless the run's log shows the preset.
      - ``startup``, and its tests.
+   * - V1
+     - With dvdd up and vdda held at 0 V, each deselected ``sel_drv`` passed dvdd through ``outb_n``
+       onto a drain in an n-well on vdda, and each test driver did the same through ``shift_n``: 4.6 mA
+       from dvdd at fast_hot.
+     - serious
+     - ``tm_buf`` senses vdda and forces the kill while it is down, so the mission rail holds every
+       ``outb_n`` off, and ``test_driver`` has an hv NMOS gated by vdda in series with ``shift_n``.
+     - ``sequencing`` at every corner, stretch row backfeed and its 50 uA goal: FIGURE_BACKFEED. The same
+       bench on the design before the fix read 691, 17 and 4604 uA (design notes, Supply back-feed).
+   * - V2
+     - The clocked benches started with one side of every selected pair fully on, and the npn13G2's
+       self-heating drifted the duty cycle by 1.26 % over the first codes.
+     - serious
+     - The clock inputs rise from zero differential over the first period.
+     - ``rotate``, stretch rows duty_error and duty_error_mismatch: FIGURE_DUTY.
+   * - V3
+     - The datasheet gives the integrator no rule for matching the sixteen phase inputs.
+     - serious
+     - Not built yet: a ``make`` target with extra wire on one phase, and the rule in the datasheet.
+     - none yet
+   * - V4
+     - At slow_cold a code takes effect only in the fifth of its seven periods, and a midpoint reached
+       from above recovers more slowly than one reached from below.
+     - minor
+     - Recorded period by period (``make direction-record``). The tails move alike in both directions,
+       and the gap comes from the late handover. The driver did not get faster, so the gap and the
+       driver delay stay on the pending list.
+     - ``steps``, direction_gap_deg: FIGURE_GAP.
+   * - V5
+     - CI pinned to two cores took 117 of the 120 minutes that CI is given.
+     - serious
+     - ``sel_drv`` went from 11 to 9 MOS, the drivers are drawn and extracted, and the block
+       configurations run one after another beside the whole circuit.
+     - ``.ci/run`` pinned to two cores on a clean clone: FIGURE_CI.
+   * - W1
+     - Holding the mission rail low would not close the test drivers' path, whose ``shift_n`` gate is on
+       dvdd itself.
+     - serious
+     - As V1. The vdda sense trips a threshold above ground, so an open vdda pin that floats up still
+       holds the kill.
+     - ``sequencing``, and once with vdda open: 0.20, 0.017 and 8.5 uA (design notes, Supply
+       back-feed).
+   * - W2
+     - The planned power-down acts on the bias alone, and two selected drivers and the test drivers
+       keep static paths of 12 to 45 uA each.
+     - serious
+     - Not built yet: ``pd`` forces the kill through ``tm_buf`` and holds every ``tsel`` low.
+     - none yet (pending list, plan:power_down)
+   * - W3
+     - Five block configurations and a macro configuration would not fit two cores, and a macro holding
+       the sequencer would need the flow's gate netlist for LVS.
+     - serious
+     - Each block row runs at its weakest corner unless all three cost under a minute. The macro, with
+       the sequencer beside it, is not built yet.
+     - ``.ci/run`` pinned to two cores: FIGURE_CI. Macro: none yet (pending list, plan:macro).
+   * - W4
+     - Three planned block rows could pass with the block broken: ``drive_overlap`` timed the main gate
+       only, and ``kill_line_edge`` the kill line only.
+     - serious
+     - ``sel_drv.toml`` adds ``drive_dummy_skew``, and ``tm_buf.toml`` adds ``kill_line_rail`` and
+       ``kill_line_droop``. Each row was run once on a copy with its block broken (design notes, Block
+       rows on broken copies). ``bias_start`` comes with the bias layout.
+     - The block configurations: FIGURE_BLOCKS.
+   * - W5
+     - The driver row is 872 um long, not the 600 um that ``privane.sp`` entered for the kill line and the
+       mission rail.
+     - minor
+     - ``privane.sp`` enters 872 um, and the mission rail gets TopMetal1 over its Metal3.
+     - ``testmode`` kill edge: FIGURE_KILL.
 
 CPU time
 --------
