@@ -15,7 +15,7 @@ set y_top 28.4
 # columns, left to right
 set column_gap 0.8
 set x_sense 1.0
-set x_in 4.0                 ;# the thick-oxide marks of the sense pair end 1.7 um right of x_sense
+set x_in 4.0                 ;# the sense NMOS's thick-oxide mark ends 2.23 um right of x_sense
 
 # output lines, 4 um of Metal3 as along the driver row
 set line_width 4.0
@@ -128,17 +128,30 @@ set x_kill [expr {$x_taper2 + [active_width 0.13 8] + $column_gap}]
 set x_mission [expr {$x_kill + [active_width 0.13 24] + $column_gap}]
 set x_right [expr {$x_mission + [active_width 0.13 32] + 1.0}]
 
-# vdda sense, thick oxide, gates on vdda
+# vdda sense and its diode, thick oxide, in one PCell of two fingers
+# Strip 0 is sense, strip 1 the shared sense_source and strip 2 vss. The gates stay apart: the
+# left one goes up to vdda, the right one is tied below the device to strip 1 as the diode.
 place tm_sense_n $x_sense [expr {$y_n - 1.0}]
 place tm_sense_p $x_sense $y_p
 gates $x_sense $y_n 0.45 1 1
 gates $x_sense $y_p 0.4 1 -1
-to_rail $x_sense 0.45 {0} $rail_top [expr {$y_n - 1.0}]
+to_rail $x_sense 0.45 {2} $rail_top [expr {$y_n - 1.0}]
 to_rail $x_sense 0.4 {0} [expr {$y_p + 2.0}] $y_dvdd
-pads $x_sense 0.45 {1} [expr {$y_n - 0.5}]
+
+# diode gate to sense_source
+set diode_bottom [expr {$y_n - 1.0}]
+set diode_gate [expr {$x_sense + 1.395}]
+set source_strip [strip_x $x_sense 0.45 1]
+rect poly [expr {$x_sense + 1.17}] [expr {$diode_bottom - 0.6}] [expr {$x_sense + 1.62}] [expr {$diode_bottom - 0.1}]
+rect pc [expr {$diode_gate - 0.08}] [expr {$diode_bottom - 0.43}] [expr {$diode_gate + 0.08}] [expr {$diode_bottom - 0.27}]
+rect metal1 [expr {$source_strip - 0.08}] [expr {$diode_bottom - 0.5}] [expr {$diode_gate + 0.13}] [expr {$diode_bottom - 0.2}]
+rect metal1 [expr {$source_strip - 0.08}] [expr {$diode_bottom - 0.5}] [expr {$source_strip + 0.08}] $diode_bottom
+
+# sense from strip 0 of the NMOS and strip 1 of the PMOS to one strap
+pads $x_sense 0.45 {0} [expr {$y_n - 0.5}]
 pads $x_sense 0.4 {1} [expr {$y_p + 1.0}]
 set sense_x [expr {$x_sense + 0.955}]
-bar [expr {$sense_x - 0.35}] [expr {$sense_x + 0.35}] [expr {$y_n - 0.5}]
+bar [expr {[strip_x $x_sense 0.45 0] - 0.35}] [expr {$sense_x + 0.35}] [expr {$y_n - 0.5}]
 bar [expr {$sense_x - 0.35}] [expr {$sense_x + 0.35}] [expr {$y_p + 1.0}]
 set gate_sense [expr {$x_sense + 0.565}]
 jumper $gate_sense $track_c
