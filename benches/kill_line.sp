@@ -24,13 +24,16 @@ cw_tm tm 0 10f
 xdut tm kill_0 mission_0 dvdd vdda 0 tm_buf
 
 * One driver's length of the row, 27.25 um of each line, with the driver and the gate lines it
-* drives. The lines are 4 um of Metal3 at 0.103 ohm/sq and 0.16 fF/um, as in privane.sp. The
-* switch and the dummy have source and drain on one node, so they load their gate lines alone.
+* drives. The kill line is 4 um of Metal3 at 0.103 ohm/sq and 0.16 fF/um. The switch and the
+* dummy have source and drain on one node, so they load their gate lines alone.
+* The mission rail adds 8 um of TopMetal1 (21 mohm/sq at the high corner, 3.4 squares) in
+* parallel with its Metal3, joined at every driver. Metal3 alone let an enable edge droop the
+* far end by 95 mV at fast_hot.
 .subckt slot sel kill_in kill mission_in mission dvdd vdda tail vss
 rkill kill_in kill 0.70
 ckill kill vss 4.4f
-rmission mission_in mission 0.70
-cmission mission vss 4.4f
+rmission mission_in mission 0.064
+cmission mission vss 7.4f
 xdrive sel kill mission out out_b dvdd vdda vss sel_drv
 cw_out out vss 15f
 cw_out_b out_b vss 15f

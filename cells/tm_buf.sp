@@ -29,6 +29,6 @@ xkill_p kill tm_2 dvdd dvdd sg13_lv_pmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p 
 * The rail supplies every gate_p and holds every outb_n gate, about 10 pF of gate, so it is driven as
 * a supply. It follows kill, so the drivers are held low before their enable path opens.
 xmission_n mission kill vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u         $ rail down about 0.4 ns after the kill line
-xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u     $ a few ohms, so most of an enable edge's droop at the row's far end is the line's 22.4 ohm
+xmission_p mission kill dvdd dvdd sg13_lv_pmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.8u pd=332.2u     $ a few ohms, yet about 26 of the 35 mV enable droop at the row's far end (fast_hot) is its own
 
 .ends tm_buf

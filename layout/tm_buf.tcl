@@ -21,6 +21,7 @@ set x_in 4.0                 ;# the sense NMOS's thick-oxide mark ends 2.23 um r
 set line_width 4.0
 set y_kill 0.0
 set y_mission 12.2
+set top_width 8.0            ;# the mission rail's TopMetal1 strap along the row
 
 set kit_gds build/layout/tm_buf_devices.gds
 set out_gds build/layout/tm_buf.gds
@@ -245,6 +246,20 @@ link $track_a [expr {$out(kill) - 1.0}] [expr {$gate(mission) + 0.25}]
 rect metal3 [expr {$out(kill) - 1.0}] $y_kill $x_right [expr {$y_kill + $line_width}]
 rect metal3 [expr {$out(mission) - 1.0}] $y_mission $x_right [expr {$y_mission + $line_width}]
 
+# mission rail up to TopMetal1 where the drains' strap meets it
+# The row's TopMetal1 strap starts at this cell's edge, so the rail leaves on both metals.
+set stack_left [expr {$out(mission) - 0.75}]
+set stack_right [expr {$stack_left + 4.0}]
+set stack_bottom [expr {$y_mission + 0.25}]
+set stack_top [expr {$y_mission + $line_width - 0.25}]
+rect metal4 $stack_left $stack_bottom $stack_right $stack_top
+rect metal5 $stack_left $stack_bottom $stack_right $stack_top
+rect via3 [expr {$stack_left + 0.1}] [expr {$stack_bottom + 0.1}] [expr {$stack_right - 0.1}] [expr {$stack_top - 0.1}]
+rect via4 [expr {$stack_left + 0.1}] [expr {$stack_bottom + 0.1}] [expr {$stack_right - 0.1}] [expr {$stack_top - 0.1}]
+rect via5 [expr {$stack_left + 0.1}] [expr {$stack_bottom + 0.1}] [expr {$stack_right - 0.1}] [expr {$stack_top - 0.1}]
+set strap_bottom [expr {$y_mission + ($line_width - $top_width) / 2.0}]
+rect metal6 [expr {$out(mission) - 1.0}] $strap_bottom $x_right [expr {$strap_bottom + $top_width}]
+
 # rails and ties
 rect metal1 0 $y_vss $x_right $rail_top
 rect metal1 0 $y_dvdd $x_right [expr {$y_dvdd + $rail_height}]
@@ -265,6 +280,11 @@ pin mission metal3 [expr {$x_right - 2.0}] $y_mission $x_right [expr {$y_mission
 pin dvdd metal1 0 $y_dvdd 1.0 [expr {$y_dvdd + $rail_height}]
 pin vdda metal2 0 [expr {$track_c - 0.25}] 0.8 [expr {$track_c + 0.25}]
 pin vss metal1 0 $y_vss 1.0 $rail_top
+
+# label the mission rail's TopMetal1 as a second pin of its port
+rect metal6 [expr {$x_right - 2.0}] $strap_bottom $x_right [expr {$strap_bottom + $top_width}]
+label mission FreeSans 0.2um 0 0 0 c metal6
+port make 3
 
 # write the GDS
 puts [format "tm_buf: %.2f x %.2f um" $x_right $y_top]
