@@ -10,10 +10,11 @@ vana vdda 0 {vdd}
 vdig dvdd 0 {dvdd}
 
 * kill line and mission rail in mission mode, through the far end of the row's lines
+* The kill line is 4 um of Metal3 and the mission rail has TopMetal1 over its Metal3.
 vkill kill_src 0 0
 rkill kill_src kill 22.4
 vmission mission_src 0 {dvdd}
-rmission mission_src mission 22.4
+rmission mission_src mission 2.1
 
 * select lines, make before break
 vsel_new drive_new 0 pwl(0 0 {start} 0 {start+rise} {dvdd})

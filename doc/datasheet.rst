@@ -281,13 +281,43 @@ kill line from dvdd (about 5 pC): the largest mean over one clock period is 41 m
 Supply sequencing
 -----------------
 
-You can ramp every supply together. The reference current is within 1 % of its final value 2 us after
-vdda reaches 1.71 V for 1 and 100 us ramps (table above). Keep ``test_en`` low while the supplies come
-up: the sequencer's outputs are gated by ``test_en`` and its register is cleared while ``test_en`` is
-low, so the IP starts in mission mode whatever state the register powers up in, and mission mode needs
-no reset. The start-up bench runs with the register preset to ref and ``test_en`` low. With dvdd down,
-every select driver rests in its mission state, with the steering switches off and the mission switches
-of the reference and the buffer on.
+The supplies can come up in either order. If you ramp every supply together, the reference current is
+within 1 % of its final value 2 us after vdda reaches 1.71 V for 1 and 100 us ramps (table above).
+
+If dvdd comes up first, ``tm_buf`` sees vdda down and holds every select driver killed, so no current
+flows from dvdd into vdda. The ``sequencing`` bench raises dvdd over 1 us with vdda, vddpi and vddbuf
+held at 0 V, holds them there until 6 us, and then ramps them over 1 us with code 0 selected. The
+table gives the largest current drawn from dvdd while the analog supplies are held down, and the same
+with the vdda pin left open (100 Mohm and 5 pF), from ``signoff sim signoff/privane.toml sequencing``
+with and without ``--at vdda_open=1``. An open vdda pin floats to about 0.3 V, below the point where the
+kill lets go. Once both supplies are up, every gate line holds code 0 and the reference is within 1 % of
+its final value 2 us after vdda reaches 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dvdd current while the analog supplies are down (uA)
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vdda held at 0 V
+     - at most 50 (goal)
+     - 0.20
+     - 0.016
+     - 8.6
+   * - vdda open
+     -
+     - 0.20
+     - 0.017
+     - 8.5
+
+If vdda comes up first, every select driver rests in its mission state with dvdd down, with the
+steering switches off and the mission switches of the reference and the buffer on. Keep ``test_en``
+low while the supplies come up. The sequencer's outputs are gated by ``test_en`` and its register is
+cleared while ``test_en`` is low, so the IP starts in mission mode whatever state the register powers up
+in, and mission mode needs no reset. The start-up bench runs with the register preset to ref and
+``test_en`` low.
 
 Input swing
 -----------
