@@ -1537,3 +1537,109 @@ takes effect later has less of its window left. The cause of the gap is therefor
 slow_cold, with the window that the CPU budget allows. The nine-MOS driver leaves the handover where it
 was (Driver with nine MOS), and ``steps`` at slow_cold reads 0.87 degrees against 0.89 before. The gap
 stays on the pending list.
+
+Driver blocks drawn
+-------------------
+``sel_drv``, ``test_driver`` and ``tm_buf`` are drawn by ``layout/sel_drv.tcl``, ``layout/test_driver.tcl``
+and ``layout/tm_buf.tcl`` from device cells that ``layout/devices.py`` makes from the kit's PCells, and
+each has its own configuration with DRC, LVS, extraction and its rows. The figures below come from
+``signoff run -j 2 signoff/BLOCK.toml`` and from ``signoff sim signoff/BLOCK.toml BENCH --corner
+tt,slow_cold,fast_hot`` with and without ``--schematic``.
+
+``sel_drv`` is 26.8 by 44.0 um, so that 32 of them sit under the core, driver b of each slice being
+driver a mirrored. ``out`` and ``out_b`` leave on Metal4 at x = 1.2 and 12.4 um, under their gate lines in
+the core, and the cell holds no other Metal4 but one via pad, so ``gta``, ``gtb`` and ``tbus`` can cross
+the row. The kill line and the mission rail are 4 um Metal3 bands that abut into the row's two lines,
+and the mission rail has an 8 um TopMetal1 strap over its band (Rail droop below). The extraction's
+128 fingers merge into the schematic's 9 MOS. The first layout folded ``outb_n`` into 20 fingers of
+10 um, and the overlap at slow_cold fell from 153 to 135 ps on the schematic, because the kit's model
+gives a wide finger less drive and ``outb_n`` has only dvdd of gate drive. It is now two PCells of 26
+and 24 fingers of 4 um in two rows. A row of four abutted cells (a, b mirrored, a, b) gave no error in
+the kit's KLayout decks, run outside signoff, and a copy with a 0.1 um gap between the cells gave 8.
+
+``test_driver`` is 13.4 by 29.5 um, so four sit side by side under slice 11, and it uses Metal1 to
+Metal3 only. With its first sizes the change took 2.81 ns at slow_cold on the buffer's line, whose test
+switch is 240 um, against 2 ns: in_n and enable_n (2 um) discharged out_b and out slowly, enable_p (4 um)
+let enable trail in_b by 0.6 ns while release_p fought shift_n, and out_p (20 um) charged the gate
+slowly. in_n and enable_n are now 6 um, in_p and enable_p 12 um, out_p and shift_n 40 um, and the change
+takes 1.44 ns on the schematic and 1.32 ns extracted.
+
+``tm_buf`` is 46.5 by 28.4 um, with the kill line leaving on Metal3 and the mission rail on Metal3 and
+TopMetal1. The sense diode is the second finger of the sense NMOS, with its gate tied under the device to
+the middle strip. Its bench, ``benches/kill_line.sp``, drives 32 ``sel_drv`` cells along the row's lines
+in sections of one driver each, and a run costs about 30 s of CPU, so each row runs at its weakest
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - tt, schematic / extracted
+     - slow_cold
+     - fast_hot
+   * - drive_overlap (at least 100 ps)
+     - 249 / 262
+     - 159 / 178
+     - 267 / 278
+   * - drive_dummy_skew (at most 150 ps)
+     - 38 / 36
+     - 67 / 61
+     - 23 / 22
+   * - test_levels (at most 5 %)
+     - 0.17 / 0.17
+     - 0.04 / 0.04
+     - 0.80 / 0.80
+   * - test_change (at most 2 ns)
+     - 0.99 / 0.91
+     - 1.44 / 1.32
+     - 0.87 / 0.81
+   * - kill_line_edge (at most 200 ps, run at slow_cold)
+     - 135 / 126
+     - 163 / 152
+     - 119 / 112
+   * - kill_line_rail (at most 10 % of dvdd, run at fast_hot)
+     - under 0.001 / under 0.001
+     - under 0.001 / under 0.001
+     - 0.001 / 0.001
+   * - kill_line_droop (at most 50 mV, run at fast_hot)
+     - 29.7 / 29.7
+     - 23.1 / 23.1
+     - 35.0 / 35.0
+
+Note that the extracted blocks are faster than their schematics. Magic writes ``pre_layout=0`` on every
+extracted MOS, which drops the kit model's own allowance for layout capacitance, and the drawn wiring
+adds less than that allowance. On the schematic with ``pre_layout=0`` and no wiring, ``sel_drv`` gives
+203 ps of overlap and 55 ps of skew at slow_cold, so the drawn wiring costs it 24 ps of overlap and
+6 ps of skew. The extraction gives 15.4 fF of wiring on ``out``, 37.4 fF on ``out_b`` (most of it inside
+``outb_n``) and 4.7 fF on ``in``.
+
+Rail droop
+----------
+The first ``kill_line`` run read a droop of 114 mV at the far end of the mission rail at fast_hot, with
+the rail as 872 um of 4 um Metal3, against 50 mV. A switching driver draws its charge from the rail,
+first into the gate of ``outb_n`` as in_b falls and then into enable through ``gate_p``, and it flows
+through the line's 22.4 ohm. With an ideal source in place of ``tm_buf``'s output the droop was still
+103 mV, so no size inside ``tm_buf`` could mend it. Every ``sel_drv`` now carries an 8 um TopMetal1 strap
+over its Metal3 mission band, joined to it by a via stack, so the row's rail is about 2.1 ohm. The droop
+is 35.0 mV at fast_hot, 29.7 at tt and 23.1 at slow_cold, of which about 26 mV at fast_hot is
+``mission_p`` and the local load (a run with 1 mohm sections). The strap adds 0.64 fF of coupling
+between the kill line and the mission rail in each driver.
+
+Block rows on broken copies
+---------------------------
+Each block row was run once on a copy of the tree outside the repository with its block broken in the
+way that the row is there to catch. Nothing of these copies is committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, break
+     - result
+   * - ``sel_drv``, ``release_p`` 8 um (dummy gate late)
+     - ``drive_dummy_skew`` 261, 436 and 157 ps at tt, slow_cold and fast_hot, failed. ``drive_overlap``
+       still met, as it watches the main gates only.
+   * - ``test_driver``, gate of ``shift_n`` tied to vss (shifter stuck)
+     - ``test_levels`` 100.0 to 100.4 % at every corner, and ``test_change`` gave no value, with every
+       instance's output never settling in its band. Both rows failed.
+   * - ``tm_buf``, ``mission_n`` removed (mission rail left up)
+     - ``kill_line_rail`` 32.1 % of dvdd at fast_hot, failed. ``kill_line_edge`` and the droop met.
