@@ -1496,7 +1496,12 @@ gained, on copies of the cell run through the same bench. Against the sizes abov
 a 48 um in_p took 31 ps off and added 76 ps (38 ps of overlap), and a 160 um outb_n with a 64 um
 release_p took 25 ps off and added 43 ps. The rise waits for ``outb_n``,
 an hv NMOS with only dvdd (1.08 V) of gate drive, to pull out_b down against ``release_p``, and the
-fall waits for in_b, which also lifts out_b through ``outb_n``. The delay stays on the pending list.
+fall waits for in_b, which also lifts out_b through ``outb_n``.
+
+Once the mission rail got its TopMetal1 strap (Rail droop), the handover bench feeds the rail through
+2.1 ohm in place of 22.4, and the rise at slow_cold is 373 ps on the schematic and 322 ps on the drawn
+cell, the fall 303 and 258 ps. So the drawn driver hands over about 30 ps earlier than the old schematic
+did, but on equal schematics the nine-MOS driver is no faster, and the delay stays on the pending list.
 
 Balanced start
 --------------
@@ -1578,13 +1583,13 @@ corner.
      - slow_cold
      - fast_hot
    * - drive_overlap (at least 100 ps)
-     - 249 / 262
-     - 159 / 178
-     - 267 / 278
+     - 275 / 286
+     - 201 / 217
+     - 286 / 296
    * - drive_dummy_skew (at most 150 ps)
-     - 38 / 36
-     - 67 / 61
-     - 23 / 22
+     - 35 / 33
+     - 68 / 59
+     - 21 / 20
    * - test_levels (at most 5 %)
      - 0.17 / 0.17
      - 0.04 / 0.04
@@ -1608,9 +1613,9 @@ corner.
 
 Note that the extracted blocks are faster than their schematics. Magic writes ``pre_layout=0`` on every
 extracted MOS, which drops the kit model's own allowance for layout capacitance, and the drawn wiring
-adds less than that allowance. On the schematic with ``pre_layout=0`` and no wiring, ``sel_drv`` gives
-203 ps of overlap and 55 ps of skew at slow_cold, so the drawn wiring costs it 24 ps of overlap and
-6 ps of skew. The extraction gives 15.4 fF of wiring on ``out``, 37.4 fF on ``out_b`` (most of it inside
+adds less than that allowance. With the mission rail still at 22.4 ohm, the schematic with
+``pre_layout=0`` and no wiring gave ``sel_drv`` 203 ps of overlap and 55 ps of skew at slow_cold, and the
+extracted cell 178 and 61 ps, so the drawn wiring cost it 24 ps of overlap and 6 ps of skew. The extraction gives 15.4 fF of wiring on ``out``, 37.4 fF on ``out_b`` (most of it inside
 ``outb_n``) and 4.7 fF on ``in``.
 
 Rail droop
