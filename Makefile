@@ -74,8 +74,11 @@ extract: layout ## extract every drawn block and merge each MOS's fingers into b
 		$(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
 	done
 
-layout-plot: ## draw doc/pi_core_layout.png from build/layout/pi_core.gds
-	$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/pi_core.gds doc/pi_core_layout.png
+layout-plot: ## draw doc/BLOCK_layout.png of every drawn block from build/layout/BLOCK.gds
+	@for block in $(BLOCKS); do \
+		size=480; [ $$block = pi_core ] && size=1600; \
+		$(LAYOUT_PYTHON) layout/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png $$size || exit 1; \
+	done
 
 PLOT_SPEC ?= build/signoff/privane/spec
 PLOT_RUN ?= signoff run $(CONFIG)

@@ -1,4 +1,4 @@
-# pi_core layout picture (writes doc/pi_core_layout.png)
+# Block layout picture
 import sys
 
 import klayout.db as db
@@ -6,6 +6,7 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/pi_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/pi_core_layout.png"
+largest = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 
 # layers drawn, bottom to top: (layer, datatype, colour)
 layers = [
@@ -44,10 +45,14 @@ for number, datatype, colour in layers:
     props.transparent = number in (126, 134)
     view.insert_layer(view.end_layers(), props)
 
-# fit the whole cell and save a small image
+# fit the whole cell and save a small image, its longer side at most largest pixels
 view.zoom_fit()
 box = top.dbbox()
-width = 1600
-height = max(200, int(width * box.height() / box.width()) + 20)
+if box.width() >= box.height():
+    width = largest
+    height = max(200, int(width * box.height() / box.width()) + 20)
+else:
+    height = largest
+    width = int(height * box.width() / box.height()) + 20
 view.save_image(png, width, height)
 print(f"wrote {png}, {width} x {height} px, cell {box.width():.1f} x {box.height():.1f} um")
