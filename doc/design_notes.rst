@@ -1525,23 +1525,28 @@ Direction gap, fourth attempt
 -----------------------------
 ``doc/direction_gap.rst`` records codes 5 and 29, each reached from below (tail B moves) and from above
 (tail A moves), period by period through their seven-period windows at tt and slow_cold, with the mean
-levels of the gate, dummy gate, emitter and tail nodes (``make direction-record``). Every change lands at
-the same clock phase there. A code takes effect in the fourth or fifth period of its window, because the
-old switch turns off 400 ps after the new one is selected plus the driver's fall.
+levels of the gate, dummy gate, emitter and tail nodes (``make direction-record``, on the drawn drivers).
+Every change lands at the same clock phase there. A code takes effect in the third or fourth period of
+its window, because the old switch turns off 400 ps after the new one is selected plus the driver's fall.
 
 The moving tail behaves alike in both directions. At tt, tail_b rising into code 5 from below and
-tail_a rising into it from above peak at 0.731 and 0.731 V in the third period and read 0.705 and
-0.706 V in the last. At slow_cold they peak at 0.608 and 0.607 V and end at 0.593 V both. So no
-asymmetry between the paths of tails A and B shows in this record, which matches the extraction, where
-tail_a carries 471 fF of wire and tail_b 469 fF. What differs is the direction from which the phase
-approaches its final value. From below it overshoots and from above it undershoots, and the remaining
-one or two periods of the window do not settle it. At slow_cold code 5 reads +0.76, +1.09 and +0.25
-degrees apart in periods 5 to 7, and code 29 +0.55, +1.34 and +0.27. At tt the last period differs by
-0.03 and 0.02 degrees. In ``steps`` the changes land at sixteen different clock phases, and a code that
-takes effect later has less of its window left. The cause of the gap is therefore the late handover at
-slow_cold, with the window that the CPU budget allows. The nine-MOS driver leaves the handover where it
-was (Driver with nine MOS), and ``steps`` at slow_cold reads 0.87 degrees against 0.89 before. The gap
-stays on the pending list.
+tail_a rising into it from above peak at 0.742 and 0.741 V in the third period and read 0.706 V both in
+the last. At slow_cold they peak at 0.602 V both and end at 0.593 and 0.594 V. So no asymmetry between
+the paths of tails A and B shows in this record, which matches the extraction, where tail_a carries
+471 fF of wire and tail_b 469 fF. What differs is the direction from which the phase approaches its final
+value. From below it overshoots and from above it undershoots, and the remaining periods of the window
+do not settle it. At slow_cold code 5 reads -0.64, +0.72 and +0.07 degrees apart in periods 5 to 7, and
+code 29 +2.11, +0.59 and +0.09. At tt the last period differs by 0.03 and 0.01 degrees. In ``steps`` the
+changes land at sixteen different clock phases, and a code that takes effect later has less of its
+window left. The cause of the gap is therefore the late handover at slow_cold, with the window that the
+CPU budget allows.
+
+The same record on the schematic drivers, before they were drawn and before the mission rail had its
+strap, saw each code take effect one period later at slow_cold, with code 5 at +1.09 and +0.25 degrees
+apart in the last two periods. ``steps`` at slow_cold read a gap of 0.87 degrees then and 0.37 degrees
+with the drawn ``sel_drv`` and ``test_driver`` (``signoff sim signoff/privane.toml steps --corner
+slow_cold``), with 210 ps of overlap. The earlier handover halves the gap, but it stays above the goal's
+0.2 degrees and on the pending list.
 
 Driver blocks drawn
 -------------------

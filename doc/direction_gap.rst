@@ -20,54 +20,54 @@ slow_cold
      - gap, code 5
      - gap, code 29
    * - 1
-     - 138.44
-     - 161.11
-     - 48.28
-     - 70.92
-     - -22.67
-     - -22.64
+     - 138.52
+     - 161.07
+     - 48.30
+     - 70.93
+     - -22.56
+     - -22.63
    * - 2
-     - 139.06
-     - 161.35
-     - 48.74
-     - 71.37
-     - -22.29
-     - -22.62
+     - 139.16
+     - 161.43
+     - 48.88
+     - 71.26
+     - -22.27
+     - -22.38
    * - 3
-     - 139.82
-     - 161.42
-     - 49.20
-     - 71.49
-     - -21.60
-     - -22.29
+     - 140.43
+     - 162.08
+     - 50.10
+     - 72.27
+     - -21.65
+     - -22.17
    * - 4
-     - 141.49
-     - 159.75
-     - 47.58
-     - 65.70
-     - -18.26
-     - -18.12
+     - 145.76
+     - 153.18
+     - 52.51
+     - 62.81
+     - -7.42
+     - -10.30
    * - 5
-     - 151.31
-     - 150.55
-     - 60.66
-     - 60.11
-     - +0.76
-     - +0.55
+     - 150.17
+     - 150.81
+     - 61.07
+     - 58.96
+     - -0.64
+     - +2.11
    * - 6
-     - 149.93
-     - 148.84
-     - 60.12
-     - 58.78
-     - +1.09
-     - +1.34
+     - 149.68
+     - 148.96
+     - 59.58
+     - 58.99
+     - +0.72
+     - +0.59
    * - 7
-     - 149.60
-     - 149.36
-     - 59.60
-     - 59.33
-     - +0.25
-     - +0.27
+     - 149.54
+     - 149.46
+     - 59.53
+     - 59.43
+     - +0.07
+     - +0.09
 
 .. list-table:: code 5 from below, slow_cold
    :header-rows: 1
@@ -81,60 +81,60 @@ slow_cold
      - tail_a
      - tail_b
    * - 1
-     - -0.005
+     - 0.010
      - 1.710
      - -0.001
-     - 0.797
+     - 0.796
      - 0.650
      - 0.578
-     - 0.578
+     - 0.579
    * - 2
-     - 0.362
+     - 0.543
      - 1.711
-     - -0.002
-     - 0.793
+     - -0.001
+     - 0.779
      - 0.651
      - 0.579
-     - 0.583
-   * - 3
-     - 1.108
-     - 1.716
-     - 0.044
-     - 0.775
-     - 0.653
-     - 0.580
-     - 0.590
-   * - 4
-     - 1.676
-     - 1.439
-     - 0.324
-     - 0.713
-     - 0.655
-     - 0.581
-     - 0.608
-   * - 5
-     - 1.707
-     - 0.044
-     - 1.167
-     - 0.672
-     - 0.677
-     - 0.588
      - 0.585
+   * - 3
+     - 1.469
+     - 1.718
+     - 0.078
+     - 0.765
+     - 0.656
+     - 0.581
+     - 0.602
+   * - 4
+     - 1.698
+     - 0.983
+     - 0.518
+     - 0.685
+     - 0.660
+     - 0.583
+     - 0.602
+   * - 5
+     - 1.710
+     - 0.006
+     - 1.491
+     - 0.672
+     - 0.680
+     - 0.591
+     - 0.588
    * - 6
      - 1.710
-     - 0.001
-     - 1.666
-     - 0.673
-     - 0.679
+     - 0.000
+     - 1.697
+     - 0.674
+     - 0.677
      - 0.594
-     - 0.591
+     - 0.592
    * - 7
      - 1.710
      - 0.000
-     - 1.706
+     - 1.709
      - 0.674
-     - 0.677
-     - 0.595
+     - 0.676
+     - 0.594
      - 0.593
 
 .. list-table:: code 5 from above, slow_cold
@@ -149,60 +149,60 @@ slow_cold
      - tail_a
      - tail_b
    * - 1
-     - -0.005
+     - 0.010
      - 1.710
      - -0.001
-     - 0.811
+     - 0.804
      - 0.648
      - 0.578
      - 0.578
    * - 2
-     - 0.362
+     - 0.543
      - 1.711
-     - -0.002
-     - 0.807
-     - 0.649
-     - 0.582
+     - -0.001
+     - 0.786
+     - 0.650
+     - 0.584
      - 0.578
    * - 3
-     - 1.109
-     - 1.716
-     - 0.044
-     - 0.786
-     - 0.652
-     - 0.589
-     - 0.579
+     - 1.470
+     - 1.718
+     - 0.078
+     - 0.770
+     - 0.655
+     - 0.601
+     - 0.580
    * - 4
-     - 1.676
-     - 1.440
-     - 0.324
-     - 0.716
-     - 0.654
-     - 0.607
-     - 0.581
+     - 1.698
+     - 0.983
+     - 0.518
+     - 0.686
+     - 0.658
+     - 0.602
+     - 0.582
    * - 5
-     - 1.707
-     - 0.044
-     - 1.167
-     - 0.673
-     - 0.676
-     - 0.585
-     - 0.587
+     - 1.710
+     - 0.006
+     - 1.490
+     - 0.674
+     - 0.678
+     - 0.588
+     - 0.590
    * - 6
      - 1.710
-     - 0.001
-     - 1.666
+     - 0.000
+     - 1.697
      - 0.675
-     - 0.677
-     - 0.591
-     - 0.593
+     - 0.676
+     - 0.592
+     - 0.594
    * - 7
      - 1.710
      - 0.000
-     - 1.706
+     - 1.709
+     - 0.676
      - 0.675
-     - 0.675
-     - 0.593
+     - 0.594
      - 0.594
 
 .. list-table:: code 29 from below, slow_cold
@@ -217,61 +217,61 @@ slow_cold
      - tail_a
      - tail_b
    * - 1
-     - -0.005
+     - 0.010
      - 1.710
      - -0.001
-     - 0.811
+     - 0.810
      - 0.648
      - 0.577
-     - 0.577
-   * - 2
-     - 0.344
-     - 1.711
-     - -0.004
-     - 0.808
-     - 0.649
      - 0.578
-     - 0.582
-   * - 3
-     - 1.011
-     - 1.716
-     - 0.046
-     - 0.784
-     - 0.651
-     - 0.579
-     - 0.587
-   * - 4
-     - 1.661
-     - 1.410
-     - 0.331
-     - 0.731
-     - 0.654
-     - 0.580
-     - 0.603
-   * - 5
-     - 1.706
-     - 0.038
-     - 1.187
-     - 0.672
-     - 0.675
-     - 0.587
+   * - 2
+     - 0.539
+     - 1.711
+     - -0.001
+     - 0.791
+     - 0.650
+     - 0.578
      - 0.583
+   * - 3
+     - 1.461
+     - 1.718
+     - 0.079
+     - 0.775
+     - 0.655
+     - 0.580
+     - 0.601
+   * - 4
+     - 1.698
+     - 0.979
+     - 0.520
+     - 0.686
+     - 0.658
+     - 0.581
+     - 0.602
+   * - 5
+     - 1.710
+     - 0.005
+     - 1.492
+     - 0.673
+     - 0.678
+     - 0.590
+     - 0.588
    * - 6
      - 1.710
-     - 0.001
-     - 1.668
-     - 0.673
-     - 0.677
-     - 0.593
-     - 0.590
+     - 0.000
+     - 1.698
+     - 0.674
+     - 0.676
+     - 0.594
+     - 0.592
    * - 7
      - 1.710
      - 0.000
-     - 1.707
+     - 1.709
      - 0.674
      - 0.675
      - 0.594
-     - 0.592
+     - 0.593
 
 .. list-table:: code 29 from above, slow_cold
    :header-rows: 1
@@ -285,60 +285,60 @@ slow_cold
      - tail_a
      - tail_b
    * - 1
-     - -0.005
+     - 0.010
      - 1.710
      - -0.001
-     - 0.807
+     - 0.804
      - 0.648
-     - 0.577
+     - 0.578
      - 0.578
    * - 2
-     - 0.345
+     - 0.539
      - 1.711
-     - -0.004
-     - 0.805
-     - 0.649
-     - 0.582
+     - -0.001
+     - 0.787
+     - 0.650
+     - 0.584
      - 0.578
    * - 3
-     - 1.012
-     - 1.716
-     - 0.046
-     - 0.782
-     - 0.651
-     - 0.587
-     - 0.579
-   * - 4
-     - 1.661
-     - 1.410
-     - 0.330
-     - 0.730
-     - 0.653
-     - 0.603
+     - 1.461
+     - 1.718
+     - 0.079
+     - 0.771
+     - 0.654
+     - 0.601
      - 0.580
+   * - 4
+     - 1.698
+     - 0.979
+     - 0.520
+     - 0.686
+     - 0.658
+     - 0.601
+     - 0.582
    * - 5
-     - 1.706
-     - 0.038
-     - 1.187
-     - 0.672
-     - 0.675
-     - 0.583
-     - 0.587
+     - 1.710
+     - 0.005
+     - 1.492
+     - 0.673
+     - 0.678
+     - 0.588
+     - 0.590
    * - 6
      - 1.710
-     - 0.001
-     - 1.668
-     - 0.673
-     - 0.677
-     - 0.590
-     - 0.593
+     - 0.000
+     - 1.698
+     - 0.674
+     - 0.676
+     - 0.592
+     - 0.594
    * - 7
      - 1.710
      - 0.000
-     - 1.707
-     - 0.674
+     - 1.709
      - 0.675
-     - 0.592
+     - 0.675
+     - 0.593
      - 0.594
 
 tt
@@ -355,54 +355,54 @@ tt
      - gap, code 5
      - gap, code 29
    * - 1
-     - 132.87
-     - 155.34
-     - 42.61
-     - 65.25
-     - -22.47
-     - -22.65
+     - 133.03
+     - 155.31
+     - 42.63
+     - 65.31
+     - -22.28
+     - -22.68
    * - 2
-     - 133.76
-     - 155.64
-     - 43.28
-     - 65.49
-     - -21.88
-     - -22.20
+     - 134.11
+     - 155.69
+     - 43.77
+     - 66.02
+     - -21.58
+     - -22.25
    * - 3
-     - 136.77
-     - 155.57
-     - 44.70
-     - 63.67
-     - -18.79
-     - -18.98
+     - 138.57
+     - 152.62
+     - 47.15
+     - 60.54
+     - -14.05
+     - -13.39
    * - 4
-     - 139.82
-     - 145.55
-     - 50.41
-     - 57.90
-     - -5.74
-     - -7.49
+     - 142.63
+     - 148.09
+     - 50.25
+     - 54.40
+     - -5.46
+     - -4.14
    * - 5
-     - 144.12
-     - 144.39
-     - 54.14
-     - 52.51
-     - -0.27
-     - +1.63
+     - 143.58
+     - 142.79
+     - 53.85
+     - 52.56
+     - +0.78
+     - +1.29
    * - 6
-     - 143.57
-     - 142.99
-     - 53.47
-     - 53.17
-     - +0.58
-     - +0.30
-   * - 7
-     - 143.48
-     - 143.45
-     - 53.45
+     - 143.50
+     - 143.22
      - 53.42
-     - +0.03
-     - +0.02
+     - 53.27
+     - +0.28
+     - +0.15
+   * - 7
+     - 143.44
+     - 143.47
+     - 53.43
+     - 53.45
+     - -0.03
+     - -0.01
 
 .. list-table:: code 5 from below, tt
    :header-rows: 1
@@ -416,49 +416,49 @@ tt
      - tail_a
      - tail_b
    * - 1
-     - 0.015
+     - 0.072
      - 1.800
      - -0.001
-     - 0.940
+     - 0.937
      - 0.772
      - 0.689
-     - 0.690
+     - 0.691
    * - 2
-     - 0.775
-     - 1.801
-     - 0.000
-     - 0.915
-     - 0.774
-     - 0.690
-     - 0.699
+     - 1.155
+     - 1.802
+     - 0.001
+     - 0.911
+     - 0.776
+     - 0.691
+     - 0.706
    * - 3
-     - 1.734
+     - 1.782
      - 1.812
-     - 0.093
-     - 0.865
-     - 0.783
-     - 0.693
-     - 0.731
-   * - 4
-     - 1.793
-     - 0.969
-     - 0.695
-     - 0.807
+     - 0.147
+     - 0.829
      - 0.786
-     - 0.696
-     - 0.719
+     - 0.695
+     - 0.742
+   * - 4
+     - 1.795
+     - 0.536
+     - 1.028
+     - 0.802
+     - 0.790
+     - 0.697
+     - 0.709
    * - 5
      - 1.800
-     - 0.006
-     - 1.659
-     - 0.797
-     - 0.804
-     - 0.705
-     - 0.702
+     - 0.001
+     - 1.755
+     - 0.798
+     - 0.803
+     - 0.706
+     - 0.704
    * - 6
      - 1.800
      - 0.000
-     - 1.792
+     - 1.798
      - 0.798
      - 0.801
      - 0.707
@@ -466,11 +466,11 @@ tt
    * - 7
      - 1.800
      - 0.000
-     - 1.799
+     - 1.800
      - 0.798
-     - 0.801
+     - 0.800
      - 0.707
-     - 0.705
+     - 0.706
 
 .. list-table:: code 5 from above, tt
    :header-rows: 1
@@ -484,49 +484,49 @@ tt
      - tail_a
      - tail_b
    * - 1
-     - 0.015
+     - 0.072
      - 1.800
      - -0.001
-     - 0.943
-     - 0.770
-     - 0.689
+     - 0.937
+     - 0.771
+     - 0.690
      - 0.688
    * - 2
-     - 0.775
-     - 1.801
-     - 0.000
-     - 0.918
-     - 0.772
-     - 0.698
-     - 0.689
+     - 1.155
+     - 1.802
+     - 0.001
+     - 0.911
+     - 0.774
+     - 0.705
+     - 0.690
    * - 3
-     - 1.734
+     - 1.782
      - 1.812
-     - 0.093
-     - 0.866
-     - 0.781
-     - 0.731
-     - 0.692
-   * - 4
-     - 1.794
-     - 0.970
-     - 0.695
-     - 0.808
+     - 0.147
+     - 0.830
      - 0.784
-     - 0.719
-     - 0.695
+     - 0.741
+     - 0.694
+   * - 4
+     - 1.795
+     - 0.536
+     - 1.028
+     - 0.803
+     - 0.789
+     - 0.709
+     - 0.696
    * - 5
      - 1.800
-     - 0.006
-     - 1.659
+     - 0.001
+     - 1.755
      - 0.799
-     - 0.802
-     - 0.703
+     - 0.801
      - 0.704
+     - 0.705
    * - 6
      - 1.800
      - 0.000
-     - 1.792
+     - 1.798
      - 0.800
      - 0.799
      - 0.706
@@ -534,7 +534,7 @@ tt
    * - 7
      - 1.800
      - 0.000
-     - 1.799
+     - 1.800
      - 0.800
      - 0.799
      - 0.706
@@ -552,49 +552,49 @@ tt
      - tail_a
      - tail_b
    * - 1
-     - 0.014
+     - 0.071
      - 1.800
-     - -0.002
-     - 0.954
-     - 0.770
+     - -0.001
+     - 0.951
+     - 0.771
      - 0.688
-     - 0.688
-   * - 2
-     - 0.718
-     - 1.801
-     - -0.002
-     - 0.926
-     - 0.772
      - 0.689
-     - 0.697
+   * - 2
+     - 1.147
+     - 1.802
+     - 0.002
+     - 0.922
+     - 0.774
+     - 0.690
+     - 0.705
    * - 3
-     - 1.714
-     - 1.813
-     - 0.099
-     - 0.878
-     - 0.780
-     - 0.692
-     - 0.728
-   * - 4
-     - 1.793
-     - 0.943
-     - 0.713
-     - 0.807
+     - 1.782
+     - 1.812
+     - 0.148
+     - 0.833
      - 0.784
      - 0.694
-     - 0.717
+     - 0.741
+   * - 4
+     - 1.795
+     - 0.533
+     - 1.031
+     - 0.803
+     - 0.790
+     - 0.697
+     - 0.708
    * - 5
      - 1.800
-     - 0.005
-     - 1.666
+     - 0.001
+     - 1.755
      - 0.797
-     - 0.802
+     - 0.801
+     - 0.705
      - 0.703
-     - 0.702
    * - 6
      - 1.800
      - 0.000
-     - 1.793
+     - 1.798
      - 0.798
      - 0.799
      - 0.706
@@ -602,7 +602,7 @@ tt
    * - 7
      - 1.800
      - 0.000
-     - 1.799
+     - 1.800
      - 0.798
      - 0.799
      - 0.706
@@ -620,57 +620,57 @@ tt
      - tail_a
      - tail_b
    * - 1
-     - 0.014
+     - 0.071
      - 1.800
-     - -0.002
-     - 0.941
+     - -0.001
+     - 0.935
      - 0.770
-     - 0.689
+     - 0.690
      - 0.688
    * - 2
-     - 0.718
-     - 1.801
-     - -0.002
-     - 0.916
-     - 0.772
-     - 0.697
-     - 0.689
+     - 1.147
+     - 1.802
+     - 0.002
+     - 0.911
+     - 0.774
+     - 0.705
+     - 0.690
    * - 3
-     - 1.715
-     - 1.813
-     - 0.099
-     - 0.874
-     - 0.780
-     - 0.728
-     - 0.692
-   * - 4
-     - 1.793
-     - 0.943
-     - 0.713
-     - 0.807
+     - 1.782
+     - 1.812
+     - 0.148
+     - 0.831
      - 0.784
-     - 0.717
+     - 0.741
      - 0.694
+   * - 4
+     - 1.795
+     - 0.533
+     - 1.031
+     - 0.803
+     - 0.789
+     - 0.708
+     - 0.696
    * - 5
      - 1.800
-     - 0.005
-     - 1.667
-     - 0.797
-     - 0.802
-     - 0.702
+     - 0.001
+     - 1.755
+     - 0.798
+     - 0.801
      - 0.703
+     - 0.705
    * - 6
      - 1.800
      - 0.000
-     - 1.793
-     - 0.798
+     - 1.798
+     - 0.799
      - 0.799
      - 0.705
      - 0.706
    * - 7
      - 1.800
      - 0.000
-     - 1.799
+     - 1.800
      - 0.799
      - 0.799
      - 0.706
