@@ -7,9 +7,9 @@
 * order
 * dvdd rises over 1 us while vdda, vddpi and vddbuf are held at 0 V. They rise together over 1 us at
 * 6 us, and the record runs 21 us past the moment vdda reaches 1.71 V, as the start-up bench's does.
-* With vdda_open=1 the vdda pin is left open, 100 Mohm from its source, on 5 pF of pad and wiring.
+* With vdda_open=1 the vdda pin is left open, open_resistance from its source, on 5 pF of pad and wiring.
 .param digital_ramp=1u analog_start=6u analog_ramp=1u stop={analog_start+analog_ramp*1.71/vdd+21u}
-.param vdda_open=0
+.param vdda_open=0 open_resistance=100meg
 .param vcm={vdd-0.25} vlow={vcm-0.1} vhigh={vcm+0.1}
 .csparam hold_from={1.5*digital_ramp} hold_to={analog_start}
 
@@ -18,7 +18,7 @@ vdig dvdd 0 dc {dvdd} pwl(0 0 {digital_ramp} {dvdd})
 vpi vddpi 0 dc {vdd} pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd})
 vbuf vddbuf 0 dc {vdd} pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd})
 vana vdda_source 0 dc {vdd} pwl(0 0 {analog_start} 0 {analog_start+analog_ramp} {vdd})
-rana vdda_source vdda {vdda_open > 0.5 ? 1e8 : 1e-3}
+rana vdda_source vdda {vdda_open > 0.5 ? open_resistance : 1e-3}
 cpad vdda 0 5p
 
 * held phases, rising with the analog supplies

@@ -288,8 +288,8 @@ If dvdd comes up first, ``tm_buf`` sees vdda down and holds every select driver 
 flows from dvdd into vdda. The ``sequencing`` bench raises dvdd over 1 us with vdda, vddpi and vddbuf
 held at 0 V, holds them there until 6 us, and then ramps them over 1 us with code 0 selected. The
 table gives the largest current drawn from dvdd while the analog supplies are held down, and the same
-with the vdda pin left open (100 Mohm and 5 pF), from ``signoff sim signoff/privane.toml sequencing``
-with and without ``--at vdda_open=1``. An open vdda pin floats to about 0.3 V, below the point where the
+with the vdda pin left open (100 Mohm and 5 pF, 300 Mohm at fast_hot), from ``signoff sim
+signoff/privane.toml sequencing`` with and without ``--at vdda_open=1``. An open vdda pin floats to about 0.3 V, below the point where the
 kill lets go. Once both supplies are up, every gate line holds code 0 and the reference is within 1 % of
 its final value 2 us after vdda reaches 1.71 V.
 
@@ -303,14 +303,14 @@ its final value 2 us after vdda reaches 1.71 V.
      - fast_hot
    * - vdda held at 0 V
      - at most 50 (goal)
-     - 0.20
-     - 0.016
-     - 8.6
+     - 0.21
+     - 0.017
+     - 8.7
    * - vdda open
      -
      - 0.20
-     - 0.017
-     - 8.5
+     - 0.018
+     - 8.7
 
 If vdda comes up first, every select driver rests in its mission state with dvdd down, with the
 steering switches off and the mission switches of the reference and the buffer on. Keep ``test_en``

@@ -1407,7 +1407,10 @@ to that level at fast_hot, the kill let go, and 257 uA flowed from dvdd with vdd
 (``sequencing`` with ``vdda_open=1``). A diode-connected hv NMOS under the sense device lifts the trip
 point by a threshold, and the open pin then stays near 0.3 V with the kill held. The figures after the
 fix are those of ``signoff sim signoff/privane.toml sequencing --corner tt,slow_cold,fast_hot`` (held)
-and the same with ``--at vdda_open=1`` (open, 100 Mohm from the source and 5 pF on the pin).
+and the same with ``--at vdda_open=1`` (open: 100 Mohm from the source and 5 pF on the pin), on the
+drawn drivers. The open pin is a hard node for the simulator. At fast_hot the run stopped on a time step
+too small with 100 Mohm, 1 Gohm and 10 Gohm, and the figure is from ``--at open_resistance=300meg``,
+which in turn lost the operating point at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1421,17 +1424,17 @@ and the same with ``--at vdda_open=1`` (open, 100 Mohm from the source and 5 pF 
      - 16.7
      - 4604
    * - the same after (uA)
-     - 0.20
-     - 0.016
-     - 8.6
+     - 0.21
+     - 0.017
+     - 8.7
    * - dvdd current with vdda open, after (uA)
      - 0.20
-     - 0.017
-     - 8.5
+     - 0.018
+     - 8.7
    * - vdda of the open pin, after (V)
-     - 0.31
-     - 0.32
-     - 0.34
+     - 0.33
+     - 0.30
+     - 0.35
 
 Once both supplies are up, every gate and dummy line holds code 0 and the reference is within 0.001 %
 of its final value 2 us after vdda reaches 1.71 V, at every corner.
