@@ -52,9 +52,10 @@ crossed: setup extract ## run each block's shortest bench once at the crossed co
 lock: ## compare the locked limits with their copy
 	signoff lock
 
-# Every block with a Magic script under layout/ is drawn and extracted, each against its own
-# configuration signoff/BLOCK.toml, whose "merged" variable names the netlist that the benches simulate.
-BLOCKS ?= $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+# Every block with a device list and a Magic script under layout/ is drawn and extracted, each against
+# its own configuration signoff/BLOCK.toml, whose "merged" variable names the netlist that the benches
+# simulate.
+BLOCKS ?= $(patsubst layout/%.devices,%,$(wildcard layout/*.devices))
 
 layout: ## draw every block into build/layout/BLOCK.gds (kit PCells, then the block's Magic script)
 	mkdir -p build/layout

@@ -61,35 +61,8 @@ set strap_stack_height 2.4
 set kit_gds build/layout/sel_drv_devices.gds
 set out_gds build/layout/sel_drv.gds
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# Paint the metals from..to over a box, then the cuts inside it. Magic paints cuts only, and
-# TopVia1 (via5) sits 0.3 um in to leave TopMetal1 its wider enclosure.
-proc stack {from to x1 y1 x2 y2} {
-    for {set m $from} {$m <= $to} {incr m} {
-        rect metal$m $x1 $y1 $x2 $y2
-    }
-    for {set m $from} {$m < $to} {incr m} {
-        set inset [expr {$m == 5 ? 0.3 : 0.1}]
-        rect via$m [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-set port_index 0
-proc pin {name layer x1 y1 x2 y2} {
-    global port_index
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make [incr port_index]
-}
+# paint helpers, coordinates in um
+source layout/paint.tcl
 
 proc strip_x {x pitch i} {
     return [expr {$x + 0.15 + $i * $pitch}]

@@ -50,23 +50,7 @@ set kit_gds build/layout/test_driver_devices.gds
 set out_gds build/layout/test_driver.gds
 
 # paint helpers, coordinates in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-set port_index 0
-proc pin {name layer x1 y1 x2 y2} {
-    global port_index
-    rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make [incr port_index]
-}
+source layout/paint.tcl
 
 proc strip_x {x pitch index} {
     global strip_offset
