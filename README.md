@@ -102,7 +102,7 @@ Each block's shortest bench was also run once at six crossings of the corners ou
 (`make crossed`, `records/crossed.toml`). Every row held there, and only the direction-gap goal was
 missed, at four of the six (design notes, "Crossed corners").
 
-## The drawn core
+## The drawn blocks
 
 ![pi_core layout](doc/pi_core_layout.png)
 
@@ -116,6 +116,20 @@ capacitance only. It gives about 57 fF on each emitter node, 179 fF on each outp
 phase net, and the bus resistance from the centre to the farthest slice is worked by hand beside the
 script (1.5 ohm, under 2 % of the 80 ohm load). `signoff/pi_core.toml` holds the core alone to DRC, LVS
 and one row of its own, the worst phase error over the 32 codes with the buffer's input pair as load.
+
+| ![sel_drv](doc/sel_drv_layout.png) | ![test_driver](doc/test_driver_layout.png) | ![tm_buf](doc/tm_buf_layout.png) |
+|---|---|---|
+| `sel_drv`, 26.8 by 44.0 um | `test_driver`, 13.4 by 29.5 um | `tm_buf`, 46.5 by 28.4 um |
+
+The three driver blocks are drawn the same way. Thirty-two `sel_drv` cells fit under the core, two to
+a slice with driver b mirrored, so that each gate line and dummy line runs straight up from its driver
+on Metal4, and the cell keeps Metal4 free where `gta`, `gtb` and `tbus` cross the row. The kill line
+and the mission rail are Metal3 bands that abut into the row's two 872 um lines, and the mission rail
+has a TopMetal1 strap over its band in every driver. The four `test_driver` cells sit side by side under
+slice 11, and `tm_buf` at the row's left end. Each block has its own configuration with DRC, LVS,
+extraction and the rows that it exists for: the handover of two drivers with its dummy gates
+(`signoff/sel_drv.toml`), the test line levels and change time (`signoff/test_driver.toml`), and the
+kill edge, the mission rail in test mode and its droop at the row's far end (`signoff/tm_buf.toml`).
 
 ## Commands
 
@@ -135,15 +149,16 @@ Run the measurement tests:
 
     make test
 
-Both commands build what they need first. The steered core (`pi_core`) is drawn by `make layout`
-(device cells from the kit's PCells, then the Magic script `layout/pi_core.tcl`) into
-`build/layout/pi_core.gds`, and `make extract` extracts it and merges each MOS's fingers into
-`build/extracted/pi_core.merged.spice`, the netlist that every bench simulates. `make help` lists the
-other targets: one bench at one corner (`make bench BENCH=steps CORNER=slow_cold`), the sequencer's
-bench and flow (`make seq`, `make flow`), the model's records (`make model-yield`, `make model-jitter`),
-the crossed corners (`make crossed`), the input-swing sweep (`make input-swing`), the datasheet plots
-(`make datasheet-plots`), the picture of the layout (`make layout-plot`), and the whole sign-off of both
-configurations (`make signoff`), which took 28, 37 and 32 minutes on 8 cores in the last three CI runs.
+Both commands build what they need first. `make layout` draws every block that has a device list and a
+Magic script under `layout/` (device cells from the kit's PCells by `layout/devices.py`, then the
+block's script) into `build/layout/BLOCK.gds`, and `make extract` extracts each against its own
+configuration and merges each MOS's fingers into `build/extracted/BLOCK.merged.spice`, the netlist that
+every bench simulates. `make help` lists the other targets: one bench at one corner (`make bench
+BENCH=steps CORNER=slow_cold`), the sequencer's bench and flow (`make seq`, `make flow`), the model's
+records (`make model-yield`, `make model-jitter`), the crossed corners (`make crossed`), the input-swing
+sweep (`make input-swing`), the direction record (`make direction-record`), the datasheet plots (`make
+datasheet-plots`), the pictures of the layouts (`make layout-plot`), and the whole sign-off of every
+configuration (`make signoff`).
 
 ## Layout of the repository
 
@@ -152,10 +167,11 @@ configurations (`make signoff`), which took 28, 37 and 32 minutes on 8 cores in 
 | `cells/` | one SPICE subcircuit a block, and the top level `privane` |
 | `rtl/` | the test-bus sequencer in SystemVerilog |
 | `flow/` | the stock OpenROAD flow script for the sequencer |
-| `layout/` | the core's device cells, its Magic floorplan script, the finger merge and the layout picture |
+| `layout/` | the device script with each block's device list, one Magic script a block and their paint helpers, the finger merge and the layout pictures |
 | `benches/` | ngspice decks, one bench a file, their shared stimuli and loads, and the sequencer's co-simulation wrapper |
 | `meas/` | the measurements that turn bench results into figures |
 | `model/` | the phase and noise model fed by the block runs of the `model` bench |
 | `tests/` | tests of the measurements and the model, the sequencer's Icarus bench, test cases and the planted faults |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet, the model's record, the design review table, the design notes and the plots |
+| `signoff/` | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
+| `records/` | configurations of the records run outside CI (crossed corners, direction record) |
+| `doc/` | the datasheet, the model's record, the input-swing and direction records with their generators, the design review table, the design notes and the plots |
