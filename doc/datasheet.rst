@@ -425,7 +425,7 @@ Plots
 .. image:: startup_current.png
 
 The four plots are drawn by ``make datasheet-plots`` (``doc/plots.py``) from the plain runs of the same
-sign-off run, and the layout plot by ``make layout-plot``.
+sign-off run, and the layout pictures by ``make layout-plot``.
 
 Layout
 ------
@@ -433,5 +433,19 @@ Layout
 .. image:: pi_core_layout.png
 
 The steered core is drawn in Magic (874 by 127 um): sixteen branch slices in natural order,
-the load at the centre and the two tails interdigitated in one array. The other blocks are schematics
-with estimated wire loads.
+the load at the centre and the two tails interdigitated in one array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``sel_drv``, 26.8 by 44.0 um
+     - ``test_driver``, 13.4 by 29.5 um
+     - ``tm_buf``, 46.5 by 28.4 um
+   * - .. image:: sel_drv_layout.png
+     - .. image:: test_driver_layout.png
+     - .. image:: tm_buf_layout.png
+
+The 32 select drivers sit in one row under the core, two to a slice, each gate and dummy line running
+straight up on Metal4 to its switch. The kill line and the mission rail run the row's 872 um on Metal3,
+the mission rail with TopMetal1 over it. The four test drivers sit side by side under slice 11 and
+``tm_buf`` at the row's left end. The bias and the buffer are schematics with estimated wire loads.
