@@ -83,7 +83,8 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * The A devices would cut trtol to 1 for the whole run, and the logic settles long before each
 * reading. Keep reltol at 1e-4: at 1e-3 and 3e-4 a fast_hot sample stopped on a time step too small
 * as the buffer tail came back.
-.option xtrtol=7
+* ngspice's own gmin factor of 10 lost the operating point of slow_cold sample 1 with the drawn drivers.
+.option xtrtol=7 gminfactor=5
 
 * With a 5 us step limit the step that met the kill edge stopped at fast_hot on a time step too small.
 .tran 10n {stop} 0 1u
