@@ -1656,3 +1656,48 @@ way that the row is there to catch. Nothing of these copies is committed.
        instance's output never settling in its band. Both rows failed.
    * - ``tm_buf``, ``mission_n`` removed (mission rail left up)
      - ``kill_line_rail`` 32.1 % of dvdd at fast_hot, failed. ``kill_line_edge`` and the droop met.
+
+Operating points with the drawn drivers
+---------------------------------------
+With the balanced start and the drawn drivers, the rotate deck's gmin factor of 4 lost the operating
+point of slow_cold sample 8 (``signoff sim signoff/privane.toml rotate --corner slow_cold --samples
+8``), with a singular matrix at nbias during gmin stepping, and the test-bus deck's default of 10 lost
+slow_cold sample 1. Copies of each run's deck, cut to their operating point and run alone in ngspice,
+found every operating point of the 27 rotate runs with a factor of 5 or 10 and lost one with 3, and
+every one of the 48 test-bus samples with 5, while 2, 3, 6 and 8 also found slow_cold sample 1. Both
+decks now use 5.
+
+Extraction against the schematic
+--------------------------------
+The extracted drivers cost no locked row anything that could be seen, and help the slowest corner.
+The table compares plain runs of ``signoff/privane.toml`` with the three driver blocks as schematics with
+their estimated wire loads (a copy of the tree without their ``[[cell]]`` entries) and as drawn. The
+drawn figures at tt and slow_cold come from ``signoff sim`` runs of the same benches; see the CI run for
+the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic drivers
+     - drawn drivers
+   * - ``rotate`` tt: worst phase error (deg), smallest swing (mVpp), spread (dB), supply (mA)
+     - 0.38, 404.3, 0.071, 6.16
+     - 0.42, 404.1, 0.073, 5.99
+   * - ``rotate`` slow_cold
+     - stopped: window 23 not settled, its last two periods 0.69 deg apart
+     - 0.15 deg, 343.6 mVpp, 0.083 dB, settled within 0.32 deg
+   * - ``steps`` slow_cold: edge errors, overlap (ps), direction gap (deg)
+     - 0, 155, 0.87
+     - 0, 210, 0.37
+   * - ``testbus`` fast_hot: worst reading (%)
+     - 1.36
+     - 1.36
+   * - ``tailnoise`` tt, slow_cold, fast_hot (pA/rtHz)
+     - 16.2, 13.4, 20.5
+     - 16.2, 13.4, 20.5 (CI run)
+
+The phase error at tt rises by 0.04 degrees, 1 % of its limit. On the schematic the nine-MOS driver,
+with the kit's own allowance for layout capacitance, hands over late enough at slow_cold that a code
+in ``rotate`` is not settled when it is read, so ``rotate`` at slow_cold stops there. Drawn, it hands
+over earlier and every row holds.
