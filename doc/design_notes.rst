@@ -1493,8 +1493,8 @@ schematic (``signoff sim signoff/sel_drv.toml drive_overlap --corner tt,slow_col
      - 186
      - 195
 
-The new driver is not faster. Each attempt to shorten the fall at slow_cold cost the rise more than it
-gained, on copies of the cell run through the same bench. Against the sizes above, a 48 um in_p took
+On the schematic the new driver is not faster. Each attempt to shorten the fall at slow_cold cost the
+rise more than it gained, on copies of the cell run through the same bench. Against the sizes above, a 48 um in_p took
 19 ps off the fall and added 26 ps to the rise, 64 um took 15 ps off and added 50 ps, a 16 um in_n with
 a 48 um in_p took 31 ps off and added 76 ps (38 ps of overlap), and a 160 um outb_n with a 64 um
 release_p took 25 ps off and added 43 ps. The rise waits for ``outb_n``,
@@ -1504,7 +1504,9 @@ fall waits for in_b, which also lifts out_b through ``outb_n``.
 Once the mission rail got its TopMetal1 strap (Rail droop), the handover bench feeds the rail through
 2.1 ohm in place of 22.4, and the rise at slow_cold is 373 ps on the schematic and 322 ps on the drawn
 cell, the fall 303 and 258 ps. So the drawn driver hands over about 30 ps earlier than the old schematic
-did, but on equal schematics the nine-MOS driver is no faster, and the delay stays on the pending list.
+did, and a code takes effect one period earlier at slow_cold (Direction gap, fourth attempt). On equal
+schematics, with the kit's allowance for layout capacitance on both, the nine-MOS driver is no faster,
+so the gain comes from the drawn wiring being lighter than that allowance and from the strapped rail.
 
 Balanced start
 --------------
