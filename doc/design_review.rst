@@ -232,8 +232,8 @@ names another run.
        from above recovers more slowly than one reached from below.
      - minor
      - Recorded period by period (``make direction-record``). The tails move alike in both directions,
-       and the gap comes from the late handover. The driver did not get faster, so the gap and the
-       driver delay stay on the pending list.
+       and the gap comes from the late handover. The drawn driver hands over one period earlier at
+       slow_cold, which halves the gap there, and the gap stays on the pending list.
      - ``steps``, direction_gap_deg: FIGURE_GAP.
    * - V5
      - CI pinned to two cores took 117 of the 120 minutes that CI is given.
