@@ -83,8 +83,10 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * The A devices would cut trtol to 1 for the whole run, and the logic settles long before each
 * reading. Keep reltol at 1e-4: at 1e-3 and 3e-4 a fast_hot sample stopped on a time step too small
 * as the buffer tail came back.
-* ngspice's own gmin factor of 10 lost the operating point of slow_cold sample 1 with the drawn drivers.
-.option xtrtol=7 gminfactor=5
+* With the drawn drivers no gmin factor alone found the operating point of every sample at slow_cold:
+* 10 lost sample 1, 5 lost sample 4, and 3, 4, 6, 7 and 8 lost others. A 1 Tohm shunt on every node
+* with a factor of 5 finds all 48, and adds 0.6 pA to the idle reading of the bus at 0.6 V.
+.option xtrtol=7 gminfactor=5 rshunt=1e12
 
 * With a 5 us step limit the step that met the kill edge stopped at fast_hot on a time step too small.
 .tran 10n {stop} 0 1u
