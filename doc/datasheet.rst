@@ -112,11 +112,11 @@ Every figure below comes from three corners: tt (1.80 V, 27 C, dvdd 1.20 V), slo
 Characteristics
 ---------------
 
-Every figure in this section comes from the ``signoff run`` of ``signoff/privane.toml`` and
-``signoff/pi_core.toml`` that ``.ci/run`` made on a clean clone of this tree (af30c9d, and again at
-5f6db2e and c0f20b1 with every figure the same), unless it names another run. The steered core (``pi_core``) is simulated as its extracted layout, capacitance
-only, and the select drivers, ``tm_buf``, bias and buffer as schematics with estimated wire loads. The
-column "from" says which. Rows with mismatch give the worst of their fixed-seed samples: 8 a corner for
+Every figure in this section comes from the ``signoff run`` of every configuration in ``signoff/`` that
+``.ci/run`` made on a clean clone of this tree (499035a), unless it names another run. The steered core
+(``pi_core``) and the driver blocks (``sel_drv``, ``test_driver``, ``tm_buf``) are simulated as their
+extracted layouts, capacitance only, and the bias and buffer as schematics with estimated wire loads.
+The column "from" says which. Rows with mismatch give the worst of their fixed-seed samples: 8 a corner for
 the rotate bench and 16 for the test bus.
 
 .. list-table::
@@ -136,70 +136,76 @@ the rotate bench and 16 for the test bus.
      - extracted core, plain and every sample
    * - phase error from the 11.25 degree grid, common offset removed, worst code (deg)
      - at most 4
-     - 0.65
-     - 0.50
-     - 0.79
-     - extracted core, worst of 8 samples
+     - 0.68
+     - 0.48
+     - 0.88
+     - extracted core and drivers, worst of 8 samples
    * - the same without mismatch (deg)
      -
-     - 0.32
-     - 0.11
-     - 0.52
-     - extracted core
+     - 0.42
+     - 0.15
+     - 0.66
+     - extracted core and drivers
    * - native-to-midpoint split, mean error of midpoint less native codes (deg)
      -
-     - -0.50
-     - -0.05
-     - -0.90
-     - extracted core
+     - -0.65
+     - -0.15
+     - -1.03
+     - extracted core and drivers
    * - smallest differential swing at the sampler input (mVpp)
      - at least 300
-     - 380
-     - 322
-     - 486
-     - extracted core, worst of 8 samples
+     - 400
+     - 340
+     - 508
+     - extracted core and drivers, worst of 8 samples
    * - swing spread over the 32 codes (dB)
      - at most 1
-     - 0.04
-     - 0.08
-     - 0.03
-     - extracted core, worst of 8 samples
+     - 0.09
+     - 0.10
+     - 0.06
+     - extracted core and drivers, worst of 8 samples
    * - output common mode below vddbuf (mV)
      -
-     - 244
+     - 245
      - 211
-     - 309
-     - extracted core
+     - 310
+     - extracted core and drivers
    * - duty-cycle error at the sampler input, worst code (%)
      -
-     - 1.26
-     - 1.26
-     - 1.20
-     - extracted core
+     - 0.03
+     - 0.08
+     - 0.03
+     - extracted core and drivers
+   * - the same, worst of 8 mismatch samples (%)
+     -
+     - 1.77
+     - 1.91
+     - 1.81
+     - extracted core and drivers
    * - missing or extra output edges over 64 one-step code changes
      - 0
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted core and drivers
    * - a code reached from below against from above, largest difference (deg)
      -
      - 0.22
-     - 0.89
-     - 0.10
-     - extracted core
+     - 0.37
+     - 0.31
+     - extracted core and drivers
    * - unit-tail noise at 1 MHz, ``.noise`` estimate (pA/rtHz)
      - at most 60
      - 16.2
      - 13.4
      - 20.5
-     - extracted core
+     - extracted core and drivers
    * - reference current 2 to 5 us after vdda reaches 1.71 V, against its final value, 1 and 100 us ramps (%)
      - at most 1
      - 0.08
      - under 0.01
      - 0.24
-     - extracted core
+     - extracted core and drivers
    * - test-bus reading against its branch's own current (%)
      - at most 3
      - 0.96
@@ -209,7 +215,7 @@ the rotate bench and 16 for the test bus.
    * - the core alone, worst phase error with the buffer's input pair as load (deg)
      - at most 4
      - 0.47
-     - 0.60
+     - 0.59
      - 0.29
      - extracted core (``pi_core.toml``)
    * - added rms jitter from 1 to 100 MHz (fs)
@@ -225,8 +231,9 @@ the rotate bench and 16 for the test bus.
      -
      - model and extracted core
 
-The forward base-collector voltage of every npn13G2 stays at or below 336 mV, which the
-interpolator pairs reach at fast_hot during a code change. The output common mode is PTAT, so you should
+The forward base-collector voltage of every npn13G2 stays at or below 335 mV, which the
+interpolator pairs reach at fast_hot during a code change. The duty cycle at the sampler is the
+circuit's own: every clocked bench starts with its inputs at zero differential, so no pair starts hot. The output common mode is PTAT, so you should
 bias your sampler for the drift in the table.
 
 Select timing
@@ -235,16 +242,16 @@ Select timing
 Each code is set by one line of ``sel_a`` and one of ``sel_b``. A one-step change of the code, 31 to 0
 included, moves exactly one tail by one branch, so only one of the two words changes. Raise the new line
 at least 400 ps before you drop the old one, through about 1 kohm with edges of 50 ps or less. The new
-switch is then on, at 0.85 vdda, at least 172 ps before the old one turns off (249, 172
-and 266 ps at tt, slow_cold and fast_hot, ``steps``), and the output passes through an
+switch is then on, at 0.85 vdda, at least 210 ps before the old one turns off (294, 210
+and 313 ps at tt, slow_cold and fast_hot, ``steps``), and the output passes through an
 intermediate phase with no missing or extra edge. During the change the load current dips by at most
-9.1 % (7.5, 9.1 and 5.9 %).
+8.9 % (7.4, 8.9 and 5.6 %).
 
 The rotate bench reads each code in the last two of the seven clock periods that follow its select
-change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.17
-degrees at most over every corner and sample. The phase keeps moving by a few tenths of a degree after
+change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.37
+degrees at most over every corner and sample (slow_cold, sample 3). The phase keeps moving by a few tenths of a degree after
 that, with a sign that follows the direction of the change, so a code reached from below and from above
-differ by up to 0.89 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
+differ by up to 0.37 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
 
 Supply current
 --------------
@@ -257,26 +264,26 @@ Supply current
      - slow_cold
      - fast_hot
    * - rotating, one code change every 1.4 ns, every supply (mA)
-     - 6.55
-     - 5.43
-     - 8.69
+     - 5.99
+     - 4.86
+     - 8.11
    * - the same, vddpi / vddbuf / vdda / dvdd (mA)
-     - 2.06 / 1.97 / 1.73 / 0.79
-     - 1.63 / 1.56 / 1.58 / 0.66
-     - 2.86 / 2.72 / 2.04 / 1.06
+     - 2.07 / 1.97 / 1.21 / 0.74
+     - 1.64 / 1.56 / 1.06 / 0.60
+     - 2.87 / 2.73 / 1.55 / 0.97
    * - fixed code, every supply (mA)
-     - 4.64
-     - 3.68
+     - 4.66
+     - 3.69
      -
    * - mean over the 2 ns after ``test_en`` rises / falls (mA)
-     - 9.6 / 7.8
-     - 8.3 / 6.2
+     - 8.4 / 8.8
+     - 7.2 / 7.1
      -
 
 The specification limits the supply current to 12 mA at typical. The fixed-code figure is the mean over
 the two clock periods before the ``testmode`` bench enters test mode, with code 3 held for 5 ns. The
 sampler's own supply is not included. Entering test mode draws a short peak, mostly the charge of the
-kill line from dvdd (about 5 pC): the largest mean over one clock period is 41 mA at tt.
+kill line from dvdd (about 5 pC): the largest mean over one clock period is 40 mA at tt.
 
 Supply sequencing
 -----------------
@@ -343,14 +350,14 @@ returns to mission mode at once. The ``testmode`` bench enters and leaves test m
      - tt
      - slow_cold
    * - ``test_en`` rising to the kill line at the farthest drivers, 10 % (ps)
-     - 398
-     - 497
+     - 362
+     - 444
    * - kill edge at the farthest drivers, slower of rise and fall, 10 to 90 % (ps)
-     - 128
-     - 157
+     - 123
+     - 145
    * - ``test_en`` falling to the first output edge within 1 degree of the code's phase before test mode (ns)
-     - 1.86
-     - 1.67
+     - 2.06
+     - 1.87
 
 DC test procedure
 -----------------

@@ -1703,3 +1703,26 @@ The phase error at tt rises by 0.04 degrees, 1 % of its limit. On the schematic 
 with the kit's own allowance for layout capacitance, hands over late enough at slow_cold that a code
 in ``rotate`` is not settled when it is read, so ``rotate`` at slow_cold stops there. Drawn, it hands
 over earlier and every row holds.
+
+CI on two cores
+---------------
+The first whole CI of the drawn drivers on a clean clone pinned to two cores (7c7b396, ``taskset -c 0,1
+bash .ci/run``) was stopped after 77 minutes. Test-bus slow_cold sample 4 had lost its operating point
+with the gmin factor of 5 that had been checked on a copy of the decks made before ``tm_buf`` was drawn,
+and test-bus slow_cold sample 12 had stopped making progress 36 s into its run, with ngspice idle after
+the operating point, waiting on the sequencer's Icarus co-simulation. Run alone, the same deck finished
+in under a minute, with the old options and with the new ones, and an earlier batch of copies run eight
+at a time stopped at the same sample twice. The stall follows the machine's load, not the circuit, and
+its cause inside the co-simulation is not traced.
+
+By the time of the stall the run had finished every other bench but the model. The summed run times were
+60.5 minutes for rotate (27 runs, 4.1 at most), 26.4 for testbus (46 of 48 runs), 12.7 for steps, 3.9
+for startup, 1.8 for testmode, 1.4 for sequencing and 0.3 for tailnoise, and the block configurations took
+3.1 CPU minutes (pi_core), 0.4 (sel_drv), 0.5 (test_driver) and 1.2 (tm_buf). The sequencer's flow ended
+62 minutes after the start. The model bench and the faults, about 10 CPU minutes in the last CI of the
+old design, remained, so the whole run would have ended near 70 minutes. That is an estimate, not a
+measurement.
+
+The test-bus deck now adds a 1 Tohm shunt on every node to the gmin factor of 5 (Operating points with
+the drawn drivers), and copies of all 48 of its sample decks from that run, run eight at a time, each
+in its own folder, all finished. CI_EIGHT_CORE

@@ -10,10 +10,10 @@ and the first cut's recorded figures, and U1 to U4 from a review of the test-mod
 which worked by reading, hand calculation and a few runs of its own. V1 to V5 come from a review of
 the landed design as a whole (a fresh-clone CI run, its waveforms read period by period, and extra runs
 of its own), and W1 to W5 from a review of the plan for drawing the other blocks, the macro and
-power-down. Every figure is from the ``signoff run`` of
-``signoff/privane.toml`` and ``signoff/pi_core.toml`` that ``.ci/run`` makes on a clean clone of this
-tree, with the steered core as its extracted layout and the other blocks as schematics, unless the row
-names another run.
+power-down. Unless a row names another run, the figures of R1 to U4 are those of the CI run on af30c9d,
+with the steered core as its extracted layout and the other blocks as schematics, and the figures of V1
+to W5 are those of the CI run on 499035a (every configuration in ``signoff/``), with the core and the
+three driver blocks as their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -214,14 +214,14 @@ names another run.
      - serious
      - ``tm_buf`` senses vdda and forces the kill while it is down, so the mission rail holds every
        ``outb_n`` off, and ``test_driver`` has an hv NMOS gated by vdda in series with ``shift_n``.
-     - ``sequencing`` at every corner, stretch row backfeed and its 50 uA goal: FIGURE_BACKFEED. The same
+     - ``sequencing`` at every corner, stretch row backfeed and its 50 uA goal: 0.21 uA at tt, 0.017 at slow_cold and 8.7 at fast_hot, with code 0 and the reference correct once both supplies are up. The same
        bench on the design before the fix read 691, 17 and 4604 uA (design notes, Supply back-feed).
    * - V2
      - The clocked benches started with one side of every selected pair fully on, and the npn13G2's
        self-heating drifted the duty cycle by 1.26 % over the first codes.
      - serious
      - The clock inputs rise from zero differential over the first period.
-     - ``rotate``, stretch rows duty_error and duty_error_mismatch: FIGURE_DUTY.
+     - ``rotate``, stretch rows duty_error and duty_error_mismatch: 0.03, 0.08 and 0.03 % in the plain runs, and 1.77, 1.91 and 1.81 % in the worst mismatch samples, which the buffer's redesign is to bring under 1 %.
    * - V3
      - The datasheet gives the integrator no rule for matching the sixteen phase inputs.
      - serious
@@ -234,7 +234,7 @@ names another run.
      - Recorded period by period (``make direction-record``). The tails move alike in both directions,
        and the gap comes from the late handover. The drawn driver hands over one period earlier at
        slow_cold, which halves the gap there, and the gap stays on the pending list.
-     - ``steps``, direction_gap_deg: FIGURE_GAP.
+     - ``steps``, direction_gap_deg: 0.22, 0.37 and 0.31 deg at tt, slow_cold and fast_hot, against 0.22, 0.89 and 0.10 before.
    * - V5
      - CI pinned to two cores took 117 of the 120 minutes that CI is given.
      - serious
@@ -269,13 +269,13 @@ names another run.
      - ``sel_drv.toml`` adds ``drive_dummy_skew``, and ``tm_buf.toml`` adds ``kill_line_rail`` and
        ``kill_line_droop``. Each row was run once on a copy with its block broken (design notes, Block
        rows on broken copies). ``bias_start`` comes with the bias layout.
-     - The block configurations: FIGURE_BLOCKS.
+     - The block configurations: ``drive_overlap`` 217 ps and ``drive_dummy_skew`` 59 ps at slow_cold, ``test_levels`` 0.80 % at fast_hot, ``test_change`` 1.32 ns at slow_cold, ``kill_line_edge`` 152 ps, ``kill_line_rail`` 0.001 % and ``kill_line_droop`` 35 mV.
    * - W5
      - The driver row is 872 um long, not the 600 um that ``privane.sp`` entered for the kill line and the
        mission rail.
      - minor
      - ``privane.sp`` enters 872 um, and the mission rail gets TopMetal1 over its Metal3.
-     - ``testmode`` kill edge: FIGURE_KILL.
+     - ``testmode`` kill edge: 145 ps at slow_cold and 123 at tt, against 157 and 128 with 600 um.
 
 CPU time
 --------

@@ -31,76 +31,89 @@ logic raises the new select line at least 400 ps before it drops the old one.
 
 ## Results
 
-Every figure comes from the `signoff run` of `signoff/privane.toml` and `signoff/pi_core.toml` that
-`.ci/run` made on a clean clone of this tree at af30c9d (runs at 5f6db2e and c0f20b1 gave every figure
-the same), which leaves its tables in
-`build/signoff/privane/spec/` and `build/signoff/pi_core/spec/`. The steered core is simulated as its
-extracted layout (capacitance only, fingers merged), and the select drivers, `tm_buf`, bias and buffer
-as schematics with estimated wire loads. The sequencer runs as its RTL in Icarus where it acts
-(`testbus`, `startup`, `testmode`). The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C)
-and fast_hot (ff, 1.89 V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The
-datasheet, `doc/datasheet.rst`, gives the same figures with the tester procedure.
+Every figure comes from the `signoff run` of every configuration in `signoff/` that `.ci/run` made on
+a clean clone of this tree at 499035a on 8 cores, which leaves its tables in
+`build/signoff/NAME/spec/`. A run of the same sources but for the test-bus deck's solver options
+(7c7b396), pinned to two cores, gave the same figures for every other bench (CI time, below). The
+steered core and the three driver blocks (`sel_drv`, `test_driver`, `tm_buf`) are simulated as their
+extracted layouts (capacitance only, fingers merged), and the bias and buffer as schematics with
+estimated wire loads. The sequencer runs as its RTL in Icarus where it acts (`testbus`, `startup`,
+`testmode`). The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C) and fast_hot (ff, 1.89
+V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The datasheet,
+`doc/datasheet.rst`, gives the same figures with the tester procedure.
 
 | row | limit | tt | worst corner or sample | status |
 |---|---|---|---|---|
 | rotation_tt: codes stepping 5.6 to 16.9 degrees, 31 to 0 included | 32 codes | 32 | 32 at tt | met |
 | rotation: the same at every corner | 32 codes | 32 | 32 at every corner and sample | met |
-| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.32 (plain), 0.65 (samples) | 0.79 at fast_hot, sample 2 | met |
-| swing: smallest differential swing at the sampler | at least 300 mVpp | 403 | 343 at slow_cold (322 in sample 3) | met |
-| swing_spread: largest over smallest swing | at most 1 dB | 0.03 | 0.05 at slow_cold (0.08 in sample 8) | met |
-| supply_current: every supply, rotating | at most 12 mA | 6.55 | (tt only) | met |
+| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.42 (plain), 0.68 (samples) | 0.88 at fast_hot, sample 5 | met |
+| swing: smallest differential swing at the sampler | at least 300 mVpp | 404 | 344 at slow_cold (340 in sample 6) | met |
+| swing_spread: largest over smallest swing | at most 1 dB | 0.07 | 0.08 at slow_cold (0.10 in sample 5) | met |
+| supply_current: every supply, rotating | at most 12 mA | 5.99 | (tt only) | met |
 | tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.2 | 20.5 at fast_hot | met |
 | startup: worst departure from 2 us after vdda reaches 1.71 V to 3 us later, 1 and 100 us ramps | at most 1 % | 0.08 | 0.24 at fast_hot, 100 us ramp | met |
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
-| testbus: worst reading, 16 mismatch samples | at most 3 % | 0.96 | 1.39 at fast_hot, sample 6 | met |
-| model_agreement: largest per-code difference, model against transistors | at most 1 deg | 0.24 | (tt only) | met |
-| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | 10.7 | (tt only) | met |
+| testbus: worst reading, 16 mismatch samples | at most 3 % | TB_TT | TB_WORST | met |
+| model_agreement: largest per-code difference, model against transistors | at most 1 deg | MODEL_GAP | (tt only) | met |
+| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | MODEL_JITTER | (tt only) | met |
 | sequencer_bench: failures of the Icarus bench and reset test | 0 | 0 | | met |
-| sequencer_setup, sequencer_hold: worst slack at the slow and fast corners, 5 % derate | at least 0 ns | 4.66, 0.15 | | met |
+| sequencer_setup, sequencer_hold: worst slack at the slow and fast corners, 5 % derate | at least 0 ns | SEQ_SLACK | | met |
 | sequencer_route: detailed-routing violations | 0 | 0 | | met |
-| core_phase_error: the core alone, buffer input pair as load (`pi_core.toml`) | at most 4 deg | 0.47 | 0.60 at slow_cold | met |
+| core_phase_error: the core alone, buffer input pair as load (`pi_core.toml`) | at most 4 deg | 0.47 | 0.59 at slow_cold | met |
+
+Each drawn block has its own configuration, whose rows run on the block alone:
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| drive_overlap: new switch above 0.85 vdda before the old one falls below it (`sel_drv.toml`) | at least 100 ps | 286 | 217 | 296 | met |
+| drive_dummy_skew: each dummy gate against its main gate at 0.5 vdda | at most 150 ps | 33 | 59 | 20 | met |
+| test_levels: test lines from their rails in both states (`test_driver.toml`) | at most 5 % | 0.17 | 0.04 | 0.80 | met |
+| test_change: input to the last test line within 5 % of its rail | at most 2 ns | 0.91 | 1.32 | 0.81 | met |
+| kill_line_edge: kill edge at the row's far end, 10 to 90 % (`tm_buf.toml`) | at most 200 ps | | 152 | | met |
+| kill_line_rail: mission rail at the far end in test mode | at most 10 % of dvdd | | | 0.001 | met |
+| kill_line_droop: mission rail droop at the far end from an enable edge | at most 50 mV | | | 35 | met |
 
 The project adds goals of its own, each printed by a stretch row:
 
 | goal | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| direction_gap: a code reached from below against from above (`steps`) | at most 0.2 deg | 0.22 | 0.89 at slow_cold | open, on the pending list |
-| split_gap: model's native-to-midpoint split against the transistors' (`model`) | at most 0.25 deg | 0.21 | (tt only) | met |
-| kill_edge: kill line at the farthest drivers, 10 to 90 % (`testmode`) | at most 200 ps | 128 | 157 at slow_cold | met |
-| testmode_current: every supply over the 2 ns after a test_en edge (`testmode`) | at most 12 mA | 9.6 | (tt only) | met |
-| testmode_recovery: test_en falling to the first edge back at its phase (`testmode`) | at most 3 ns | 1.86 | 1.86 at tt | met |
+| direction_gap: a code reached from below against from above (`steps`) | at most 0.2 deg | 0.22 | 0.37 at slow_cold | open, on the pending list |
+| split_gap: model's native-to-midpoint split against the transistors' (`model`) | at most 0.25 deg | MODEL_SPLIT | (tt only) | met |
+| kill_edge: kill line at the farthest drivers, 10 to 90 % (`testmode`) | at most 200 ps | 123 | 145 at slow_cold | met |
+| testmode_current: every supply over the 2 ns after a test_en edge (`testmode`) | at most 12 mA | 8.8 | (tt only) | met |
+| testmode_recovery: test_en falling to the first edge back at its phase (`testmode`) | at most 3 ns | 2.06 | 2.06 at tt | met |
+| backfeed: dvdd current while vdda is held at 0 V (`sequencing`) | at most 50 uA | 0.21 | 8.7 at fast_hot | met |
+| sequencing_code, sequencing_reference: code 0 and the reference once both supplies are up | 0 lines, 1 % | 0, 0.001 | 0, 0.001 | met |
+
+Two stretch rows print the duty cycle at the sampler, which a half-rate CDR samples on both edges.
+Without mismatch its worst departure from 50 % is 0.03 % at tt, 0.08 % at slow_cold and 0.03 % at
+fast_hot. With mismatch it reaches 1.77 % at tt (sample 4), 1.91 % at slow_cold (sample 4) and 1.81 % at
+fast_hot (sample 5), over the 1 % that the stretch rows print against.
 
 Other figures of the same run:
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| native-to-midpoint split (deg) | -0.50 | -0.05 | -0.90 | rotate |
-| duty cycle error at the sampler input, worst code (%) | 1.26 | 1.26 | 1.20 | rotate |
-| duty cycle error, worst mismatch sample (%) | 2.48 (sample 3) | 2.59 (sample 3) | 2.49 (sample 5) | rotate |
-| output CM below vddbuf (mV) | 244 | 211 | 309 | rotate |
-| worst forward Vbc of the interpolator pairs, plain / worst sample (mV) | 237 / 245 | 172 / 181 | 325 / 336 | rotate |
-| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.06 / 1.97 / 1.73 / 0.79 | 1.63 / 1.56 / 1.58 / 0.66 | 2.86 / 2.72 / 2.04 / 1.06 | rotate |
-| load current dip during a code change (%) | 7.5 | 9.1 | 5.9 | steps |
-| new switch on before the old one is off, at 0.85 vdda (ps) | 249 | 172 | 266 | steps |
-| mission-mode reference current over 16 samples (uA) | 96 to 104 | 76 to 83 | 132 to 143 | testbus |
-| test_en rising to the kill line at the farthest drivers (ps) | 398 | 497 | | testmode |
+| native-to-midpoint split (deg) | -0.65 | -0.15 | -1.03 | rotate |
+| output CM below vddbuf (mV) | 245 | 211 | 310 | rotate |
+| worst forward Vbc of the interpolator pairs, plain / worst sample (mV) | 231 / 247 | 173 / 186 | 315 / 335 | rotate |
+| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.07 / 1.97 / 1.21 / 0.74 | 1.64 / 1.56 / 1.06 / 0.60 | 2.87 / 2.73 / 1.55 / 0.97 | rotate |
+| load current dip during a code change (%) | 7.4 | 8.9 | 5.6 | steps |
+| new switch on before the old one is off, at 0.85 vdda (ps) | 294 | 210 | 313 | steps |
+| mission-mode reference current over 16 samples (uA) | TB_REF_TT | TB_REF_SC | TB_REF_FH | testbus |
+| test_en rising to the kill line at the farthest drivers (ps) | 362 | 444 | | testmode |
 
-The duty cycle error is largest at code 0, the first code read after the operating point, so at the
-plain corners it mostly shows a slow node settling from the operating point. Four budget lines of the
-plan are not met, although every row above holds: the interpolator pairs' forward Vbc at fast_hot (325
-mV, 336 mV in sample 4, against 300 mV), the swing target at slow_cold (343, 322 in sample 3, against
-400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the nbias filter capacitor at
-cap_bcs (65 against 70 pF). They stand on the pending list with the direction gap, and
-`doc/design_notes.rst` gives their causes. The whole CI took 156 CPU minutes in 28 minutes of wall time
-on 8 cores (privane 150.2, pi_core 4.7, the rest tests, layout and extraction), within the plan's
-180-minute budget. Two later runs of the same design gave every figure the same and took 218 CPU
-minutes in 37 minutes (5f6db2e, privane 211.1, pi_core 5.8) and 184 in 32 (c0f20b1, privane 178.4,
-pi_core 4.8). Every bench's run time rose alike between the runs, so the CPU count follows the
-machine's load, and the budget stays on the pending list.
+Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
+forward Vbc at fast_hot (315 mV, 335 mV in sample 3, against 300 mV), the swing target at slow_cold (344,
+340 in sample 6, against 400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the
+nbias filter capacitor at cap_bcs (65 against 70 pF). They stand on the pending list with the direction
+gap, and `doc/design_notes.rst` gives their causes.
 
-Each block's shortest bench was also run once at six crossings of the corners outside CI
-(`make crossed`, `records/crossed.toml`). Every row held there, and only the direction-gap goal was
-missed, at four of the six (design notes, "Crossed corners").
+CI_TIME_PARAGRAPH
+
+Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
+crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
+and only the direction-gap goal was missed, at four of the six (design notes, "Crossed corners").
 
 ## The drawn blocks
 
