@@ -1665,9 +1665,12 @@ With the balanced start and the drawn drivers, the rotate deck's gmin factor of 
 point of slow_cold sample 8 (``signoff sim signoff/privane.toml rotate --corner slow_cold --samples
 8``), with a singular matrix at nbias during gmin stepping, and the test-bus deck's default of 10 lost
 slow_cold sample 1. Copies of each run's deck, cut to their operating point and run alone in ngspice,
-found every operating point of the 27 rotate runs with a factor of 5 or 10 and lost one with 3, and
-every one of the 48 test-bus samples with 5, while 2, 3, 6 and 8 also found slow_cold sample 1. Both
-decks now use 5.
+found every operating point of the 27 rotate runs with a factor of 5 or 10 and lost one with 3, so the
+rotate deck now uses 5. The same check of the 48 test-bus samples had been made on copies written before
+``tm_buf`` was drawn, and on the final netlist 5 lost slow_cold sample 4 (CI on two cores). On copies of
+that run's slow_cold decks every factor from 3 to 8 lost at least one sample, and none of them did once a
+1 Tohm shunt was added on every node with a factor of 5, which the test-bus deck now uses. The shunt
+adds 0.6 pA to the idle reading of the bus, held at 0.6 V, and nothing that a row reads.
 
 Extraction against the schematic
 --------------------------------
