@@ -208,10 +208,10 @@ the rotate bench and 16 for the test bus.
      - extracted core and drivers
    * - test-bus reading against its branch's own current (%)
      - at most 3
-     - 0.96
+     - 0.95
      - 0.47
      - 1.39
-     - extracted core, worst of 16 samples
+     - extracted core and drivers, worst of 16 samples
    * - the core alone, worst phase error with the buffer's input pair as load (deg)
      - at most 4
      - 0.47
@@ -226,10 +226,10 @@ the rotate bench and 16 for the test bus.
      - model, ``.noise`` estimates of the extracted core
    * - model against transistors, largest per-code difference of the phase error (deg)
      - at most 1
-     - 0.24
+     - 0.15
      -
      -
-     - model and extracted core
+     - model and extracted core and drivers
 
 The forward base-collector voltage of every npn13G2 stays at or below 335 mV, which the
 interpolator pairs reach at fast_hot during a code change. The duty cycle at the sampler is the
@@ -388,35 +388,35 @@ which hold at every corner.
      - leakage, every branch off
      - under 0.01 nA
      - under 0.01 nA
-     - under 3.1 nA
+     - under 3.2 nA
    * - ref
      - sourced
-     - 95.6 to 103.9
-     - 76.4 to 83.0
-     - 131.8 to 143.1
+     - 96.8 to 103.1
+     - 77.4 to 82.5
+     - 133.5 to 142.1
    * - tail_a
      - sunk
-     - 938 to 1040
-     - 742 to 826
-     - 1304 to 1439
+     - 963 to 1026
+     - 763 to 813
+     - 1336 to 1420
    * - tail_b
      - sunk
-     - 940 to 1041
-     - 744 to 826
-     - 1306 to 1440
+     - 960 to 1025
+     - 760 to 813
+     - 1331 to 1420
    * - buf
      - sunk
-     - 1864 to 2061
-     - 1475 to 1635
-     - 2585 to 2847
+     - 1908 to 2033
+     - 1511 to 1612
+     - 2644 to 2811
 
 The ranges are in uA. For the idle step the range is the largest leakage over the 16 mismatch samples
 of the test-bus bench at that corner. For the other steps it is the lowest and highest current that the
 branch carries in mission mode over the same samples, and every reading lies within 1.39 % of its
 own branch's mission current, so widen each range by that much for the reading. Over all 48 samples
-the ratio of tail A to the reference lies between 9.71 and 10.06, tail B to tail A
-between 0.996 and 1.003, and the buffer tail to the reference between 19.29
-and 19.95. A reading far outside these points at the branch: every bias current comes from the reference, so a
+the ratio of tail A to the reference lies between 9.74 and 10.05, tail B to tail A
+between 0.995 and 1.006, and the buffer tail to the reference between 19.32
+and 19.93. A reading far outside these points at the branch: every bias current comes from the reference, so a
 dead reference leaves every step near 0, while a broken tail or buffer switch leaves only its own step
 near 0.
 

@@ -1728,4 +1728,7 @@ measurement.
 
 The test-bus deck now adds a 1 Tohm shunt on every node to the gmin factor of 5 (Operating points with
 the drawn drivers), and copies of all 48 of its sample decks from that run, run eight at a time, each
-in its own folder, all finished. CI_EIGHT_CORE
+in its own folder, all finished. The whole CI of 499035a on a clean clone, on all 8 cores, then passed
+(exit 0, 208 tests passed, ``signoff/privane.toml`` SIGNOFF OPEN with only the direction-gap goal open,
+and every block configuration SIGNOFF PASS) in 21.8 minutes and 129 CPU minutes (privane 122.8, pi_core
+3.9, sel_drv 0.3, test_driver 0.4, tm_buf 0.9). No pinned run of that tree was made.

@@ -240,7 +240,7 @@ three driver blocks as their extracted layouts.
      - serious
      - ``sel_drv`` went from 11 to 9 MOS, the drivers are drawn and extracted, and the block
        configurations run one after another beside the whole circuit.
-     - ``.ci/run`` pinned to two cores on a clean clone: FIGURE_CI.
+     - ``.ci/run`` pinned to two cores on a clean clone: on 8 cores at 499035a, 129 CPU minutes in 21.8 minutes. Pinned to two cores at 7c7b396, stopped after 77 minutes on a stalled co-simulation, about 70 minutes estimated (design notes, CI on two cores); the pinned run stays on the pending list.
    * - W1
      - Holding the mission rail low would not close the test drivers' path, whose ``shift_n`` gate is on
        dvdd itself.
@@ -261,7 +261,7 @@ three driver blocks as their extracted layouts.
      - serious
      - Each block row runs at its weakest corner unless all three cost under a minute. The macro, with
        the sequencer beside it, is not built yet.
-     - ``.ci/run`` pinned to two cores: FIGURE_CI. Macro: none yet (pending list, plan:macro).
+     - ``.ci/run`` pinned to two cores: on 8 cores at 499035a, 129 CPU minutes in 21.8 minutes. Pinned to two cores at 7c7b396, stopped after 77 minutes on a stalled co-simulation, about 70 minutes estimated (design notes, CI on two cores); the pinned run stays on the pending list. Macro: none yet (pending list, plan:macro).
    * - W4
      - Three planned block rows could pass with the block broken: ``drive_overlap`` timed the main gate
        only, and ``kill_line_edge`` the kill line only.
@@ -279,10 +279,10 @@ three driver blocks as their extracted layouts.
 
 CPU time
 --------
-The whole CI run named above ran the two configurations side by side on 8 cores, one thread a run, and
-``.ci/run`` printed the CPU time of each. The bench figures are the summed run times of each bench's
-runs, from the times of the files in each run folder, with every core busy, so they are a little above
-CPU time.
+The whole CI run on 499035a ran every configuration on 8 cores, one thread a run: the whole circuit on
+every core and the four block configurations one after another beside it, and ``.ci/run`` printed the
+CPU time of each. The bench figures are the summed run times of each bench's runs, from the times of the
+files in each run folder, with every core busy, so they are a little above CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -293,28 +293,32 @@ CPU time.
      - longest run, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
-     - 84.9
-     - 3.8
+     - 68.2
+     - 3.0
    * - testbus
      - 48 samples
-     - 34.1
-     - 1.1
+     - 28.8
+     - 1.0
    * - steps
      - 3
-     - 17.8
-     - 6.3
+     - 14.3
+     - 5.2
    * - model
      - 1 (tt)
-     - 4.6
-     - 4.6
+     - 4.0
+     - 4.0
    * - startup
      - 6
-     - 4.5
-     - 1.0
+     - 3.4
+     - 0.7
    * - testmode
      - 2 (tt, slow_cold)
-     - 2.3
+     - 2.1
+     - 1.1
+   * - sequencing
+     - 3
      - 1.2
+     - 0.4
    * - seq_flow
      - 1
      - 1.1
@@ -328,11 +332,10 @@ CPU time.
      - under 0.1
      - under 0.1
 
-``signoff/privane.toml``, its three faults included, took 150.2 CPU minutes in 24.8 minutes, and
-``signoff/pi_core.toml`` (DRC, LVS, extraction, three core runs and the layout fault) 4.7 CPU minutes in
-3.5 minutes on two cores. The whole CI took 156 CPU minutes in 28 minutes, within the 180 CPU-minute
-budget. A second run of the same sources (5f6db2e), whose figures all agree with these, took 218 CPU
-minutes in 37 minutes, with every bench's run time higher alike (testbus 58.5, rotate 105.2, steps
-28.5 summed minutes), and a third (c0f20b1) 184 in 32 minutes, so the budget stays on the pending
-list. The CI runs before the test-mode drive took 203 and 189 CPU minutes without the model and the
-sequencer, and the one before the three savings of the design notes ("CI run time") 273.
+``signoff/privane.toml``, its three faults included, took 122.8 CPU minutes in 21.0 minutes,
+``signoff/pi_core.toml`` 3.9, ``signoff/sel_drv.toml`` 0.3, ``signoff/test_driver.toml`` 0.4 and
+``signoff/tm_buf.toml`` 0.9 CPU minutes. The whole CI took 129 CPU minutes in 21.8 minutes, against 218
+in 37 minutes for the last CI of the design before the drivers were drawn (5f6db2e). A run of 7c7b396
+pinned to two cores, whose benches differ from these only in the test-bus deck's solver options, was
+stopped after 77 minutes on a test-bus sample whose co-simulation had stalled, with every other bench
+finished 62 minutes after the start (design notes, CI on two cores).

@@ -53,11 +53,11 @@ V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The da
 | tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.2 | 20.5 at fast_hot | met |
 | startup: worst departure from 2 us after vdda reaches 1.71 V to 3 us later, 1 and 100 us ramps | at most 1 % | 0.08 | 0.24 at fast_hot, 100 us ramp | met |
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
-| testbus: worst reading, 16 mismatch samples | at most 3 % | TB_TT | TB_WORST | met |
-| model_agreement: largest per-code difference, model against transistors | at most 1 deg | MODEL_GAP | (tt only) | met |
-| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | MODEL_JITTER | (tt only) | met |
+| testbus: worst reading, 16 mismatch samples | at most 3 % | 0.95 | 1.39 at fast_hot, sample 13 | met |
+| model_agreement: largest per-code difference, model against transistors | at most 1 deg | 0.15 | (tt only) | met |
+| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | 10.7 | (tt only) | met |
 | sequencer_bench: failures of the Icarus bench and reset test | 0 | 0 | | met |
-| sequencer_setup, sequencer_hold: worst slack at the slow and fast corners, 5 % derate | at least 0 ns | SEQ_SLACK | | met |
+| sequencer_setup, sequencer_hold: worst slack at the slow and fast corners, 5 % derate | at least 0 ns | 4.66, 0.15 | | met |
 | sequencer_route: detailed-routing violations | 0 | 0 | | met |
 | core_phase_error: the core alone, buffer input pair as load (`pi_core.toml`) | at most 4 deg | 0.47 | 0.59 at slow_cold | met |
 
@@ -78,12 +78,12 @@ The project adds goals of its own, each printed by a stretch row:
 | goal | limit | tt | worst corner | status |
 |---|---|---|---|---|
 | direction_gap: a code reached from below against from above (`steps`) | at most 0.2 deg | 0.22 | 0.37 at slow_cold | open, on the pending list |
-| split_gap: model's native-to-midpoint split against the transistors' (`model`) | at most 0.25 deg | MODEL_SPLIT | (tt only) | met |
+| split_gap: model's native-to-midpoint split against the transistors' (`model`) | at most 0.25 deg | 0.04 | (tt only) | met |
 | kill_edge: kill line at the farthest drivers, 10 to 90 % (`testmode`) | at most 200 ps | 123 | 145 at slow_cold | met |
 | testmode_current: every supply over the 2 ns after a test_en edge (`testmode`) | at most 12 mA | 8.8 | (tt only) | met |
 | testmode_recovery: test_en falling to the first edge back at its phase (`testmode`) | at most 3 ns | 2.06 | 2.06 at tt | met |
 | backfeed: dvdd current while vdda is held at 0 V (`sequencing`) | at most 50 uA | 0.21 | 8.7 at fast_hot | met |
-| sequencing_code, sequencing_reference: code 0 and the reference once both supplies are up | 0 lines, 1 % | 0, 0.001 | 0, 0.001 | met |
+| sequencing_code, sequencing_reference: code 0 and the reference once both supplies are up | 0 lines, 1 % | 0, under 0.001 | 0, under 0.001 | met |
 
 Two stretch rows print the duty cycle at the sampler, which a half-rate CDR samples on both edges.
 Without mismatch its worst departure from 50 % is 0.03 % at tt, 0.08 % at slow_cold and 0.03 % at
@@ -100,7 +100,7 @@ Other figures of the same run:
 | supply current, PI / buffer / bias and drivers / logic side (mA) | 2.07 / 1.97 / 1.21 / 0.74 | 1.64 / 1.56 / 1.06 / 0.60 | 2.87 / 2.73 / 1.55 / 0.97 | rotate |
 | load current dip during a code change (%) | 7.4 | 8.9 | 5.6 | steps |
 | new switch on before the old one is off, at 0.85 vdda (ps) | 294 | 210 | 313 | steps |
-| mission-mode reference current over 16 samples (uA) | TB_REF_TT | TB_REF_SC | TB_REF_FH | testbus |
+| mission-mode reference current over 16 samples (uA) | 97 to 103 | 77 to 82 | 134 to 142 | testbus |
 | test_en rising to the kill line at the farthest drivers (ps) | 362 | 444 | | testmode |
 
 Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
@@ -109,7 +109,12 @@ forward Vbc at fast_hot (315 mV, 335 mV in sample 3, against 300 mV), the swing 
 nbias filter capacitor at cap_bcs (65 against 70 pF). They stand on the pending list with the direction
 gap, and `doc/design_notes.rst` gives their causes.
 
-CI_TIME_PARAGRAPH
+The whole CI on a clean clone of 499035a on all 8 cores took 129 CPU minutes in 21.8 minutes (privane 122.8, pi_core 3.9, sel_drv 0.3, test_driver 0.4, tm_buf 0.9, the rest tests, layout and extraction), within
+the plan's 180-minute budget. CI must also land on a 2-core machine within 110 minutes. A run of 7c7b396
+pinned to two cores was stopped after 77 minutes on a test-bus sample whose co-simulation had stalled
+(design notes, "CI on two cores"). Every other bench of that run had finished 62 minutes after its start,
+so a whole pinned run takes about 70 minutes, but that is an estimate, and the pinned run stays on the
+pending list.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
 crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
