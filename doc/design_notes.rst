@@ -1676,9 +1676,9 @@ Extraction against the schematic
 --------------------------------
 The extracted drivers cost no locked row anything that could be seen, and help the slowest corner.
 The table compares plain runs of ``signoff/privane.toml`` with the three driver blocks as schematics with
-their estimated wire loads (a copy of the tree without their ``[[cell]]`` entries) and as drawn. The
-drawn figures at tt and slow_cold come from ``signoff sim`` runs of the same benches; see the CI run for
-the others.
+their estimated wire loads (``signoff sim`` on a copy of the tree without their ``[[cell]]`` entries,
+everything else as committed) and as drawn (the CI run on 499035a). The steps figures on the schematic
+at slow_cold come from a run before ``tm_buf`` was drawn and the rail strapped.
 
 .. list-table::
    :header-rows: 1
@@ -1687,22 +1687,32 @@ the others.
      - schematic drivers
      - drawn drivers
    * - ``rotate`` tt: worst phase error (deg), smallest swing (mVpp), spread (dB), supply (mA)
-     - 0.38, 404.3, 0.071, 6.16
+     - 0.39, 404.3, 0.070, 6.16
      - 0.42, 404.1, 0.073, 5.99
    * - ``rotate`` slow_cold
      - stopped: window 23 not settled, its last two periods 0.69 deg apart
-     - 0.15 deg, 343.6 mVpp, 0.083 dB, settled within 0.32 deg
-   * - ``steps`` slow_cold: edge errors, overlap (ps), direction gap (deg)
+     - 0.15, 343.6, 0.083, 4.86, settled within 0.32 deg
+   * - ``rotate`` fast_hot
+     - 0.65, 514.3, 0.055, 8.33
+     - 0.66, 514.4, 0.052, 8.11
+   * - ``steps`` tt: edge errors, overlap (ps), direction gap (deg)
+     - 0, 280, 0.19
+     - 0, 294, 0.22
+   * - ``steps`` slow_cold
      - 0, 155, 0.87
      - 0, 210, 0.37
-   * - ``testbus`` fast_hot: worst reading (%)
+   * - ``steps`` fast_hot
+     - 0, 300, 0.29
+     - 0, 313, 0.31
+   * - ``testbus`` fast_hot: worst reading (%), plain run
      - 1.36
-     - 1.36
+     - 1.36 (``signoff sim``)
    * - ``tailnoise`` tt, slow_cold, fast_hot (pA/rtHz)
      - 16.2, 13.4, 20.5
-     - 16.2, 13.4, 20.5 (CI run)
+     - 16.2, 13.4, 20.5
 
-The phase error at tt rises by 0.04 degrees, 1 % of its limit. On the schematic the nine-MOS driver,
+The phase error at tt rises by 0.03 degrees, under 1 % of its limit, and the direction gap by 0.03
+degrees at tt, where it is a goal of the project, not a locked row. On the schematic the nine-MOS driver,
 with the kit's own allowance for layout capacitance, hands over late enough at slow_cold that a code
 in ``rotate`` is not settled when it is read, so ``rotate`` at slow_cold stops there. Drawn, it hands
 over earlier and every row holds.
