@@ -1742,3 +1742,9 @@ in its own folder, all finished. The whole CI of 499035a on a clean clone, on al
 (exit 0, 208 tests passed, ``signoff/privane.toml`` SIGNOFF OPEN with only the direction-gap goal open,
 and every block configuration SIGNOFF PASS) in 21.8 minutes and 129 CPU minutes (privane 122.8, pi_core
 3.9, sel_drv 0.3, test_driver 0.4, tm_buf 0.9). No pinned run of that tree was made.
+
+A second pinned run, of 0d0533d on a clean clone (``taskset -c 0,1 bash .ci/run``), started at the end
+of the work and could not finish before it had to be ended. Forty minutes after its start it had
+finished all 27 rotate runs and was in steps, startup and tailnoise, with the test bus not yet begun,
+and the four block configurations had each ended SIGNOFF PASS (pi_core 3.2, sel_drv 0.6, test_driver
+0.7 and tm_buf 1.5 CPU minutes). It gives no wall time for the whole run.
