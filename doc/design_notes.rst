@@ -1725,8 +1725,8 @@ with the gmin factor of 5 that had been checked on a copy of the decks made befo
 and test-bus slow_cold sample 12 had stopped making progress 36 s into its run, with ngspice idle after
 the operating point, waiting on the sequencer's Icarus co-simulation. Run alone, the same deck finished
 in under a minute, with the old options and with the new ones, and an earlier batch of copies run eight
-at a time stopped at the same sample twice. The stall follows the machine's load, not the circuit, and
-its cause inside the co-simulation is not traced.
+at a time stopped at the same sample twice. The stall came only with the machine loaded, never with the
+deck run alone, and its cause inside the co-simulation is not traced.
 
 By the time of the stall the run had finished every other bench but the model. The summed run times were
 60.5 minutes for rotate (27 runs, 4.1 at most), 26.4 for testbus (46 of 48 runs), 12.7 for steps, 3.9
@@ -1748,3 +1748,23 @@ of the work and could not finish before it had to be ended. Forty minutes after 
 finished all 27 rotate runs and was in steps, startup and tailnoise, with the test bus not yet begun,
 and the four block configurations had each ended SIGNOFF PASS (pi_core 3.2, sel_drv 0.6, test_driver
 0.7 and tm_buf 1.5 CPU minutes). It gives no wall time for the whole run.
+
+The third pinned run, of 6c8e115 on a clean clone with an empty ``HOME`` (``time taskset -c 0,1 bash
+.ci/run``, the machine otherwise idle), passed: exit 0, 208 tests passed, ``signoff/privane.toml``
+SIGNOFF OPEN with only the direction-gap goal open, and the four block configurations SIGNOFF PASS. It
+took 55.1 minutes of wall time and 105.7 CPU minutes: privane 100.2 CPU minutes in 54.4 minutes, pi_core
+3.1, sel_drv 0.4, test_driver 0.4 and tm_buf 0.9. The block configurations had all ended within the
+first seven minutes, rotate's 27 runs 29 minutes after the start, and the test bus's 48 samples 48
+minutes after it, with no stall. The summed run times were 54.7 minutes for rotate, 23.3 for testbus,
+12.7 for steps, 4.2 for the three faults, 3.5 for the model and 2.4 for startup (design review, CPU
+time). The sources of 6c8e115 differ from those of 499035a in documents only, and every figure and
+verdict in the reports of the two runs is the same.
+
+The test-bus decks of that run were then copied three times over into 144 folders, each with the kit's
+ngspice start-up file, and run eight at a time on all 8 cores (34 minutes), beside a watch that would
+have taken the back-trace of every thread of any ngspice whose CPU time stood still for a minute. All
+144 runs ended with exit 0 and the watch never fired. Since the test-bus deck got its 1 Tohm shunt, the
+stall has not come back in 288 test-bus runs: the 48 copies above, the 48 runs of the 8-core CI of
+499035a, the 48 of the pinned CI of 6c8e115 and these 144. Every stall seen came before the shunt, but
+nothing links the two, and the cause is still not traced, so the stall stays on the pending list as a
+risk to CI (sim:cosim_stall).

@@ -240,7 +240,8 @@ three driver blocks as their extracted layouts.
      - serious
      - ``sel_drv`` went from 11 to 9 MOS, the drivers are drawn and extracted, and the block
        configurations run one after another beside the whole circuit.
-     - ``.ci/run`` pinned to two cores on a clean clone: on 8 cores at 499035a, 129 CPU minutes in 21.8 minutes. Pinned to two cores at 7c7b396, stopped after 77 minutes on a stalled co-simulation, about 70 minutes estimated (design notes, CI on two cores); the pinned run stays on the pending list.
+     - ``.ci/run`` on a clean clone of 6c8e115 pinned to two cores: passed in 55.1 minutes and 105.7
+       CPU minutes, against 117 minutes before (CPU time, below).
    * - W1
      - Holding the mission rail low would not close the test drivers' path, whose ``shift_n`` gate is on
        dvdd itself.
@@ -261,7 +262,9 @@ three driver blocks as their extracted layouts.
      - serious
      - Each block row runs at its weakest corner unless all three cost under a minute. The macro, with
        the sequencer beside it, is not built yet.
-     - ``.ci/run`` pinned to two cores: on 8 cores at 499035a, 129 CPU minutes in 21.8 minutes. Pinned to two cores at 7c7b396, stopped after 77 minutes on a stalled co-simulation, about 70 minutes estimated (design notes, CI on two cores); the pinned run stays on the pending list. Macro: none yet (pending list, plan:macro).
+     - ``.ci/run`` on a clean clone of 6c8e115 pinned to two cores: 55.1 minutes with the four block
+       configurations, which took 4.8 of its 105.7 CPU minutes. Macro: none yet (pending list,
+       plan:macro).
    * - W4
      - Three planned block rows could pass with the block broken: ``drive_overlap`` timed the main gate
        only, and ``kill_line_edge`` the kill line only.
@@ -279,10 +282,12 @@ three driver blocks as their extracted layouts.
 
 CPU time
 --------
-The whole CI run on 499035a ran every configuration on 8 cores, one thread a run: the whole circuit on
-every core and the four block configurations one after another beside it, and ``.ci/run`` printed the
-CPU time of each. The bench figures are the summed run times of each bench's runs, from the times of the
-files in each run folder, with every core busy, so they are a little above CPU time.
+The whole CI on a clean clone of 6c8e115, pinned to two cores (``time taskset -c 0,1 bash .ci/run``, with
+an empty ``HOME``), ran the whole circuit on both cores and the four block configurations one after
+another beside it, one thread a run, and ``.ci/run`` printed the CPU time of each. It passed in 55.1
+minutes of wall time and 105.7 CPU minutes (104.8 user, 1.0 system). The bench figures are the summed run
+times of each bench's runs, from the times of the files in each run folder, with both cores busy, so they
+are a little above CPU time; the share is of their sum.
 
 .. list-table::
    :header-rows: 1
@@ -290,52 +295,69 @@ files in each run folder, with every core busy, so they are a little above CPU t
    * - bench
      - runs
      - summed run time, minutes
+     - share
      - longest run, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
-     - 68.2
-     - 3.0
+     - 54.7
+     - 52 %
+     - 3.6
    * - testbus
      - 48 samples
-     - 28.8
-     - 1.0
+     - 23.3
+     - 22 %
+     - 0.8
    * - steps
      - 3
-     - 14.3
-     - 5.2
+     - 12.7
+     - 12 %
+     - 4.4
+   * - faults (dead_startup, bias_filter_units, seq_skip_state)
+     - 3
+     - 4.2 (3.7, 0.5, under 0.1)
+     - 4 %
+     - 3.7
    * - model
      - 1 (tt)
-     - 4.0
-     - 4.0
+     - 3.5
+     - 3 %
+     - 3.5
    * - startup
      - 6
-     - 3.4
-     - 0.7
+     - 2.4
+     - 2 %
+     - 0.6
    * - testmode
      - 2 (tt, slow_cold)
-     - 2.1
-     - 1.1
+     - 1.3
+     - 1 %
+     - 0.7
    * - sequencing
      - 3
      - 1.2
+     - 1 %
      - 0.4
    * - seq_flow
      - 1
-     - 1.1
-     - 1.1
+     - 1.0
+     - 1 %
+     - 1.0
    * - tailnoise
      - 3
-     - 0.4
      - 0.2
+     - under 1 %
+     - 0.1
    * - seq_bench
      - 1
      - under 0.1
+     - under 1 %
      - under 0.1
 
-``signoff/privane.toml``, its three faults included, took 122.8 CPU minutes in 21.0 minutes,
-``signoff/pi_core.toml`` 3.9, ``signoff/sel_drv.toml`` 0.3, ``signoff/test_driver.toml`` 0.4 and
-``signoff/tm_buf.toml`` 0.9 CPU minutes. The whole CI took 129 CPU minutes in 21.8 minutes, against 218
-in 37 minutes for the last CI of the design before the drivers were drawn (5f6db2e). A run of 7c7b396
-pinned to two cores, whose benches differ from these only in the test-bus deck's solver options, was
-stopped after 77 minutes on a test-bus sample whose co-simulation had stalled, with every other bench
-finished 62 minutes after the start (design notes, CI on two cores).
+``signoff/privane.toml``, its three faults included, took 100.2 CPU minutes in 54.4 minutes,
+``signoff/pi_core.toml`` 3.1, ``signoff/sel_drv.toml`` 0.4, ``signoff/test_driver.toml`` 0.4 and
+``signoff/tm_buf.toml`` 0.9 CPU minutes, and the tests, layouts and extractions the rest. Its 55.1
+minutes compare with the 117 of V5. The same sources as 6c8e115 on all 8 cores (499035a, a clean
+clone) took 129 CPU minutes in 21.8 minutes (privane 122.8), and the last CI of the design before the drivers were drawn
+(5f6db2e) 218 CPU minutes in 37 minutes on 8 cores. Every figure and verdict of the reports of 499035a
+and of the pinned run of 6c8e115 is the same. Earlier pinned runs of 7c7b396 and 0d0533d did not finish
+(design notes, CI on two cores).

@@ -32,9 +32,9 @@ logic raises the new select line at least 400 ps before it drops the old one.
 ## Results
 
 Every figure comes from the `signoff run` of every configuration in `signoff/` that `.ci/run` made on
-a clean clone of this tree at 499035a on 8 cores, which leaves its tables in
-`build/signoff/NAME/spec/`. A run of the same sources but for the test-bus deck's solver options
-(7c7b396), pinned to two cores, gave the same figures for every other bench (CI time, below). The
+a clean clone of this tree at 6c8e115 pinned to two cores (`taskset -c 0,1`), which leaves its tables in
+`build/signoff/NAME/spec/`. The same sources run on all 8 cores (499035a, which differs from 6c8e115 in
+its documents only) gave the same figures and verdicts in every report (CI time, below). The
 steered core and the three driver blocks (`sel_drv`, `test_driver`, `tm_buf`) are simulated as their
 extracted layouts (capacitance only, fingers merged), and the bias and buffer as schematics with
 estimated wire loads. The sequencer runs as its RTL in Icarus where it acts (`testbus`, `startup`,
@@ -109,12 +109,13 @@ forward Vbc at fast_hot (315 mV, 335 mV in sample 3, against 300 mV), the swing 
 nbias filter capacitor at cap_bcs (65 against 70 pF). They stand on the pending list with the direction
 gap, and `doc/design_notes.rst` gives their causes.
 
-The whole CI on a clean clone of 499035a on all 8 cores took 129 CPU minutes in 21.8 minutes (privane 122.8, pi_core 3.9, sel_drv 0.3, test_driver 0.4, tm_buf 0.9, the rest tests, layout and extraction), within
-the plan's 180-minute budget. CI must also land on a 2-core machine within 110 minutes. A run of 7c7b396
-pinned to two cores was stopped after 77 minutes on a test-bus sample whose co-simulation had stalled
-(design notes, "CI on two cores"). Every other bench of that run had finished 62 minutes after its start,
-so a whole pinned run takes about 70 minutes, but that is an estimate, and the pinned run stays on the
-pending list.
+The whole CI on a clean clone of 6c8e115, pinned to two cores with an empty `HOME` (`time taskset -c
+0,1 bash .ci/run`), passed in 55.1 minutes of wall time and 105.7 CPU minutes, inside the 110 minutes
+that a 2-core machine must land in and the plan's 180 CPU minutes. `signoff/privane.toml` took 100.2 CPU
+minutes, `pi_core` 3.1, `sel_drv` 0.4, `test_driver` 0.4 and `tm_buf` 0.9, and the tests, layouts and
+extractions the rest. Of the whole circuit's summed run times, rotate took 52 %, testbus 22 %, steps
+12 %, the three faults 4 %, the model 3 %, startup 2 % and each other bench 1 % or less (design
+review, CPU time). The same sources on all 8 cores (499035a) took 129 CPU minutes in 21.8 minutes.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
 crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
