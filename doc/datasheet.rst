@@ -115,10 +115,10 @@ Characteristics
 Every figure in this section comes from the ``signoff run`` of every configuration in ``signoff/`` that
 ``.ci/run`` made on a clean clone of 499035a on 8 cores, unless it names another run. The run of
 6c8e115 pinned to two cores, whose sources differ from 499035a in documents only, gave the same figures.
-The steered core (``pi_core``) and the driver blocks (``sel_drv``, ``test_driver``, ``tm_buf``) are simulated as their
-extracted layouts, capacitance only, and the bias and buffer as schematics with estimated wire loads.
-The column "from" says which. Rows with mismatch give the worst of their fixed-seed samples: 8 a corner for
-the rotate bench and 16 for the test bus.
+The steered core (``pi_core``) and the driver blocks (``sel_drv``, ``test_driver``, ``tm_buf``) are
+simulated as their extracted layouts, capacitance only, and the bias and buffer as schematics with
+estimated wire loads. The column "from" says which. Rows with mismatch give the worst of their
+fixed-seed samples: 8 a corner for the rotate bench and 16 for the test bus.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +233,8 @@ the rotate bench and 16 for the test bus.
      - model and extracted core and drivers
 
 The forward base-collector voltage of every npn13G2 stays at or below 335 mV, which the
-interpolator pairs reach at fast_hot during a code change. The duty cycle at the sampler is the
-circuit's own: every clocked bench starts with its inputs at zero differential, so no pair starts hot. The output common mode is PTAT, so you should
-bias your sampler for the drift in the table.
+interpolator pairs reach at fast_hot during a code change. The output common mode is PTAT, so you
+should bias your sampler for the drift in the table.
 
 Select timing
 -------------
@@ -250,8 +249,8 @@ intermediate phase with no missing or extra edge. During the change the load cur
 
 The rotate bench reads each code in the last two of the seven clock periods that follow its select
 change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.37
-degrees at most over every corner and sample (slow_cold, sample 3). The phase keeps moving by a few tenths of a degree after
-that, with a sign that follows the direction of the change, so a code reached from below and from above
+degrees at most over every corner and sample (slow_cold, sample 3). The phase keeps moving by a few
+tenths of a degree after that, with a sign that follows the direction of the change, so a code reached from below and from above
 differ by up to 0.37 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
 
 Supply current

@@ -88,7 +88,7 @@ The project adds goals of its own, each printed by a stretch row:
 Two stretch rows print the duty cycle at the sampler, which a half-rate CDR samples on both edges.
 Without mismatch its worst departure from 50 % is 0.03 % at tt, 0.08 % at slow_cold and 0.03 % at
 fast_hot. With mismatch it reaches 1.77 % at tt (sample 4), 1.91 % at slow_cold (sample 4) and 1.81 % at
-fast_hot (sample 5), over the 1 % that the stretch rows print against.
+fast_hot (sample 5), over the 1 % that the stretch rows print against, and stands on the pending list.
 
 Other figures of the same run:
 
