@@ -296,8 +296,8 @@ flows from dvdd into vdda. The ``sequencing`` bench raises dvdd over 1 us with v
 held at 0 V, holds them there until 6 us, and then ramps them over 1 us with code 0 selected. The
 table gives the largest current drawn from dvdd while the analog supplies are held down, and the same
 with the vdda pin left open (100 Mohm and 5 pF, 300 Mohm at fast_hot), from ``signoff sim
-signoff/privane.toml sequencing`` with and without ``--at vdda_open=1``. An open vdda pin floats to about 0.3 V, below the point where the
-kill lets go. Once both supplies are up, every gate line holds code 0 and the reference is within 1 % of
+signoff/privane.toml sequencing`` with and without ``--at vdda_open=1``. An open vdda pin floats to
+about 0.3 V, below the point where the kill lets go. Once both supplies are up, every gate line holds code 0 and the reference is within 1 % of
 its final value 2 us after vdda reaches 1.71 V.
 
 .. list-table::

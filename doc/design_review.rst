@@ -248,7 +248,7 @@ three driver blocks as their extracted layouts.
      - serious
      - As V1. The vdda sense trips a threshold above ground, so an open vdda pin that floats up still
        holds the kill.
-     - ``sequencing``, and once with vdda open: 0.20, 0.017 and 8.5 uA (design notes, Supply
+     - ``sequencing``, and once with vdda open: 0.20, 0.018 and 8.7 uA (design notes, Supply
        back-feed).
    * - W2
      - The planned power-down acts on the bias alone, and two selected drivers and the test drivers
