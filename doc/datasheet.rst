@@ -113,8 +113,9 @@ Characteristics
 ---------------
 
 Every figure in this section comes from the ``signoff run`` of every configuration in ``signoff/`` that
-``.ci/run`` made on a clean clone of 499035a on 8 cores, unless it names another run. The run of
-6c8e115 pinned to two cores, whose sources differ from 499035a in documents only, gave the same figures.
+``.ci/run`` made on a clean clone of 499035a on 8 cores, unless it names another run. The runs of
+6c8e115 and d8a81ea pinned to two cores, whose sources differ from 499035a in documents only, gave the
+same figures.
 The steered core (``pi_core``) and the driver blocks (``sel_drv``, ``test_driver``, ``tm_buf``) are
 simulated as their extracted layouts, capacitance only, and the bias and buffer as schematics with
 estimated wire loads. The column "from" says which. Rows with mismatch give the worst of their

@@ -1768,3 +1768,12 @@ stall has not come back in 288 test-bus runs: the 48 copies above, the 48 runs o
 499035a, the 48 of the pinned CI of 6c8e115 and these 144. Every stall seen came before the shunt, but
 nothing links the two, and the cause is still not traced, so the stall stays on the pending list as a
 risk to CI (sim:cosim_stall).
+
+The last pinned run, of d8a81ea (documents and the pending list changed since 6c8e115), was made the same
+way in a temporary folder: exit 0, 208 tests passed, the same figures and verdicts but for the lock
+check, and no stall in its 48 test-bus runs, 336 since the shunt. It took 64.3 minutes and 124.0 CPU
+minutes: privane 118.1 CPU minutes in 63.6 minutes, pi_core 3.3, sel_drv 0.4, test_driver 0.5 and tm_buf
+0.9. Its lock check was not applicable, since no locked limits sat beside that folder. Rotate's summed
+run time rose from 54.7 to 64.7 minutes and testbus's from 23.3 to 28.8 between the two runs, while steps
+stayed at 12.7 and 12.6, so the same run set varies by about a fifth on this machine, and a 2-core
+machine like it lands inside the 110 minutes with about 45 minutes to spare (design review, CPU time).

@@ -240,8 +240,8 @@ three driver blocks as their extracted layouts.
      - serious
      - ``sel_drv`` went from 11 to 9 MOS, the drivers are drawn and extracted, and the block
        configurations run one after another beside the whole circuit.
-     - ``.ci/run`` on a clean clone of 6c8e115 pinned to two cores: passed in 55.1 minutes and 105.7
-       CPU minutes, against 117 minutes before (CPU time, below).
+     - ``.ci/run`` on a clean clone of d8a81ea pinned to two cores: passed in 64.3 minutes and 124.0
+       CPU minutes (55.1 and 105.7 for 6c8e115), against 117 minutes before (CPU time, below).
    * - W1
      - Holding the mission rail low would not close the test drivers' path, whose ``shift_n`` gate is on
        dvdd itself.
@@ -262,8 +262,8 @@ three driver blocks as their extracted layouts.
      - serious
      - Each block row runs at its weakest corner unless all three cost under a minute. The macro, with
        the sequencer beside it, is not built yet.
-     - ``.ci/run`` on a clean clone of 6c8e115 pinned to two cores: 55.1 minutes with the four block
-       configurations, which took 4.8 of its 105.7 CPU minutes. Macro: none yet (pending list,
+     - ``.ci/run`` on a clean clone of d8a81ea pinned to two cores: 64.3 minutes with the four block
+       configurations, which took 5.1 of its 124.0 CPU minutes. Macro: none yet (pending list,
        plan:macro).
    * - W4
      - Three planned block rows could pass with the block broken: ``drive_overlap`` timed the main gate
@@ -282,12 +282,13 @@ three driver blocks as their extracted layouts.
 
 CPU time
 --------
-The whole CI on a clean clone of 6c8e115, pinned to two cores (``time taskset -c 0,1 bash .ci/run``, with
+The whole CI on a clean clone of d8a81ea, pinned to two cores (``time taskset -c 0,1 bash .ci/run``, with
 an empty ``HOME``), ran the whole circuit on both cores and the four block configurations one after
-another beside it, one thread a run, and ``.ci/run`` printed the CPU time of each. It passed in 55.1
-minutes of wall time and 105.7 CPU minutes (104.8 user, 1.0 system). The bench figures are the summed run
+another beside it, one thread a run, and ``.ci/run`` printed the CPU time of each. It passed in 64.3
+minutes of wall time and 124.0 CPU minutes (122.9 user, 1.1 system). The bench figures are the summed run
 times of each bench's runs, from the times of the files in each run folder, with both cores busy, so they
-are a little above CPU time; the share is of their sum.
+are a little above CPU time; the share is of their sum. The last column gives the same sum for the
+pinned run of 6c8e115, whose sources are the same.
 
 .. list-table::
    :header-rows: 1
@@ -297,67 +298,83 @@ are a little above CPU time; the share is of their sum.
      - summed run time, minutes
      - share
      - longest run, minutes
+     - 6c8e115, minutes
    * - rotate
      - 27 (3 plain, 24 samples)
+     - 64.7
+     - 53 %
+     - 4.0
      - 54.7
-     - 52 %
-     - 3.6
    * - testbus
      - 48 samples
-     - 23.3
-     - 22 %
+     - 28.8
+     - 23 %
      - 0.8
+     - 23.3
    * - steps
      - 3
-     - 12.7
-     - 12 %
+     - 12.6
+     - 10 %
      - 4.4
+     - 12.7
    * - faults (dead_startup, bias_filter_units, seq_skip_state)
      - 3
-     - 4.2 (3.7, 0.5, under 0.1)
+     - 4.3 (3.8, 0.5, under 0.1)
      - 4 %
-     - 3.7
+     - 3.8
+     - 4.2
    * - model
      - 1 (tt)
-     - 3.5
+     - 4.2
      - 3 %
+     - 4.2
      - 3.5
    * - startup
      - 6
+     - 3.5
+     - 3 %
+     - 0.8
      - 2.4
-     - 2 %
-     - 0.6
    * - testmode
      - 2 (tt, slow_cold)
+     - 1.9
+     - 2 %
+     - 1.0
      - 1.3
-     - 1 %
-     - 0.7
    * - sequencing
      - 3
      - 1.2
      - 1 %
      - 0.4
+     - 1.2
    * - seq_flow
      - 1
-     - 1.0
+     - 1.2
      - 1 %
+     - 1.2
      - 1.0
    * - tailnoise
      - 3
-     - 0.2
+     - 0.3
      - under 1 %
-     - 0.1
+     - 0.2
+     - 0.2
    * - seq_bench
      - 1
      - under 0.1
      - under 1 %
      - under 0.1
+     - under 0.1
 
-``signoff/privane.toml``, its three faults included, took 100.2 CPU minutes in 54.4 minutes,
-``signoff/pi_core.toml`` 3.1, ``signoff/sel_drv.toml`` 0.4, ``signoff/test_driver.toml`` 0.4 and
-``signoff/tm_buf.toml`` 0.9 CPU minutes, and the tests, layouts and extractions the rest. Its 55.1
-minutes compare with the 117 of V5. The same sources as 6c8e115 on all 8 cores (499035a, a clean
-clone) took 129 CPU minutes in 21.8 minutes (privane 122.8), and the last CI of the design before the drivers were drawn
-(5f6db2e) 218 CPU minutes in 37 minutes on 8 cores. Every figure and verdict of the reports of 499035a
-and of the pinned run of 6c8e115 is the same. Earlier pinned runs of 7c7b396 and 0d0533d did not finish
-(design notes, CI on two cores).
+``signoff/privane.toml``, its three faults included, took 118.1 CPU minutes in 63.6 minutes,
+``signoff/pi_core.toml`` 3.3, ``signoff/sel_drv.toml`` 0.4, ``signoff/test_driver.toml`` 0.5 and
+``signoff/tm_buf.toml`` 0.9 CPU minutes, and the tests, layouts and extractions the rest. The pinned run
+of 6c8e115 took 55.1 minutes and 105.7 CPU minutes (privane 100.2, pi_core 3.1, sel_drv 0.4,
+test_driver 0.4, tm_buf 0.9) on the same machine. In the later run rotate took 18 % longer and
+testbus 24 %, while steps took the same; what slowed the machine was not traced. Both compare with the
+117 minutes of V5. The same sources on all 8 cores (499035a, a clean clone) took 129 CPU minutes in 21.8 minutes (privane 122.8), and the last
+CI of the design before the drivers were drawn (5f6db2e) 218 CPU minutes in 37 minutes on 8 cores.
+Every figure and verdict of the reports of the three runs is the same, but for the lock check, which
+passed in the runs of 499035a and 6c8e115 and was not applicable in the clone of d8a81ea, made in a
+temporary folder with no locked limits beside it. Earlier pinned runs of 7c7b396 and 0d0533d did not
+finish (design notes, CI on two cores).

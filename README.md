@@ -32,12 +32,12 @@ logic raises the new select line at least 400 ps before it drops the old one.
 ## Results
 
 Every figure comes from the `signoff run` of every configuration in `signoff/` that `.ci/run` made on
-a clean clone of this tree at 6c8e115 pinned to two cores (`taskset -c 0,1`), which leaves its tables in
-`build/signoff/NAME/spec/`. The same sources run on all 8 cores (499035a, which differs from 6c8e115 in
-its documents only) gave the same figures and verdicts in every report (CI time, below). The
-steered core and the three driver blocks (`sel_drv`, `test_driver`, `tm_buf`) are simulated as their
-extracted layouts (capacitance only, fingers merged), and the bias and buffer as schematics with
-estimated wire loads. The sequencer runs as its RTL in Icarus where it acts (`testbus`, `startup`,
+a clean clone of this tree at d8a81ea pinned to two cores (`taskset -c 0,1`), which leaves its tables in
+`build/signoff/NAME/spec/`. The runs of 6c8e115 (pinned to two cores) and 499035a (all 8 cores), whose
+sources differ from d8a81ea in documents only, gave the same figures and verdicts in every report but
+the lock check's (CI time, below). The steered core and the three driver blocks (`sel_drv`,
+`test_driver`, `tm_buf`) are simulated as their extracted layouts (capacitance only, fingers merged),
+and the bias and buffer as schematics with estimated wire loads. The sequencer runs as its RTL in Icarus where it acts (`testbus`, `startup`,
 `testmode`). The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C) and fast_hot (ff, 1.89
 V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The datasheet,
 `doc/datasheet.rst`, gives the same figures with the tester procedure.
@@ -109,13 +109,17 @@ forward Vbc at fast_hot (315 mV, 335 mV in sample 3, against 300 mV), the swing 
 nbias filter capacitor at cap_bcs (65 against 70 pF). They stand on the pending list with the direction
 gap, and `doc/design_notes.rst` gives their causes.
 
-The whole CI on a clean clone of 6c8e115, pinned to two cores with an empty `HOME` (`time taskset -c
-0,1 bash .ci/run`), passed in 55.1 minutes of wall time and 105.7 CPU minutes, inside the 110 minutes
-that a 2-core machine must land in and the plan's 180 CPU minutes. `signoff/privane.toml` took 100.2 CPU
-minutes, `pi_core` 3.1, `sel_drv` 0.4, `test_driver` 0.4 and `tm_buf` 0.9, and the tests, layouts and
-extractions the rest. Of the whole circuit's summed run times, rotate took 52 %, testbus 22 %, steps
-12 %, the three faults 4 %, the model 3 %, startup 2 % and each other bench 1 % or less (design
-review, CPU time). The same sources on all 8 cores (499035a) took 129 CPU minutes in 21.8 minutes.
+The whole CI on a clean clone of d8a81ea, pinned to two cores with an empty `HOME` (`time taskset -c
+0,1 bash .ci/run`), passed in 64.3 minutes of wall time and 124.0 CPU minutes, inside the 110 minutes
+that a 2-core machine must land in and the plan's 180 CPU minutes. `signoff/privane.toml` took 118.1 CPU
+minutes, `pi_core` 3.3, `sel_drv` 0.4, `test_driver` 0.5 and `tm_buf` 0.9, and the tests, layouts and
+extractions the rest. Of the whole circuit's summed run times, rotate took 53 %, testbus 23 %, steps
+10 %, the three faults 4 %, the model 3 %, startup 3 % and each other bench 2 % or less (design
+review, CPU time). The same sources took 55.1 minutes and 105.7 CPU minutes in the pinned run of
+6c8e115 on the same machine, and 129 CPU minutes in 21.8 minutes on all 8 cores (499035a). The clone
+of d8a81ea sat in a temporary folder with no locked limits beside it, so its lock check was not
+applicable; the lock check of the 6c8e115 run, whose clone had them, passed, and so does `signoff lock`
+on this tree.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
 crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
