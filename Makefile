@@ -7,7 +7,7 @@ CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help setup demo test bench signoff crossed lock layout extract layout-plot datasheet-plots input-swing direction-record cosim seq flow model-yield model-jitter
+.PHONY: help setup demo test bench signoff crossed lock layout extract layout-plot datasheet-plots input-swing input-skew direction-record cosim seq flow model-yield model-jitter
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -93,6 +93,16 @@ SWING_SWEEP := signoff sim $(CONFIG) rotate --corner tt --samples 0 -j 2 --at am
 input-swing: setup extract cosim ## run rotate at tt over input amplitude and edge, and write doc/input_swing.rst
 	-$(SWING_SWEEP)
 	$(PYTHON) doc/input_swing.py build/input_swing/spec --command "$(SWING_SWEEP)"
+
+# Phase 0's native codes (0 and 16) have the largest error at tt with matched routes, and a later
+# input moves them further the same way. The bench also saves phase 0's pins, so the record reads
+# back the delay that the extra wire adds.
+SKEW_SWEEP := signoff sim $(CONFIG) rotate --corner tt --samples 0 -j 2 --at extra_phase=0 --at extra_wire=0,5f,10f,20f,40f --out build/input_skew
+
+input-skew: setup extract cosim ## run rotate at tt with extra wire on one phase's inputs, and write doc/input_skew.rst
+	@revision=$$(test -z "$$(git status --porcelain -- . ':!doc/input_skew.rst')" && git rev-parse --short HEAD || echo "working tree"); \
+	$(SKEW_SWEEP) || echo "the sweep reported a failure, so the record checks each run"; \
+	$(PYTHON) doc/input_skew.py build/input_skew/spec --command "$(SKEW_SWEEP)" --revision "$$revision"
 
 cosim: ## compile the sequencer for ngspice's d_cosim into build/rtl/seq_cosim.vvp
 	mkdir -p build/rtl
