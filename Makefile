@@ -94,9 +94,9 @@ input-swing: setup extract cosim ## run rotate at tt over input amplitude and ed
 	-$(SWING_SWEEP)
 	$(PYTHON) doc/input_swing.py build/input_swing/spec --command "$(SWING_SWEEP)"
 
-# Phase 0's native codes (0 and 16) have the largest error at tt with matched routes, and a later
-# input moves them further the same way. The bench also saves phase 0's pins, so the record reads
-# back the delay that the extra wire adds.
+# Phase 0 takes the extra wire. With matched routes its native codes 0 and 16 lie furthest above the
+# grid at tt, and a later input moves them further up. The bench also saves phase 0's pins, so the
+# record reads back the delay that the extra wire adds.
 SKEW_SWEEP := signoff sim $(CONFIG) rotate --corner tt --samples 0 -j 2 --at extra_phase=0 --at extra_wire=0,5f,10f,20f,40f --out build/input_skew
 
 input-skew: setup extract cosim ## run rotate at tt with extra wire on one phase's inputs, and write doc/input_skew.rst
