@@ -225,8 +225,11 @@ three driver blocks as their extracted layouts.
    * - V3
      - The datasheet gives the integrator no rule for matching the sixteen phase inputs.
      - serious
-     - Not built yet: a ``make`` target with extra wire on one phase, and the rule in the datasheet.
-     - none yet
+     - ``make input-skew`` runs ``rotate`` at tt with extra wire on both inputs of phase 0 (commit
+       bc484c1, ``doc/input_skew.rst``). Phase 0's native codes move 0.125 degrees per fF, and the
+       datasheet asks for the sixteen input routes to be matched within 8 fF.
+     - ``make input-skew``, outside CI: the worst code reaches 1.42 degrees, 1 degree over its matched
+       figure, at 8.1 fF on phase 0
    * - V4
      - At slow_cold a code takes effect only in the fifth of its seven periods, and a midpoint reached
        from above recovers more slowly than one reached from below.
