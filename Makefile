@@ -68,11 +68,11 @@ layout: ## draw every block into build/layout/BLOCK.gds (kit PCells, then the bl
 		test -s build/layout/$$block.gds || { echo "no build/layout/$$block.gds"; exit 1; }; \
 	done
 
-extract: layout ## extract every drawn block and merge each MOS's fingers into build/extracted/BLOCK.merged.spice
+extract: layout ## extract every drawn block, merge each MOS's fingers and name it after its schematic device, into build/extracted/BLOCK.merged.spice
 	@for block in $(BLOCKS); do \
 		echo "== extract $$block"; \
 		signoff extract signoff/$$block.toml -D merged= $$block || exit 1; \
-		$(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$$block.merged.spice cells/$$block.sp || exit 1; \
 	done
 
 layout-plot: ## draw doc/BLOCK_layout.png of every drawn block from build/layout/BLOCK.gds

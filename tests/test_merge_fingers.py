@@ -37,3 +37,35 @@ def test_other_length_and_wires_kept():
 def test_garbled_size_fails():
     with pytest.raises(ValueError):
         merge_fingers.merge(NETLIST.replace("w=10u l=1u", "w=ten l=1u"))
+
+
+SCHEMATIC = """.subckt core a b vss
+xtail vss nb tail vss sg13_hv_nmos w=20u l=2u ng=2
+xshort tail nb vss vss sg13_hv_nmos w=10u l=1u ng=1
+.ends core
+"""
+
+
+def test_schematic_name_taken_by_connection_and_length():
+    text, _, devices = merge_fingers.merge(NETLIST, SCHEMATIC)
+    names = {line.split()[0]: line for line in text.splitlines() if line.startswith("x")}
+    assert devices == 2
+    assert "l=2u" in names["xtail"] and "l=1u" in names["xshort"]
+    assert "Xmerged" not in text
+
+
+def test_shared_connection_names_neither():
+    twins = SCHEMATIC.replace("xshort tail nb vss vss sg13_hv_nmos w=10u l=1u", "xother tail nb vss vss sg13_hv_nmos w=10u l=2u")
+    text, _, _ = merge_fingers.merge(NETLIST, twins)
+    assert "xtail" not in text and "xother" not in text
+    assert text.count("Xmerged") == 2
+
+
+def test_other_gate_is_not_named():
+    text, _, _ = merge_fingers.merge(NETLIST, SCHEMATIC.replace("xtail vss nb tail", "xtail vss a tail"))
+    assert "xtail" not in text and "xshort" in text
+
+
+def test_schematic_without_length_fails():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(NETLIST, SCHEMATIC.replace(" l=2u", ""))
