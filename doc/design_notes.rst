@@ -427,12 +427,15 @@ measured both ways, give these figures.
 Duty cycle
 ----------
 rotate prints ``duty_error_pct``, the worst departure from 50 % of the sampler's differential input
-over the 32 codes, read in the two periods that give each code's phase. In the plain runs the worst
-code is code 0, measured 1.4 ns after the operating point (49.17 % at tt, new deck). The duty cycle then
-creeps to 50.0 % by about code 25, so at the plain corners the figure (0.83 % at tt, 0.82 % at
-slow_cold, 0.77 % at fast_hot) shows a slow node still settling from the operating point rather than a
-code. With mismatch the duty cycle varies with the code, from 48.40 % to 49.94 % in sample 1 and from
-49.26 % to 50.92 % in sample 2 (tt, ``--samples 2``). No limit applies to it yet.
+over the 32 codes. It read 0.83 % at tt without mismatch while the benches started from an operating
+point with one side of every pair on, because the npn13G2 heats itself. With a balanced start it is
+0.03 %. With mismatch it read 1.77, 1.91 and 1.81 % at the three corners (pinned CI of 6c8e115). Run
+block by block, sample 4 at tt splits into a constant -1.16 % from the buffer pair's offset and a part
+that changes from code to code (0.50 % standard deviation) from the offsets of the core's pairs, both
+from the npn13G2's 10 % spread per instance. Doubling the buffer pair, then the core's pairs, then the
+buffer pair again left the worst sample at tt at 2.10, 1.50 and 1.64 %, so the 1 % goal is out of
+reach without a core drawn again with four times its pair instances. The buffer keeps 8 instances a
+side. The runs are in ``doc/duty_cycle.rst``.
 
 Start-up over the whole interval
 --------------------------------
