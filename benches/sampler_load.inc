@@ -1,5 +1,4 @@
 * Sampler input pair on the buffer output
-* The 30 fF route from the buffer is part of the buffer's wire estimate.
 
 * sampler input pair
 * The base on out_p has its collector on sampler_n. 200 ohm loads keep its Vbc near zero.
@@ -20,3 +19,7 @@ xtail tail vss vss rppd w=1u l=2.6u b=0
 * The sampler has a supply of its own, so the IP's supply current leaves it out.
 vsampler vddsampler 0 {vdd}
 xsampler out_p out_n sampler_p sampler_n vddsampler 0 sampler
+
+* route from the buffer's pins to the sampler, outside the IP
+cw_out_p out_p 0 30f
+cw_out_n out_n 0 30f

@@ -29,13 +29,4 @@ xswitch_mission emitter mission tail vss sg13_hv_nmos w=100u l=0.5u ng=10 as=22p
 xswitch_test tbus test tail vss sg13_hv_nmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u $ wide, holds the tail Vds near its mission value
 xtail tail nbias vss vss sg13_hv_nmos w=1100u l=2u ng=110 as=212p ad=209p ps=1165u pd=1142u $ 110 fingers of the 10u/2u unit, 2.2 mA for swing at slow_cold
 
-* wiring estimates
-cw_out_p out_p vss 30f $ route to the sampler included, do not add it again
-cw_out_n out_n vss 30f $ route to the sampler included, do not add it again
-cw_in_p in_p vss 10f $ short hop from the interpolator load
-cw_in_n in_n vss 10f $ short hop from the interpolator load
-cw_load_top load_top vss 5f $ local
-cw_emitter emitter vss 20f $ emitter strap across 16 devices
-cw_tail tail vss 20f $ switch to tail over the wide device
-cw_nbias nbias vss 20f $ gate strap of the tail
 .ends cml_buf
