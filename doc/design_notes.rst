@@ -1658,6 +1658,11 @@ way that the row is there to catch. Nothing of these copies is committed.
        instance's output never settling in its band. Both rows failed.
    * - ``tm_buf``, ``mission_n`` removed (mission rail left up)
      - ``kill_line_rail`` 32.1 % of dvdd at fast_hot, failed. ``kill_line_edge`` and the droop met.
+   * - ``cml_buf``, tail cut to a tenth (11 fingers in ``cells/cml_buf.sp``), run with ``--schematic``
+     - ``buf_swing`` 55.2, 51.6 and 62.5 mVpp at tt, slow_cold and fast_hot, failed.
+   * - ``cml_buf``, ``xload_p`` shorted by a Metal1 strap in ``layout/cml_buf.tcl``
+     - LVS failed (out_p carries an rppd end, load_top unmatched), so ``make extract`` wrote no
+       netlist and ``buf_swing`` gave no value at any corner, failed.
 
 Operating points with the drawn drivers
 ---------------------------------------
@@ -1777,3 +1782,75 @@ minutes: privane 118.1 CPU minutes in 63.6 minutes, pi_core 3.3, sel_drv 0.4, te
 run time rose from 54.7 to 64.7 minutes and testbus's from 23.3 to 28.8 between the two runs, while steps
 stayed at 12.7 and 12.6, so the same run set varies by about a fifth on this machine, and a 2-core
 machine like it lands inside the 110 minutes with about 45 minutes to spare (design review, CPU time).
+
+Buffer drawn
+------------
+``cml_buf`` is drawn by ``layout/cml_buf.tcl`` from the kit cells listed in ``layout/cml_buf.devices``,
+59.0 by 115.0 um. The sixteen npn13G2 instances stand in two rows of eight, each ordered p n n p p n n
+p, and the upper row is mirrored so that both rows turn their collectors to a channel between them.
+out_n and out_p run along that channel as 1.2 um Metal3 tracks 1.6 um apart and leave at the right
+edge, the one that faces the sampler. Each output takes four collectors straight onto its track on
+Metal3 and four under the other track on Metal2, so both see the same wiring. The bases leave the rows
+the other way, to a pair of Metal3 tracks above the upper row and another below the lower one, which
+meet at the left edge where in_p and in_n enter. The two load resistors stand side by side under the
+level-shift resistor at the top, and each drops to its track on Metal4 between two devices. The test
+and mission switches sit under the rows, and the tail under them in five rows of 22 fingers. tbus,
+test, mission, nbias and vss leave at the bottom edge and vddbuf at the top.
+
+The first drawing gave zero DRC errors and an LVS match, as the committed one does (``signoff run
+signoff/cml_buf.toml`` on f993dd7), so no layout failure is recorded here. The merged netlist names the three MOS
+after the schematic (``xtail``, ``xswitch_mission``, ``xswitch_test``), so the test-bus bench still
+reads ``@n.xdut.xbuf.xtail.nsg13_hv_nmos[ids]``. Summed by net from ``build/extracted/cml_buf.spice``,
+the extraction gives 14.0 fF on out_p and 14.4 fF on out_n (3.3 fF between them), 18.2 fF on in_p and
+19.2 fF on in_n (7.5 fF between them), 30.8 fF on emitter, 175.7 fF on tail and 392.4 fF on nbias. The
+schematic had carried 10 fF on each input and 20 fF on the emitter, tail and nbias. The 30 fF route to
+the sampler, which the schematic had counted as the buffer's, is outside the IP and now stands in
+``benches/sampler_load.inc``.
+
+The block row ``buf_swing`` feeds the buffer alone from the core's output as a source behind 80 ohm
+with 180 fF and the 20 fF of wire at each pin, and loads it with the sampler and its route. The source
+swings 300 mVpp differential at 27 C and follows absolute temperature as the core's tails do, 263 mVpp
+at slow_cold and 373 mVpp at fast_hot. A bench current of 100 uA at 27 C, scaled the same way, feeds a
+copy of the bias master. A run costs a few seconds, so the row runs at all three corners, and the
+whole configuration took 30 s of CPU (``time signoff run signoff/cml_buf.toml -j 1`` on f993dd7,
+SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic / extracted
+     - slow_cold
+     - fast_hot
+   * - ``buf_swing``, smallest swing at the sampler (mVpp)
+     - 448.8 / 446.5
+     - 420.1 / 416.7
+     - 512.7 / 511.3
+   * - swing at the buffer's input pins (mVpp)
+     - 273.4 / 266.9
+     - 237.1 / 231.4
+     - 343.0 / 334.8
+   * - output common mode (V)
+     - 1.554 / 1.554
+     - 1.478 / 1.478
+     - 1.608 / 1.608
+   * - buffer supply current (mA)
+     - 2.16 / 2.16
+     - 1.88 / 1.88
+     - 2.71 / 2.71
+
+The figures come from ``signoff sim signoff/cml_buf.toml buf_swing --corner tt,slow_cold,fast_hot`` with
+and without ``--schematic``, on the sources of f993dd7. The extraction costs the row 3.4 mV at
+slow_cold, its weakest corner, against the 15 mV that 5 % of its 300 mVpp limit allows. The input
+pins swing less on the extracted buffer because of its drawn input wiring. At the pins the input's edge is 52 ps from 10 to 90 %
+at tt, against 58 ps at the core's own output with the buffer as load (``signoff sim
+signoff/pi_core.toml core --corner tt`` on 538fca7). Source edges of 50 and 55 ps in place of 40 ps
+moved the schematic's swing at tt by under 1 mV (``--at edge=50p`` and ``55p``), and 60 periods in
+place of 15 moved it at slow_cold by 0.01 mV (``--at periods=60``), so neither the edge nor the npn13G2's
+self-heating bears on the figure.
+
+The core's own row loads the core with the buffer's schematic, which has lost its input wiring. On
+the core alone at tt (``signoff sim signoff/pi_core.toml core --corner tt``) the worst phase error went
+from 0.514 to 0.504 deg and the native-to-midpoint split from -0.687 to -0.664 deg between 538fca7 and
+cd71d0f. The whole-circuit rows, the swing row of ``signoff/privane.toml`` among them, have not been
+run with the drawn buffer.
