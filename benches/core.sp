@@ -174,6 +174,11 @@ xbuf pi_p pi_n vddpi 0 out_p out_n nbias tbus vddbuf 0 cml_buf
 cw_pi_p pi_p 0 20f
 cw_pi_n pi_n 0 20f
 
+* buffer input wiring
+* The buffer's schematic carries no wire. Its extraction gives 18.2 fF on in_p and 19.2 fF on in_n.
+cw_buf_in_p pi_p 0 18f
+cw_buf_in_n pi_n 0 19f
+
 * operating point hint
 .nodeset v(nbias)=0.9 v(pi_p)={vdd-0.23} v(pi_n)={vdd-0.23} v(xcore.tail_a)={vdd-1.15} v(xcore.tail_b)={vdd-1.15}
 
