@@ -45,19 +45,21 @@ xswitch_test tbus ref_test ref_out vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p a
 
 * master and filter
 xmaster master master vss vss sg13_hv_nmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 5 fingers of the 10u/2u tail unit at 20 uA
-xfilter master nbias vss rppd w=1u l=96u b=0 $ 25 kohm
-xhold_0 nbias vss cap_cmim w=110u l=110u $ 4 plates of 18 pF, pole near 90 kHz
-xhold_1 nbias vss cap_cmim w=110u l=110u $ 4 plates of 18 pF, pole near 90 kHz
-xhold_2 nbias vss cap_cmim w=110u l=110u $ 4 plates of 18 pF, pole near 90 kHz
-xhold_3 nbias vss cap_cmim w=110u l=110u $ 4 plates of 18 pF, pole near 90 kHz
+xfilter_0 master filter_1 vss rppd w=1u l=23.8u b=0 $ 4 straight segments, 24.9 kohm in all with their heads
+xfilter_1 filter_1 filter_2 vss rppd w=1u l=23.8u b=0 $ 4 straight segments, 24.9 kohm in all with their heads
+xfilter_2 filter_2 filter_3 vss rppd w=1u l=23.8u b=0 $ 4 straight segments, 24.9 kohm in all with their heads
+xfilter_3 filter_3 nbias vss rppd w=1u l=23.8u b=0 $ 4 straight segments, 24.9 kohm in all with their heads
+xhold_0 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_1 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_2 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_3 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_4 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_5 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_6 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_7 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_8 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_9 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_10 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
+xhold_11 nbias vss cap_cmim w=67u l=67u $ 12 plates, 72.9 pF at cap_bcs; one plate may hold 5625 um2
 
-* wiring estimates
-cw_pgate pgate vss 60f $ gate strap over the mirror row
-cw_base base vss 30f $ short run in the npn array
-cw_emitter_8 emitter_8 vss 20f $ short run to the resistor
-cw_wake wake vss 5f $ local
-cw_ref_out ref_out vss 10f $ local
-cw_master master vss 20f $ master to filter
-cw_nbias nbias vss 400f $ about 2 mm of M3 to every tail
-cw_tbus tbus vss 50f $ share of the test bus
 .ends bias

@@ -163,6 +163,11 @@ cw_gb13_off gb13_off vss 15f
 cw_gb14_off gb14_off vss 15f
 cw_gb15_off gb15_off vss 15f
 
+* wire from the bias
+* About 2 mm of Metal3 from the bias to every tail, and the bias block's share of the test bus.
+cw_nbias nbias vss 400f
+cw_tbus tbus vss 50f
+
 * wire from the core to the buffer
 cw_pi_p pi_p vss 20f
 cw_pi_n pi_n vss 20f
