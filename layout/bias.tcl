@@ -1,8 +1,22 @@
 # bias layout
 
 # filter plates, a 4 by 3 block at the bottom
-set plate_size 67.0
-set plate_pitch 69.0         ;# 2 um gaps, bottom plates 0.6 um past each MIM (Mim.c)
+# The plate size comes from the device list, so that the pitch and the joins follow the plate cells.
+proc device_size {name key} {
+    set list [open layout/bias.devices]
+    set rows [split [read $list] "\n"]
+    close $list
+    foreach row $rows {
+        if {[lindex $row 0] ne $name} continue
+        foreach word [lrange $row 2 end] {
+            lassign [split $word =] found value
+            if {$found eq $key} { return [string map {u ""} $value] }
+        }
+    }
+    error "layout/bias.devices gives no $key for $name"
+}
+set plate_size [device_size bias_hold w]
+set plate_pitch [expr {$plate_size + 2.0}]   ;# bottom plates 0.6 um past each MIM (Mim.c)
 set plate_columns 4
 set plate_rows 3
 set x_plates 12.0
@@ -152,8 +166,9 @@ set plates_top [expr {$y_plates + ($plate_rows - 1) * $plate_pitch + $plate_size
 rect metal6 $x_plates $y_plates $plates_right $plates_top
 rect metal5 [expr {$x_plates - 0.6}] [expr {$y_plates - 0.6}] [expr {$plates_right + 0.6}] [expr {$plates_top + 0.6}]
 
-# tie the bottom plates up to the vss rail
-foreach x [list 60.0 150.0 240.0] {
+# tie the bottom plates up to the vss rail at both ends and the middle of the block
+set tie_span [expr {$plates_right - $x_plates - 6.0}]
+foreach x [list $x_plates [expr {$x_plates + $tie_span / 2.0}] [expr {$x_plates + $tie_span}]] {
     rect metal5 $x $plates_top [expr {$x + 6.0}] [expr {$y_vss + $rail_height}]
     stack 1 5 $x $y_vss [expr {$x + 6.0}] [expr {$y_vss + $rail_height}]
 }
