@@ -1658,6 +1658,13 @@ way that the row is there to catch. Nothing of these copies is committed.
        instance's output never settling in its band. Both rows failed.
    * - ``tm_buf``, ``mission_n`` removed (mission rail left up)
      - ``kill_line_rail`` 32.1 % of dvdd at fast_hot, failed. ``kill_line_edge`` and the droop met.
+   * - ``bias``, the kick device's gate on vdda in the layout and the schematic
+       (``tests/faults/dead_startup.patch``)
+     - ``bias_start`` 100 % at slow_cold, where neither copy started within its window and the slow
+       ramp's copy was still at 0.0001 uA at the end, failed. At tt and fast_hot the core started
+       without the kick, at 0.078 and 0.22 % as on the clean block (``signoff sim signoff/bias.toml
+       bias_start --corner tt,slow_cold,fast_hot -j 1`` on the patched copy after ``make extract
+       BLOCKS=bias``, working tree of 7d00037).
 
 Operating points with the drawn drivers
 ---------------------------------------
@@ -1777,3 +1784,112 @@ minutes: privane 118.1 CPU minutes in 63.6 minutes, pi_core 3.3, sel_drv 0.4, te
 run time rose from 54.7 to 64.7 minutes and testbus's from 23.3 to 28.8 between the two runs, while steps
 stayed at 12.7 and 12.6, so the same run set varies by about a fifth on this machine, and a 2-core
 machine like it lands inside the 110 minutes with about 45 minutes to spare (design review, CPU time).
+
+Bias drawn
+----------
+``bias`` is drawn by ``layout/bias.tcl`` from the cells of ``layout/bias.devices``, the kit's npn13G2
+and its npn13G2 PCell at Nx=4. The block is 297.2 by 287.4 um. The PMOS row along the top holds the 25
+mirror units in the order d c d c d c o d c o d c s c d o c d o c d c d c d (diode, core, output,
+sense), mirror-symmetric about the sense unit, with a dummy unit at each end, the two output switches
+at the left end and the kick at the right. Four Metal3 tracks over the row carry pgate, base, ref_out
+and wake. The npn array under the row has the eight unit devices in its middle row, two rows of four
+Nx=4 devices above and below, a dummy at each end of every row and a row of dummies at the top and the
+bottom. Every dummy has its three terminals on vss. The twelve filter plates fill the bottom as one
+block of 4 by 3, and the filter resistor is four straight segments beside the master. The ports sit on
+the left edge.
+
+The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 58 s of CPU) and
+``signoff sim signoff/bias.toml bias_start --corner tt,slow_cold,fast_hot -j 1`` on the working tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``bias_start``, worse ramp (%, at most 1)
+     - 0.078 (100 us)
+     - 1.0e-6 (1 us)
+     - 0.22 (100 us)
+   * - reference at the end (uA)
+     - 99.99
+     - 79.92
+     - 137.74
+
+The 100 us ramp is the harder one. Its supply is still rising 2 us after it reaches 1.71 V, and the
+reference follows the supply by about 1.5 %/V. At slow_cold the supply stops at 1.71 V, so nothing
+moves after that moment. The extraction gives 683 fF of wiring, and the block simulates as 10 MOS (two
+of them the shorted dummy units), 24 npn13G2 and 17 dummy npn13G2 of Nx=4, all at zero bias.
+
+Filter plates too large to draw
+-------------------------------
+A trial cell with one 116 by 116 um ``cap_cmim``, taken through ``signoff run CONFIG --only
+drc,lvs,pex``, failed DRC on MIM.g, which allows 5625 um2 for one MIM device. The schematic's four
+110 um plates (12100 um2) could not be drawn at all. The schematic now has twelve 67 um plates. The
+kit's model gives 72.85 pF for them at cap_bcs and 80.93 pF at cap_typ (an ngspice ``.ac`` run at
+1 kHz on the twelve ``cap_cmim`` with the kit's corner library), and the extraction adds 0.16 pF of
+wire on nbias. The filter therefore holds more than 70 pF at cap_bcs. The unit-tail noise at 1 MHz is
+19.66 pA/rtHz at fast_hot with the drawn bias (``signoff sim signoff/privane.toml tailnoise --corner
+fast_hot -j 1``), against 20.5 with the four schematic plates.
+
+The same trial cell showed that the kit's npn13G2 PCell at Nx=4 (12.25 by 7.11 um) passes DRC and LVS,
+so the sixteen Nx=4 devices are drawn as such and keep their schematic lines. The filter resistor is
+four segments of 23.8 um in series, 24.88 kohm with their heads by the kit's model, as the single 96 um
+segment was.
+
+First bias drawing
+------------------
+The first drawing gave 21 M1.b errors and an LVS mismatch (``signoff run signoff/bias.toml --only
+drc,lvs -j 1``). The n-well ties hung 0.11 um below the vdda rail and left Metal1 notches beside the
+source strips. The collector stubs of the array started 1.40 um above each device's centre, which
+reaches the collector bar of the Nx=4 cell (1.02 to 1.46 um) but not that of the Nx=1 cell (1.01 to
+1.25 um), so the eight unit collectors were open. The ties now sit inside the rail and the stubs start
+at 1.10 um. The next run gave zero DRC errors and an LVS match of 50 devices and 6 ports.
+
+Start-up probe on the drawn bias
+--------------------------------
+The extraction renumbers the bias block's MOS devices, so ``startup`` and ``sequencing`` can no longer
+read the reference at its mission switch. They now read emitter_8, the voltage across the 223 ohm
+delta-Vbe resistor, which carries the PTAT current that the output mirror copies 4 to 10, and
+``meas/startup.py`` turns it into a reference with the nominal resistor. The settle error is a ratio,
+so the nominal scale does not enter it. ``signoff sim signoff/privane.toml startup --corner tt -j 1``
+gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 1 us ramp (%)
+     - 100 us ramp (%)
+     - reference (uA)
+   * - schematic bias, mission switch (8e9e3bf)
+     - 0.00059
+     - 0.080
+     - 99.98
+   * - drawn bias, emitter_8 (7d00037)
+     - 0.0000007
+     - 0.032
+     - 100.12
+
+Note that emitter_8 sees the core alone. The output mirror's own line sensitivity, which is about half
+of the 0.080 %, does not reach it. The block row ``bias_start`` reads the output itself on the test
+bus, where the tester reads it, and gives 0.078 % at tt. ``sequencing`` at tt reads 7.5e-7 % with the
+new probe (``signoff sim signoff/privane.toml sequencing --corner tt -j 1``).
+
+Bias faults in the layout
+-------------------------
+With the bias drawn, a patch to ``cells/bias.sp`` alone would no longer match the layout, so
+``signoff extract`` refuses it. Both bias faults now make the same slip in the layout and the schematic
+and are rebuilt by ``make extract BLOCKS=bias``. ``dead_startup`` takes the kick device's gate to the
+vdda rail. It was caught by ``startup``, 100 % at slow_cold with both ramps
+(``signoff run CONFIG --only faults -j 1`` on a configuration with only the start-up and tail-noise
+rows, made to keep the faults check from running every bench clean).
+
+``bias_filter_units`` draws the twelve plates 6.7 um on a side in place of 67 um. At first the block's
+TopMetal1 and Metal5 joins kept their full size, and their 2.4 pF of overlap (extraction of the patched
+copy) still filtered nbias, so the unit-tail noise reached only 59.0 pA/rtHz at fast_hot and the fault
+was not caught. The plate pitch and the joins now follow the plate cell of the device list, so that the
+whole block shrinks with it. Under the patch the noise is 54.5, 45.8 and 66.0 pA/rtHz at tt, slow_cold
+and fast_hot, and ``tail_noise`` fails at fast_hot (the same faults check, against 15.7, 13.0 and 19.7
+clean).

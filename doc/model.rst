@@ -186,12 +186,15 @@ against the pair mismatch alone.
 Planted fault
 -------------
 
-``tests/faults/bias_filter_units.patch`` sizes the four ``nbias`` filter plates in nm in place of um,
-so the 72 pF filter capacitor all but vanishes. It is aimed at the ``tail_noise`` row. Run by hand on a
-patched copy of the tree (``signoff sim signoff/privane.toml tailnoise --samples 0 -j 1``), the unit
-tail's noise rises from 16.3 to 59.7 pA/rtHz at tt, to 50.4 at slow_cold and to 71.7 at fast_hot. The
-row fails at fast_hot only, because the gate capacitance of the tails and the buffer tail still
-filters ``nbias`` a little, so the fault is caught at one corner of three.
+``tests/faults/bias_filter_units.patch`` draws the twelve ``nbias`` filter plates 6.7 um on a side in
+place of 67 um, in the layout and the schematic alike, so the 81 pF filter capacitor all but vanishes.
+It is aimed at the ``tail_noise`` row. In the faults check on the drawn bias (``signoff run CONFIG
+--only faults -j 1`` on a configuration with the tail-noise row alone, working tree), the unit tail's
+noise rises from 15.7 to 54.5 pA/rtHz at tt, from 13.0 to 45.8 at slow_cold and from 19.7 to 66.0 at
+fast_hot. The row fails at fast_hot only, because the gate capacitance of the tails and the buffer tail
+still filters ``nbias`` a little, so the fault is caught at one corner of three. The model figures below
+were made with the earlier form of the fault, which sized the four schematic plates in nm, and have not
+been repeated.
 
 .. list-table::
    :header-rows: 1
