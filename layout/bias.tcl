@@ -70,7 +70,7 @@ set x_emitter_line [expr {$x_array + 40.2}]
 set x_master 8.0
 set x_filter 24.0
 set filter_pitch 3.0
-set filter_length 23.8
+set filter_length [device_size bias_filter l]
 set x_ptat 192.0
 set x_wake 250.0
 set x_right [expr {$x_kick + 3.6}]
