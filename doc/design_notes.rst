@@ -1798,7 +1798,7 @@ bottom. Every dummy has its three terminals on vss. The twelve filter plates fil
 block of 4 by 3, and the filter resistor is four straight segments beside the master. The ports sit on
 the left edge.
 
-The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 58 s of CPU) and
+The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 75 s of CPU with a fresh extraction) and
 ``signoff sim signoff/bias.toml bias_start --corner tt,slow_cold,fast_hot -j 1`` on the working tree.
 
 .. list-table::
