@@ -1798,8 +1798,9 @@ bottom. Every dummy has its three terminals on vss. The twelve filter plates fil
 block of 4 by 3, and the filter resistor is four straight segments beside the master. The ports sit on
 the left edge.
 
-The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 75 s of CPU with a fresh extraction) and
-``signoff sim signoff/bias.toml bias_start --corner tt,slow_cold,fast_hot -j 1`` on the working tree.
+The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 75 s of CPU with a
+fresh extraction) and ``signoff sim signoff/bias.toml bias_start --corner tt,slow_cold,fast_hot -j 1``
+on the working tree.
 
 .. list-table::
    :header-rows: 1
