@@ -90,7 +90,7 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15
 + test_en tck trst_n out_p out_n tbus vddpi vddbuf vdda dvdd 0 privane
 
-.save v(vdda) i(vdig) v(xdut.xbias.emitter_8)
+.save v(vdda) i(vdig) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]
 + v(xdut.ga0) v(xdut.ga1) v(xdut.ga2) v(xdut.ga3) v(xdut.ga4) v(xdut.ga5) v(xdut.ga6) v(xdut.ga7) v(xdut.ga8) v(xdut.ga9) v(xdut.ga10) v(xdut.ga11) v(xdut.ga12) v(xdut.ga13) v(xdut.ga14) v(xdut.ga15) v(xdut.gb0) v(xdut.gb1) v(xdut.gb2) v(xdut.gb3) v(xdut.gb4) v(xdut.gb5) v(xdut.gb6) v(xdut.gb7) v(xdut.gb8) v(xdut.gb9) v(xdut.gb10) v(xdut.gb11) v(xdut.gb12) v(xdut.gb13) v(xdut.gb14) v(xdut.gb15)
 + v(xdut.ga0_off) v(xdut.ga1_off) v(xdut.ga2_off) v(xdut.ga3_off) v(xdut.ga4_off) v(xdut.ga5_off) v(xdut.ga6_off) v(xdut.ga7_off) v(xdut.ga8_off) v(xdut.ga9_off) v(xdut.ga10_off) v(xdut.ga11_off) v(xdut.ga12_off) v(xdut.ga13_off) v(xdut.ga14_off) v(xdut.ga15_off) v(xdut.gb0_off) v(xdut.gb1_off) v(xdut.gb2_off) v(xdut.gb3_off) v(xdut.gb4_off) v(xdut.gb5_off) v(xdut.gb6_off) v(xdut.gb7_off) v(xdut.gb8_off) v(xdut.gb9_off) v(xdut.gb10_off) v(xdut.gb11_off) v(xdut.gb12_off) v(xdut.gb13_off) v(xdut.gb14_off) v(xdut.gb15_off)
 
@@ -101,7 +101,7 @@ run
 echo "hold_from $&hold_from hold_to $&hold_to" > schedule.txt
 set wr_singlescale
 set wr_vecnames
-wrdata sequencing.dat v(vdda) i(vdig) v(xdut.xbias.emitter_8) v(xdut.ga0) v(xdut.ga1) v(xdut.ga2) v(xdut.ga3) v(xdut.ga4) v(xdut.ga5) v(xdut.ga6) v(xdut.ga7) v(xdut.ga8) v(xdut.ga9) v(xdut.ga10) v(xdut.ga11) v(xdut.ga12) v(xdut.ga13) v(xdut.ga14) v(xdut.ga15) v(xdut.gb0) v(xdut.gb1) v(xdut.gb2) v(xdut.gb3) v(xdut.gb4) v(xdut.gb5) v(xdut.gb6) v(xdut.gb7) v(xdut.gb8) v(xdut.gb9) v(xdut.gb10) v(xdut.gb11) v(xdut.gb12) v(xdut.gb13) v(xdut.gb14) v(xdut.gb15) v(xdut.ga0_off) v(xdut.ga1_off) v(xdut.ga2_off) v(xdut.ga3_off) v(xdut.ga4_off) v(xdut.ga5_off) v(xdut.ga6_off) v(xdut.ga7_off) v(xdut.ga8_off) v(xdut.ga9_off) v(xdut.ga10_off) v(xdut.ga11_off) v(xdut.ga12_off) v(xdut.ga13_off) v(xdut.ga14_off) v(xdut.ga15_off) v(xdut.gb0_off) v(xdut.gb1_off) v(xdut.gb2_off) v(xdut.gb3_off) v(xdut.gb4_off) v(xdut.gb5_off) v(xdut.gb6_off) v(xdut.gb7_off) v(xdut.gb8_off) v(xdut.gb9_off) v(xdut.gb10_off) v(xdut.gb11_off) v(xdut.gb12_off) v(xdut.gb13_off) v(xdut.gb14_off) v(xdut.gb15_off)
+wrdata sequencing.dat v(vdda) i(vdig) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids] v(xdut.ga0) v(xdut.ga1) v(xdut.ga2) v(xdut.ga3) v(xdut.ga4) v(xdut.ga5) v(xdut.ga6) v(xdut.ga7) v(xdut.ga8) v(xdut.ga9) v(xdut.ga10) v(xdut.ga11) v(xdut.ga12) v(xdut.ga13) v(xdut.ga14) v(xdut.ga15) v(xdut.gb0) v(xdut.gb1) v(xdut.gb2) v(xdut.gb3) v(xdut.gb4) v(xdut.gb5) v(xdut.gb6) v(xdut.gb7) v(xdut.gb8) v(xdut.gb9) v(xdut.gb10) v(xdut.gb11) v(xdut.gb12) v(xdut.gb13) v(xdut.gb14) v(xdut.gb15) v(xdut.ga0_off) v(xdut.ga1_off) v(xdut.ga2_off) v(xdut.ga3_off) v(xdut.ga4_off) v(xdut.ga5_off) v(xdut.ga6_off) v(xdut.ga7_off) v(xdut.ga8_off) v(xdut.ga9_off) v(xdut.ga10_off) v(xdut.ga11_off) v(xdut.ga12_off) v(xdut.ga13_off) v(xdut.ga14_off) v(xdut.ga15_off) v(xdut.gb0_off) v(xdut.gb1_off) v(xdut.gb2_off) v(xdut.gb3_off) v(xdut.gb4_off) v(xdut.gb5_off) v(xdut.gb6_off) v(xdut.gb7_off) v(xdut.gb8_off) v(xdut.gb9_off) v(xdut.gb10_off) v(xdut.gb11_off) v(xdut.gb12_off) v(xdut.gb13_off) v(xdut.gb14_off) v(xdut.gb15_off)
 .endc
 
 .end

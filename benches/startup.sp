@@ -92,10 +92,7 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * operating point hint
 .include benches/op_hint.inc
 
-* reference, read across the delta-Vbe resistor
-* The extraction renumbers the bias block's MOS devices, so no switch can be probed. The voltage on
-* emitter_8 is the PTAT branch current through its 223 ohm resistor, which the output mirror copies.
-.save v(vdda) v(xdut.xbias.emitter_8)
+.save v(vdda) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]
 
 .model seq_rtl d_cosim simulation="ivlng" delay=150p sim_args=["$ROOT/build/rtl/seq_cosim.vvp" "+preset_ref"]
 .option xtrtol=7
@@ -108,7 +105,7 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vdda) v(xdut.xbias.emitter_8)
+wrdata startup.dat v(vdda) @n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]
 .endc
 
 .end

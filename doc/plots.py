@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.rotate import CODES, windows  # noqa: E402
-from meas.startup import HOLD, REFERENCE, SETTLE_AFTER, SUPPLY_READY, read_reference  # noqa: E402
+from meas.startup import HOLD, REFERENCE, SETTLE_AFTER, SUPPLY_READY  # noqa: E402
 from meas.waves import MeasureError, read_table, read_values  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "privane.limits.toml"
@@ -121,7 +121,7 @@ def startup_plot(spec, run, out):
 
     figure, panels = plt.subplots(1, len(folders), figsize=(7.0, 3.6))
     for axes, folder in zip(panels, folders):
-        table = read_reference(folder / "startup.dat")
+        table = read_table(folder / "startup.dat", ("v(vdda)", REFERENCE))
         time = 1e6 * table["time"]
         ready = time[np.argmax(table["v(vdda)"] >= SUPPLY_READY - 1e-6)]
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from meas import startup
-from meas.waves import MeasureError, main, read_values
+from meas.waves import MeasureError, main, read_table, read_values
 
 CURRENT = "i(vdig)"
 LINES = [(side, branch) for side in "ab" for branch in range(16)]
@@ -55,7 +55,7 @@ def measure_table(table, hold):
 
 def measure(folder):
     hold = read_values(folder / "schedule.txt", ("hold_from", "hold_to"))
-    table = startup.read_reference(folder / "sequencing.dat", (CURRENT, *GATES, *DUMMIES))
+    table = read_table(folder / "sequencing.dat", ("v(vdda)", CURRENT, startup.REFERENCE, *GATES, *DUMMIES))
     return measure_table(table, hold)
 
 

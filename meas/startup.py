@@ -4,14 +4,7 @@ import numpy as np
 
 from meas.waves import MeasureError, crossings, main, mean_between, read_table, sample
 
-REFERENCE = "reference"
-
-# The bias block is extracted, and the extraction renumbers its MOS devices, so the reference is read
-# through a net. The voltage across the 223 ohm delta-Vbe resistor carries the PTAT branch current, which
-# the output mirror copies 4 to 10 units. The scale is nominal, while the settle error is a ratio.
-PTAT = "v(xdut.xbias.emitter_8)"
-PTAT_OHMS = 223.0
-MIRROR_RATIO = 0.4
+REFERENCE = "@n.xdut.xbias.xswitch_mission.nsg13_hv_pmos[ids]"
 SUPPLY_READY = 1.71
 SETTLE_AFTER = 2e-6
 HOLD = 3e-6
@@ -75,13 +68,6 @@ def settled_final(table):
     return {"final": final, "drift_pct": drift}
 
 
-def read_reference(path, more=()):
-    """A record with the reference current added under REFERENCE, from the PTAT resistor's voltage."""
-    table = read_table(path, ("v(vdda)", PTAT, *more))
-    table[REFERENCE] = MIRROR_RATIO * table[PTAT] / PTAT_OHMS
-    return table
-
-
 def check_preset(path):
     """The sequencer's co-simulation says in the run's log that its register started at ref."""
     if not path.is_file() or PRESET_LINE not in path.read_text(errors="replace"):
@@ -90,7 +76,7 @@ def check_preset(path):
 
 def measure(folder):
     check_preset(folder / "run.log")
-    table = read_reference(folder / "startup.dat")
+    table = read_table(folder / "startup.dat", ("v(vdda)", REFERENCE))
     return measure_table(table, settled_final(table))
 
 

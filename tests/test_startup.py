@@ -106,10 +106,10 @@ def test_disturbance_before_the_settle_point_is_not_counted():
 
 
 def test_garbled_record_fails(tmp_path):
-    write_run(tmp_path, read_table(CASES / "startup_ringing.dat", ("v(vdda)", startup.REFERENCE)))
-    lines = (tmp_path / "startup.dat").read_text().splitlines()
+    lines = (CASES / "startup_ringing.dat").read_text().splitlines()
     lines[300] = lines[300].split()[0] + " 1.8 timestep"
     (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text(startup.PRESET_LINE + "\n")
     with pytest.raises(MeasureError, match="not a number"):
         startup.measure(tmp_path)
 
@@ -144,10 +144,8 @@ def test_final_value_needs_20_us_after_the_supply():
 
 
 def write_run(folder, table, log="ngspice output\nseq_cosim: register preset to ref\nmore output\n"):
-    """The bench's record, with the reference as the voltage across the PTAT resistor that carries it."""
-    volts = table[startup.REFERENCE] * startup.PTAT_OHMS / startup.MIRROR_RATIO
-    lines = [" time v(vdda) " + startup.PTAT]
-    lines += [f" {t:.10e} {v:.10e} {u:.10e}" for t, v, u in zip(table["time"], table["v(vdda)"], volts)]
+    lines = [" time v(vdda) " + startup.REFERENCE]
+    lines += [f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(table["time"], table["v(vdda)"], table[startup.REFERENCE])]
     (folder / "startup.dat").write_text("\n".join(lines) + "\n")
     if log is not None:
         (folder / "run.log").write_text(log)
@@ -175,23 +173,4 @@ def test_dead_reference_at_the_end_counts_as_not_started(tmp_path):
 
 def test_missing_run_files_fail(tmp_path):
     with pytest.raises(MeasureError):
-        startup.measure(tmp_path)
-
-
-def test_reference_from_the_ptat_resistor(tmp_path):
-    # 55.75 mV across 223 ohm is 250 uA in the PTAT branch, so 100 uA at the output
-    table = long_record()
-    write_run(tmp_path, table)
-    read = startup.read_reference(tmp_path / "startup.dat")
-    assert read[startup.PTAT][-1] == pytest.approx(0.05575, rel=1e-6)
-    assert startup.measure(tmp_path)["reference_ua"] == pytest.approx(100, rel=1e-6)
-
-
-def test_record_without_the_ptat_voltage_fails(tmp_path):
-    table = long_record()
-    lines = [" time v(vdda) v(xdut.xbias.pgate)"]
-    lines += [f" {t:.10e} {v:.10e} 1.0" for t, v in zip(table["time"], table["v(vdda)"])]
-    (tmp_path / "startup.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "run.log").write_text(startup.PRESET_LINE + "\n")
-    with pytest.raises(MeasureError, match="emitter_8"):
         startup.measure(tmp_path)
