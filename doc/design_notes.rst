@@ -1923,35 +1923,18 @@ reaches the collector bar of the Nx=4 cell (1.02 to 1.46 um) but not that of the
 1.25 um), so the eight unit collectors were open. The ties now sit inside the rail and the stubs start
 at 1.10 um. The next run gave zero DRC errors and an LVS match of 50 devices and 6 ports.
 
-Start-up probe on the drawn bias
---------------------------------
-The extraction renumbers the bias block's MOS devices, so ``startup`` and ``sequencing`` can no longer
-read the reference at its mission switch. They now read emitter_8, the voltage across the 223 ohm
-delta-Vbe resistor, which carries the PTAT current that the output mirror copies 4 to 10, and
-``meas/startup.py`` turns it into a reference with the nominal resistor. The settle error is a ratio,
-so the nominal scale does not enter it. ``signoff sim signoff/privane.toml startup --corner tt -j 1``
-gave the figures below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - 1 us ramp (%)
-     - 100 us ramp (%)
-     - reference (uA)
-   * - schematic bias, mission switch (8e9e3bf)
-     - 0.00059
-     - 0.080
-     - 99.98
-   * - drawn bias, emitter_8 (7d00037)
-     - 0.0000007
-     - 0.032
-     - 100.12
-
-Note that emitter_8 sees the core alone. The output mirror's own line sensitivity, which is about half
-of the 0.080 %, does not reach it. The block row ``bias_start`` reads the output itself on the test
-bus, where the tester reads it, and gives 0.078 % at tt. ``sequencing`` at tt reads 7.5e-7 % with the
-new probe (``signoff sim signoff/privane.toml sequencing --corner tt -j 1``).
+Device names in the extracted blocks
+------------------------------------
+Magic numbers the devices that it extracts, so once the bias and the buffer were drawn, ``startup``,
+``sequencing`` and ``testbus`` lost their readings of the reference at the bias's mission switch and of
+the buffer tail (``@n.xdut.xbias.xswitch_mission...``, ``@n.xdut.xbuf.xtail...``). A reading across the
+223 ohm delta-Vbe resistor (emitter_8) was tried first. It sees the PTAT core alone and not the output
+mirror, which gives about half of the 0.080 % that ``startup`` reads at tt with its 100 us ramp
+(0.032 % against 0.080 %), so it would have hidden the output's own line sensitivity.
+``layout/merge_fingers.py`` now takes the block's schematic as well, and names each merged MOS after
+the schematic device whose drain and source pair, gate, bulk, model and length it matches, where
+exactly one does. The benches read the same devices as before, and every MOS of the bias and the
+buffer but one shorted dummy unit takes its schematic name (``make extract``).
 
 Bias faults in the layout
 -------------------------
