@@ -112,10 +112,10 @@ xdut ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_
 * about 0.05 deg at most, as far as a 4.99 ps step limit moves it. A 6 ps step limit delays every code
 * alike by about 0.36 deg and moves the phases, common offset removed, by 0.04 deg at most. Go no
 * further, because 8 and 10 ps move them by 0.10 and 0.19 deg, and keep the gear method.
-* A gmin factor of 5 in place of ngspice's 10 finds the operating point of every plain run and mismatch
-* sample. With the balanced start and the drawn drivers, the 4 that did so before
-* lost slow_cold sample 8, and 3 lost slow_cold sample 6.
-.option klu reltol=1e-3 gminfactor=5
+* A gmin factor of 6 in place of ngspice's 10 finds the operating point of every plain run and mismatch
+* sample. With the bias and buffer drawn, 5 lost slow_cold samples 2 and 6, and 8 lost the plain
+* slow_cold run.
+.option klu reltol=1e-3 gminfactor=6
 .tran 1p {stop} 0 6p
 
 .control
