@@ -114,12 +114,9 @@ Characteristics
 ---------------
 
 Every figure in this section comes from the ``signoff run`` of every configuration in ``signoff/`` that
-``.ci/run`` made on a clean clone of 499035a on 8 cores, unless it names another run. The runs of
-6c8e115 and d8a81ea pinned to two cores, whose sources differ from 499035a in documents only, gave the
-same figures.
-The steered core (``pi_core``) and the driver blocks (``sel_drv``, ``test_driver``, ``tm_buf``) are
-simulated as their extracted layouts, capacitance only, and the bias and buffer as schematics with
-estimated wire loads. The column "from" says which. Rows with mismatch give the worst of their
+``.ci/run`` made on a clean clone of d8528e9 pinned to two cores, unless it names another run. Every
+analog block is simulated as its extracted layout, capacitance only, and the wires between blocks as
+the estimates in ``cells/privane.sp``. The column "from" says which netlist gave each figure. Rows with mismatch give the worst of their
 fixed-seed samples: 8 a corner for the rotate bench and 16 for the test bus.
 
 .. list-table::
@@ -139,103 +136,115 @@ fixed-seed samples: 8 a corner for the rotate bench and 16 for the test bus.
      - extracted core, plain and every sample
    * - phase error from the 11.25 degree grid, common offset removed, worst code (deg)
      - at most 4
-     - 0.68
-     - 0.48
-     - 0.88
-     - extracted core and drivers, worst of 8 samples
+     - 0.65
+     - 0.50
+     - 0.86
+     - extracted blocks, worst of 8 samples
    * - the same without mismatch (deg)
      -
-     - 0.42
-     - 0.15
-     - 0.66
-     - extracted core and drivers
+     - 0.50
+     - 0.25
+     - 0.74
+     - extracted blocks
    * - native-to-midpoint split, mean error of midpoint less native codes (deg)
      -
-     - -0.65
-     - -0.15
-     - -1.03
-     - extracted core and drivers
+     - -0.80
+     - -0.33
+     - -1.15
+     - extracted blocks
    * - smallest differential swing at the sampler input (mVpp)
      - at least 300
-     - 400
-     - 340
-     - 508
-     - extracted core and drivers, worst of 8 samples
+     - 433
+     - 365
+     - 552
+     - extracted blocks, worst of 8 samples
    * - swing spread over the 32 codes (dB)
      - at most 1
-     - 0.09
+     - 0.08
      - 0.10
-     - 0.06
-     - extracted core and drivers, worst of 8 samples
+     - 0.05
+     - extracted blocks, worst of 8 samples
    * - output common mode below vddbuf (mV)
      -
-     - 245
-     - 211
-     - 310
-     - extracted core and drivers
+     - 246
+     - 212
+     - 312
+     - extracted blocks
    * - duty-cycle error at the sampler input, worst code (%)
      -
-     - 0.03
-     - 0.08
-     - 0.03
-     - extracted core and drivers
+     - 0.02
+     - 0.09
+     - 0.02
+     - extracted blocks
    * - the same, worst of 8 mismatch samples (%)
      -
-     - 1.77
-     - 1.91
-     - 1.81
-     - extracted core and drivers
+     - 2.30
+     - 2.43
+     - 2.37
+     - extracted blocks
    * - missing or extra output edges over 64 one-step code changes
      - 0
      - 0
      - 0
      - 0
-     - extracted core and drivers
+     - extracted blocks
    * - a code reached from below against from above, largest difference (deg)
      -
-     - 0.22
-     - 0.37
-     - 0.31
-     - extracted core and drivers
+     - 0.27
+     - 0.38
+     - 0.32
+     - extracted blocks
    * - unit-tail noise at 1 MHz, ``.noise`` estimate (pA/rtHz)
      - at most 60
-     - 16.2
-     - 13.4
-     - 20.5
-     - extracted core and drivers
+     - 15.6
+     - 13.0
+     - 19.6
+     - extracted blocks
    * - reference current 2 to 5 us after vdda reaches 1.71 V, against its final value, 1 and 100 us ramps (%)
      - at most 1
      - 0.08
      - under 0.01
      - 0.24
-     - extracted core and drivers
+     - extracted blocks
    * - test-bus reading against its branch's own current (%)
      - at most 3
      - 0.95
      - 0.47
      - 1.39
-     - extracted core and drivers, worst of 16 samples
-   * - the core alone, worst phase error with the buffer's input pair as load (deg)
+     - extracted blocks, worst of 16 samples
+   * - the core alone, worst phase error with the buffer's input pair and its wiring as load (deg)
      - at most 4
-     - 0.47
-     - 0.59
-     - 0.29
+     - 0.52
+     - 0.64
+     - 0.33
      - extracted core (``pi_core.toml``)
+   * - the bias alone, reference on the test bus from 2 us after vdda reaches 1.71 V, 1 and 100 us ramps (%)
+     - at most 1
+     - 0.08
+     - under 0.01
+     - 0.22
+     - extracted bias (``bias.toml``)
+   * - the buffer alone, swing at a sampler pair with the core's swing through 80 ohm and 180 fF (mVpp)
+     - at least 300
+     - 447
+     - 417
+     - 511
+     - extracted buffer (``cml_buf.toml``)
    * - added rms jitter from 1 to 100 MHz (fs)
      - at most 40, stretch
-     - 10.7
+     - 12.4
      -
      -
-     - model, ``.noise`` estimates of the extracted core
+     - model, ``.noise`` estimates of the extracted blocks
    * - model against transistors, largest per-code difference of the phase error (deg)
      - at most 1
-     - 0.15
+     - 0.14
      -
      -
-     - model and extracted core and drivers
+     - model and extracted blocks
 
-The forward base-collector voltage of every npn13G2 stays at or below 335 mV, which the
-interpolator pairs reach at fast_hot during a code change. The output common mode is PTAT, so you
+The forward base-collector voltage of every npn13G2 stays at or below 319 mV, which the
+interpolator pairs reach at fast_hot during a code change. The buffer pair stays at or below 271 mV. The output common mode is PTAT, so you
 should bias your sampler for the drift in the table.
 
 Select timing
@@ -247,13 +256,13 @@ at least 400 ps before you drop the old one, through about 1 kohm with edges of 
 switch is then on, at 0.85 vdda, at least 210 ps before the old one turns off (294, 210
 and 313 ps at tt, slow_cold and fast_hot, ``steps``), and the output passes through an
 intermediate phase with no missing or extra edge. During the change the load current dips by at most
-8.9 % (7.4, 8.9 and 5.6 %).
+8.8 % (7.4, 8.8 and 5.6 %).
 
 The rotate bench reads each code in the last two of the seven clock periods that follow its select
-change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.37
-degrees at most over every corner and sample (slow_cold, sample 3). The phase keeps moving by a few
+change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.33
+degrees at most over every corner and sample (slow_cold, sample 6). The phase keeps moving by a few
 tenths of a degree after that, with a sign that follows the direction of the change, so a code reached from below and from above
-differ by up to 0.37 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
+differ by up to 0.38 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
 
 Supply current
 --------------
@@ -266,20 +275,20 @@ Supply current
      - slow_cold
      - fast_hot
    * - rotating, one code change every 1.4 ns, every supply (mA)
-     - 5.99
-     - 4.86
-     - 8.11
+     - 6.19
+     - 5.01
+     - 8.38
    * - the same, vddpi / vddbuf / vdda / dvdd (mA)
-     - 2.07 / 1.97 / 1.21 / 0.74
-     - 1.64 / 1.56 / 1.06 / 0.60
-     - 2.87 / 2.73 / 1.55 / 0.97
+     - 2.07 / 2.17 / 1.21 / 0.74
+     - 1.64 / 1.72 / 1.06 / 0.60
+     - 2.87 / 3.00 / 1.55 / 0.97
    * - fixed code, every supply (mA)
-     - 4.66
-     - 3.69
+     - 4.86
+     - 3.84
      -
    * - mean over the 2 ns after ``test_en`` rises / falls (mA)
-     - 8.4 / 8.8
-     - 7.2 / 7.1
+     - 8.6 / 9.0
+     - 7.3 / 7.2
      -
 
 The specification limits the supply current to 12 mA at typical. The fixed-code figure is the mean over
@@ -334,7 +343,7 @@ Input swing
 At tt every row of the rotate bench holds with 75 mVpp a side (150 mVpp differential) on every phase
 and 10 to 90 % edges up to 49 ps, and with 50 mVpp a side at 33 ps edges (``make input-swing``,
 ``doc/input_swing.rst``). The swing row is the first to fail below that. The sweep was run at tt without
-mismatch only. At slow_cold the full 200 mVpp input gives 343 mVpp at the sampler against 403
+mismatch only. At slow_cold the full 200 mVpp input gives 375 mVpp at the sampler against 443
 at tt, so give at least 200 mVpp a side there, as the sign-off does.
 
 Input routing
@@ -434,32 +443,32 @@ which hold at every corner.
      - under 3.2 nA
    * - ref
      - sourced
-     - 96.8 to 103.1
-     - 77.4 to 82.5
-     - 133.5 to 142.1
+     - 97.0 to 101.8
+     - 77.5 to 81.4
+     - 133.8 to 140.1
    * - tail_a
      - sunk
-     - 963 to 1026
-     - 763 to 813
-     - 1336 to 1420
+     - 964 to 1010
+     - 763 to 801
+     - 1336 to 1398
    * - tail_b
      - sunk
-     - 960 to 1025
-     - 760 to 813
-     - 1331 to 1420
+     - 966 to 1012
+     - 765 to 803
+     - 1340 to 1400
    * - buf
      - sunk
-     - 1908 to 2033
-     - 1511 to 1612
-     - 2644 to 2811
+     - 2103 to 2212
+     - 1665 to 1754
+     - 2914 to 3058
 
 The ranges are in uA. For the idle step the range is the largest leakage over the 16 mismatch samples
 of the test-bus bench at that corner. For the other steps it is the lowest and highest current that the
 branch carries in mission mode over the same samples, and every reading lies within 1.39 % of its
 own branch's mission current, so widen each range by that much for the reading. Over all 48 samples
-the ratio of tail A to the reference lies between 9.74 and 10.05, tail B to tail A
-between 0.995 and 1.006, and the buffer tail to the reference between 19.32
-and 19.93. A reading far outside these points at the branch: every bias current comes from the reference, so a
+the ratio of tail A to the reference lies between 9.74 and 10.04, tail B to tail A
+between 0.996 and 1.004, and the buffer tail to the reference between 21.26
+and 21.93. A reading far outside these points at the branch: every bias current comes from the reference, so a
 dead reference leaves every step near 0, while a broken tail or buffer switch leaves only its own step
 near 0.
 
@@ -498,4 +507,21 @@ the load at the centre and the two tails interdigitated in one array.
 The 32 select drivers sit in one row under the core, two to a slice, each gate and dummy line running
 straight up on Metal4 to its switch. The kill line and the mission rail run the row's 872 um on Metal3,
 the mission rail with TopMetal1 over it. The four test drivers sit side by side under slice 11 and
-``tm_buf`` at the row's left end. The bias and the buffer are schematics with estimated wire loads.
+``tm_buf`` at the row's left end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``bias``, 297.2 by 287.4 um
+     - ``cml_buf``, 59.0 by 115.0 um
+   * - .. image:: bias_layout.png
+     - .. image:: cml_buf_layout.png
+
+In the bias the 25 PMOS mirror units stand in one row, interdigitated and symmetric about the sense
+unit, with a dummy at each end. The eight unit npn13G2 fill the middle row of the delta-Vbe array, with
+eight of the sixteen Nx=4 devices above them, eight below and dummies round the edge. The twelve MIM plates of the
+``nbias`` filter form one block beside the four straight segments of its resistor. In the buffer the
+sixteen pair instances stand in two rows of eight, each ordered p n n p p n n p, with their collectors
+facing a channel in which ``out_p`` and ``out_n`` run side by side on Metal3 to the edge that faces
+your sampler. The two load resistors sit side by side under the level-shift resistor, and the tail
+array below the switches.

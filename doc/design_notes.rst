@@ -1936,6 +1936,57 @@ the schematic device whose drain and source pair, gate, bulk, model and length i
 exactly one does. The benches read the same devices as before, and every MOS of the bias and the
 buffer but one shorted dummy unit takes its schematic name (``make extract``).
 
+Bias and buffer extracted against their schematics
+--------------------------------------------------
+With every analog block drawn, each locked row was compared between the extracted bias and buffer and
+their schematics, which carry no wire. The extracted figures come from the pinned CI of d8528e9. The
+schematic figures come from ``signoff sim`` of the same tree with the bias and buffer entries taken out
+of a copy of ``signoff/privane.toml`` (``--samples 0``, plain runs). With the two schematics the
+rotate and steps decks found no operating point under KLU (a node hint that KLU cannot place), so
+those two ran with ngspice's default solver. No row moved by more than 1.3 % of its limit, inside the
+5 % allowed.
+
+.. list-table:: plain runs, schematic / extracted
+   :header-rows: 1
+
+   * - row (limit)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - phase_error (4 deg)
+     - 0.458 / 0.499
+     - 0.197 / 0.247
+     - 0.692 / 0.738
+   * - swing (300 mVpp)
+     - 444.3 / 443.4
+     - 377.6 / 375.1
+     - 565.3 / 565.3
+   * - swing_spread (1 dB)
+     - 0.068 / 0.065
+     - 0.075 / 0.079
+     - 0.044 / 0.045
+   * - supply_current (12 mA)
+     - 6.19 / 6.19
+     -
+     -
+   * - tail_noise (60 pA/rtHz)
+     - 15.63 / 15.60
+     - 13.00 / 12.98
+     - 19.61 / 19.56
+   * - startup, 100 us ramp (1 %)
+     - 0.081 / 0.080
+     - 0.0000004 / 0.0000005
+     - 0.237 / 0.237
+   * - edges (0)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+The test-bus row has mismatch samples only. Its plain schematic runs read 0.91, 0.42 and 1.36 %, and
+the extracted samples 0.90 to 0.95, 0.40 to 0.47 and 1.34 to 1.39 %. The direction gap of ``steps``
+moved from 0.23, 0.41 and 0.32 degrees to 0.27, 0.38 and 0.32.
+
+
 Bias faults in the layout
 -------------------------
 With the bias drawn, a patch to ``cells/bias.sp`` alone would no longer match the layout, so
@@ -1952,3 +2003,13 @@ was not caught. The plate pitch and the joins now follow the plate cell of the d
 whole block shrinks with it. Under the patch the noise is 54.5, 45.8 and 66.0 pA/rtHz at tt, slow_cold
 and fast_hot, and ``tail_noise`` fails at fast_hot (the same faults check, against 15.7, 13.0 and 19.7
 clean).
+
+CI on two cores with every block extracted
+------------------------------------------
+The pinned CI of d8528e9 (``time taskset -c 0,1 bash .ci/run`` on a clean clone, empty ``HOME``) passed
+in 111.1 minutes and 212.6 CPU minutes, 1.1 minutes over the 110 that a 2-core machine must land in. The
+whole-circuit configuration went from 118.1 to 199.3 CPU minutes when the bias and buffer were
+extracted and the buffer pair doubled. A copy of the plain rotate deck at tt takes 258 s of CPU against
+about 140 s before, and 256 s without the bias's dummy npn13G2, so the dummies are not the cause. The
+faults took 24 minutes of run time against about 5, because each rebuilds the bias and reruns its rows
+clean. Where the rest of the cost lies is not yet traced, and the CI time stands on the pending list.

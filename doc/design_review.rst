@@ -221,7 +221,7 @@ three driver blocks as their extracted layouts.
        self-heating drifted the duty cycle by 1.26 % over the first codes.
      - serious
      - The clock inputs rise from zero differential over the first period.
-     - ``rotate``, stretch rows duty_error and duty_error_mismatch: 0.03, 0.08 and 0.03 % in the plain runs, and 1.77, 1.91 and 1.81 % in the worst mismatch samples, which the buffer's redesign is to bring under 1 %.
+     - ``rotate``, stretch rows duty_error and duty_error_mismatch and their goals: 0.02, 0.09 and 0.02 % in the plain runs, and 2.30, 2.43 and 2.37 % in the worst mismatch samples (pinned CI of d8528e9). The mismatch part comes from the buffer pair's offset (constant) and the core pairs' offsets (by code), and three attempts with more pair instances left it over 1 % (``doc/duty_cycle.rst``), so the goal stands on the pending list.
    * - V3
      - The datasheet gives the integrator no rule for matching the sixteen phase inputs.
      - serious
@@ -244,7 +244,9 @@ three driver blocks as their extracted layouts.
      - ``sel_drv`` went from 11 to 9 MOS, the drivers are drawn and extracted, and the block
        configurations run one after another beside the whole circuit.
      - ``.ci/run`` on a clean clone of d8a81ea pinned to two cores: passed in 64.3 minutes and 124.0
-       CPU minutes (55.1 and 105.7 for 6c8e115), against 117 minutes before (CPU time, below).
+       CPU minutes (55.1 and 105.7 for 6c8e115), against 117 minutes before. With the bias and buffer
+       extracted (d8528e9) it passed in 111.1 minutes and 212.6 CPU minutes, over the 110, which stands
+       on the pending list (CI time, below).
    * - W1
      - Holding the mission rail low would not close the test drivers' path, whose ``shift_n`` gate is on
        dvdd itself.
@@ -265,17 +267,19 @@ three driver blocks as their extracted layouts.
      - serious
      - Each block row runs at its weakest corner unless all three cost under a minute. The macro, with
        the sequencer beside it, is not built yet.
-     - ``.ci/run`` on a clean clone of d8a81ea pinned to two cores: 64.3 minutes with the four block
-       configurations, which took 5.1 of its 124.0 CPU minutes. Macro: none yet (pending list,
+     - ``.ci/run`` on a clean clone of d8528e9 pinned to two cores: 111.1 minutes with the six block
+       configurations, which took 11.5 of its 212.6 CPU minutes. Macro: none yet (pending list,
        plan:macro).
    * - W4
      - Three planned block rows could pass with the block broken: ``drive_overlap`` timed the main gate
        only, and ``kill_line_edge`` the kill line only.
      - serious
      - ``sel_drv.toml`` adds ``drive_dummy_skew``, and ``tm_buf.toml`` adds ``kill_line_rail`` and
-       ``kill_line_droop``. Each row was run once on a copy with its block broken (design notes, Block
-       rows on broken copies). ``bias_start`` comes with the bias layout.
-     - The block configurations: ``drive_overlap`` 217 ps and ``drive_dummy_skew`` 59 ps at slow_cold, ``test_levels`` 0.80 % at fast_hot, ``test_change`` 1.32 ns at slow_cold, ``kill_line_edge`` 152 ps, ``kill_line_rail`` 0.001 % and ``kill_line_droop`` 35 mV.
+       ``kill_line_droop``. ``bias.toml``'s ``bias_start`` reads the reference on the test bus with
+       both supply ramps and counts a reference under 10 uA as 100 % off. Each row was run once on a
+       copy with its block broken (design notes, Block rows on broken copies): the bias with a dead
+       kick device read 100 % at slow_cold.
+     - The block configurations: ``drive_overlap`` 217 ps and ``drive_dummy_skew`` 59 ps at slow_cold, ``test_levels`` 0.80 % at fast_hot, ``test_change`` 1.32 ns at slow_cold, ``kill_line_edge`` 152 ps, ``kill_line_rail`` 0.001 % and ``kill_line_droop`` 35 mV, ``bias_start`` 0.22 % at fast_hot and ``buf_swing`` 417 mVpp at slow_cold (pinned CI of d8528e9).
    * - W5
      - The driver row is 872 um long, not the 600 um that ``privane.sp`` entered for the kill line and the
        mission rail.
@@ -285,99 +289,85 @@ three driver blocks as their extracted layouts.
 
 CPU time
 --------
-The whole CI on a clean clone of d8a81ea, pinned to two cores (``time taskset -c 0,1 bash .ci/run``, with
-an empty ``HOME``), ran the whole circuit on both cores and the four block configurations one after
-another beside it, one thread a run, and ``.ci/run`` printed the CPU time of each. It passed in 64.3
-minutes of wall time and 124.0 CPU minutes (122.9 user, 1.1 system). The bench figures are the summed run
-times of each bench's runs, from the times of the files in each run folder, with both cores busy, so they
-are a little above CPU time; the share is of their sum. The last column gives the same sum for the
-pinned run of 6c8e115, whose sources are the same.
+The whole CI on a clean clone of d8528e9, pinned to two cores (``time taskset -c 0,1 bash .ci/run``, with
+an empty ``HOME``), ran the whole circuit on both cores and the six block configurations one after
+another beside it, one thread a run, and ``.ci/run`` printed the CPU time of each. It passed in 111.1
+minutes of wall time and 212.6 CPU minutes (211.0 user, 1.6 system), 1.1 minutes over the 110 that a
+2-core machine must land in, which stands on the pending list (ci:two_core_time). The bench figures are
+the summed run times of each bench's runs, from the times of the files in each run folder, with both
+cores busy, so they are a little above CPU time; the share is of their sum. The last column gives the
+same sum for the pinned run of d8a81ea, before the bias and buffer were extracted, from its shares.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - summed run time, minutes
+     - summed run time (min)
      - share
-     - longest run, minutes
-     - 6c8e115, minutes
+     - summed run time on d8a81ea (min)
    * - rotate
-     - 27 (3 plain, 24 samples)
-     - 64.7
-     - 53 %
-     - 4.0
-     - 54.7
+     - 27
+     - 110.9
+     - 49 %
+     - 63
    * - testbus
-     - 48 samples
-     - 28.8
-     - 23 %
-     - 0.8
-     - 23.3
+     - 48
+     - 44.2
+     - 20 %
+     - 27
+   * - faults (dead_startup, bias_filter_units, seq_skip_state)
+     - 10 and their clean runs
+     - 24.4
+     - 11 %
+     - 5
    * - steps
      - 3
-     - 12.6
+     - 23.3
      - 10 %
-     - 4.4
-     - 12.7
-   * - faults (dead_startup, bias_filter_units, seq_skip_state)
-     - 3
-     - 4.3 (3.8, 0.5, under 0.1)
-     - 4 %
-     - 3.8
-     - 4.2
+     - 12
    * - model
-     - 1 (tt)
-     - 4.2
-     - 3 %
-     - 4.2
-     - 3.5
+     - 1
+     - 8.1
+     - 4 %
+     - 4
    * - startup
      - 6
-     - 3.5
+     - 6.5
      - 3 %
-     - 0.8
-     - 2.4
+     - 4
    * - testmode
-     - 2 (tt, slow_cold)
-     - 1.9
+     - 2
+     - 3.4
      - 2 %
-     - 1.0
-     - 1.3
+     - 2
    * - sequencing
      - 3
-     - 1.2
+     - 2.3
      - 1 %
-     - 0.4
-     - 1.2
+     - 1
    * - seq_flow
      - 1
-     - 1.2
-     - 1 %
-     - 1.2
-     - 1.0
+     - 1.5
+     - under 1 %
+     - 1
    * - tailnoise
      - 3
-     - 0.3
+     - 0.6
      - under 1 %
-     - 0.2
-     - 0.2
+     - 0.3
    * - seq_bench
      - 1
      - under 0.1
      - under 1 %
      - under 0.1
-     - under 0.1
 
-``signoff/privane.toml``, its three faults included, took 118.1 CPU minutes in 63.6 minutes,
-``signoff/pi_core.toml`` 3.3, ``signoff/sel_drv.toml`` 0.4, ``signoff/test_driver.toml`` 0.5 and
-``signoff/tm_buf.toml`` 0.9 CPU minutes, and the tests, layouts and extractions the rest. The pinned run
-of 6c8e115 took 55.1 minutes and 105.7 CPU minutes (privane 100.2, pi_core 3.1, sel_drv 0.4,
-test_driver 0.4, tm_buf 0.9) on the same machine. In the later run rotate took 18 % longer and
-testbus 24 %, while steps took the same; what slowed the machine was not traced. Both compare with the
-117 minutes of V5. The same sources on all 8 cores (499035a, a clean clone) took 129 CPU minutes in 21.8 minutes (privane 122.8), and the last
-CI of the design before the drivers were drawn (5f6db2e) 218 CPU minutes in 37 minutes on 8 cores.
-Every figure and verdict of the reports of the three runs is the same, but for the lock check, which
-passed in the runs of 499035a and 6c8e115 and was not applicable in the clone of d8a81ea, made in a
-temporary folder with no locked limits beside it. Earlier pinned runs of 7c7b396 and 0d0533d did not
-finish (design notes, CI on two cores).
+``signoff/privane.toml``, its three faults included, took 199.3 CPU minutes in 109.3 minutes,
+``signoff/pi_core.toml`` 7.0, ``signoff/bias.toml`` 1.2, ``signoff/cml_buf.toml`` 0.6,
+``signoff/sel_drv.toml`` 0.7, ``signoff/test_driver.toml`` 0.8 and ``signoff/tm_buf.toml`` 1.2 CPU
+minutes, and the tests, layouts and extractions the rest. The lock check passed. A copy of the plain
+rotate deck at tt, run by hand alone on one core, took 258 s of CPU, against about 140 s a run in the
+run of d8a81ea (from its shares), and the same copy without the bias's 17 dummy npn13G2 took 256 s, so
+the dummies are not the cost. The pinned runs of d8a81ea (64.3 minutes, 124.0 CPU minutes) and 6c8e115
+(55.1 and 105.7), whose sources were the same, came before the bias and buffer were drawn. Earlier
+pinned runs of 7c7b396 and 0d0533d did not finish (design notes, CI on two cores).

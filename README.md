@@ -32,12 +32,10 @@ logic raises the new select line at least 400 ps before it drops the old one.
 ## Results
 
 Every figure comes from the `signoff run` of every configuration in `signoff/` that `.ci/run` made on
-a clean clone of this tree at d8a81ea pinned to two cores (`taskset -c 0,1`), which leaves its tables in
-`build/signoff/NAME/spec/`. The runs of 6c8e115 (pinned to two cores) and 499035a (all 8 cores), whose
-sources differ from d8a81ea in documents only, gave the same figures and verdicts in every report but
-the lock check's (CI time, below). The steered core and the three driver blocks (`sel_drv`,
-`test_driver`, `tm_buf`) are simulated as their extracted layouts (capacitance only, fingers merged),
-and the bias and buffer as schematics with estimated wire loads. The sequencer runs as its RTL in Icarus where it acts (`testbus`, `startup`,
+a clean clone of this tree at d8528e9 pinned to two cores (`taskset -c 0,1`), which leaves its tables in
+`build/signoff/NAME/spec/`. Every analog block (`pi_core`, `sel_drv`, `test_driver`, `tm_buf`, `bias`,
+`cml_buf`) is simulated as its extracted layout (capacitance only, fingers merged), and the wires between
+blocks as the estimates in `cells/privane.sp`. The sequencer runs as its RTL in Icarus where it acts (`testbus`, `startup`,
 `testmode`). The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.71 V, -10 C) and fast_hot (ff, 1.89
 V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The datasheet,
 `doc/datasheet.rst`, gives the same figures with the tester procedure.
@@ -46,20 +44,20 @@ V, 100 C). Rows with mismatch give the worst of their fixed-seed samples. The da
 |---|---|---|---|---|
 | rotation_tt: codes stepping 5.6 to 16.9 degrees, 31 to 0 included | 32 codes | 32 | 32 at tt | met |
 | rotation: the same at every corner | 32 codes | 32 | 32 at every corner and sample | met |
-| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.42 (plain), 0.68 (samples) | 0.88 at fast_hot, sample 5 | met |
-| swing: smallest differential swing at the sampler | at least 300 mVpp | 404 | 344 at slow_cold (340 in sample 6) | met |
-| swing_spread: largest over smallest swing | at most 1 dB | 0.07 | 0.08 at slow_cold (0.10 in sample 5) | met |
-| supply_current: every supply, rotating | at most 12 mA | 5.99 | (tt only) | met |
-| tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 16.2 | 20.5 at fast_hot | met |
+| phase_error: worst code, common offset removed, 8 mismatch samples | at most 4 deg | 0.50 (plain), 0.65 (samples) | 0.86 at fast_hot, sample 2 | met |
+| swing: smallest differential swing at the sampler | at least 300 mVpp | 443 | 375 at slow_cold (365 in sample 4) | met |
+| swing_spread: largest over smallest swing | at most 1 dB | 0.07 | 0.08 at slow_cold (0.10 in sample 2) | met |
+| supply_current: every supply, rotating | at most 12 mA | 6.19 | (tt only) | met |
+| tail_noise: unit tail at 1 MHz, .noise estimate | at most 60 pA/rtHz | 15.6 | 19.6 at fast_hot | met |
 | startup: worst departure from 2 us after vdda reaches 1.71 V to 3 us later, 1 and 100 us ramps | at most 1 % | 0.08 | 0.24 at fast_hot, 100 us ramp | met |
 | edges: missing or extra edges over 64 one-step changes | 0 | 0 | 0 at every corner | met |
 | testbus: worst reading, 16 mismatch samples | at most 3 % | 0.95 | 1.39 at fast_hot, sample 13 | met |
-| model_agreement: largest per-code difference, model against transistors | at most 1 deg | 0.15 | (tt only) | met |
-| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | 10.7 | (tt only) | met |
+| model_agreement: largest per-code difference, model against transistors | at most 1 deg | 0.14 | (tt only) | met |
+| jitter: added rms jitter 1 to 100 MHz, model from .noise estimates (stretch) | at most 40 fs | 12.4 | (tt only) | met |
 | sequencer_bench: failures of the Icarus bench and reset test | 0 | 0 | | met |
 | sequencer_setup, sequencer_hold: worst slack at the slow and fast corners, 5 % derate | at least 0 ns | 4.66, 0.15 | | met |
 | sequencer_route: detailed-routing violations | 0 | 0 | | met |
-| core_phase_error: the core alone, buffer input pair as load (`pi_core.toml`) | at most 4 deg | 0.47 | 0.59 at slow_cold | met |
+| core_phase_error: the core alone, buffer input pair and its wiring as load (`pi_core.toml`) | at most 4 deg | 0.52 | 0.64 at slow_cold | met |
 
 Each drawn block has its own configuration, whose rows run on the block alone:
 
@@ -72,54 +70,59 @@ Each drawn block has its own configuration, whose rows run on the block alone:
 | kill_line_edge: kill edge at the row's far end, 10 to 90 % (`tm_buf.toml`) | at most 200 ps | | 152 | | met |
 | kill_line_rail: mission rail at the far end in test mode | at most 10 % of dvdd | | | 0.001 | met |
 | kill_line_droop: mission rail droop at the far end from an enable edge | at most 50 mV | | | 35 | met |
+| bias_start: reference on the test bus from 2 us after vdda reaches 1.71 V, worse of the 1 and 100 us ramps, under 10 uA counting as 100 % (`bias.toml`) | at most 1 % | 0.078 | 0.000001 | 0.22 | met |
+| buf_swing: buffer alone, swing at a sampler pair with the core's 5 GHz swing through 80 ohm and 180 fF (`cml_buf.toml`) | at least 300 mVpp | 447 | 417 | 511 | met |
 
 The project adds goals of its own, each printed by a stretch row:
 
 | goal | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| direction_gap: a code reached from below against from above (`steps`) | at most 0.2 deg | 0.22 | 0.37 at slow_cold | open, on the pending list |
+| direction_gap: a code reached from below against from above (`steps`) | at most 0.2 deg | 0.27 | 0.38 at slow_cold | open, on the pending list |
+| duty_error, duty_error_mismatch: worst departure from 50 % duty cycle at the sampler, plain and 8 mismatch samples (`rotate`) | at most 1 % | 0.02, 2.30 | 0.09, 2.43 at slow_cold (sample 7) | plain met, mismatch open, on the pending list |
+| swing_margin: smallest swing at slow_cold, worst of 8 mismatch samples (`rotate`) | at least 345 mVpp | | 365 (sample 4) | met |
 | split_gap: model's native-to-midpoint split against the transistors' (`model`) | at most 0.25 deg | 0.04 | (tt only) | met |
 | kill_edge: kill line at the farthest drivers, 10 to 90 % (`testmode`) | at most 200 ps | 123 | 145 at slow_cold | met |
-| testmode_current: every supply over the 2 ns after a test_en edge (`testmode`) | at most 12 mA | 8.8 | (tt only) | met |
+| testmode_current: every supply over the 2 ns after a test_en edge (`testmode`) | at most 12 mA | 9.0 | (tt only) | met |
 | testmode_recovery: test_en falling to the first edge back at its phase (`testmode`) | at most 3 ns | 2.06 | 2.06 at tt | met |
 | backfeed: dvdd current while vdda is held at 0 V (`sequencing`) | at most 50 uA | 0.21 | 8.7 at fast_hot | met |
-| sequencing_code, sequencing_reference: code 0 and the reference once both supplies are up | 0 lines, 1 % | 0, under 0.001 | 0, under 0.001 | met |
+| sequencing_code, sequencing_reference: code 0 and the reference once both supplies are up | 0 lines, 1 % | 0, 0.0007 | 0, 0.0009 at slow_cold | met |
 
-Two stretch rows print the duty cycle at the sampler, which a half-rate CDR samples on both edges.
-Without mismatch its worst departure from 50 % is 0.03 % at tt, 0.08 % at slow_cold and 0.03 % at
-fast_hot. With mismatch it reaches 1.77 % at tt (sample 4), 1.91 % at slow_cold (sample 4) and 1.81 % at
-fast_hot (sample 5), over the 1 % that the stretch rows print against, and stands on the pending list.
+The duty cycle at the sampler matters because a half-rate CDR samples on both edges. Without mismatch
+it is within 0.09 % of 50 % at every corner. With mismatch the worst sample reaches 2.3 to 2.4 %. Run
+block by block, a constant part comes from the buffer pair's offset and a part that changes from code
+to code from the offsets of the core's pairs, both from the npn13G2's 10 % spread per instance. Three
+attempts with more pair instances did not bring it under 1 %, so the goal stands on the pending list
+with the record in `doc/duty_cycle.rst`.
 
 Other figures of the same run:
 
 | figure | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| native-to-midpoint split (deg) | -0.65 | -0.15 | -1.03 | rotate |
-| output CM below vddbuf (mV) | 245 | 211 | 310 | rotate |
-| worst forward Vbc of the interpolator pairs, plain / worst sample (mV) | 231 / 247 | 173 / 186 | 315 / 335 | rotate |
-| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.07 / 1.97 / 1.21 / 0.74 | 1.64 / 1.56 / 1.06 / 0.60 | 2.87 / 2.73 / 1.55 / 0.97 | rotate |
-| load current dip during a code change (%) | 7.4 | 8.9 | 5.6 | steps |
+| native-to-midpoint split (deg) | -0.80 | -0.33 | -1.15 | rotate |
+| output CM below vddbuf (mV) | 246 | 212 | 312 | rotate |
+| worst forward Vbc of the interpolator pairs, plain / worst sample (mV) | 224 / 235 | 166 / 175 | 308 / 319 | rotate |
+| worst forward Vbc of the buffer pair, plain / worst sample (mV) | 202 / 211 | 170 / 179 | 259 / 271 | rotate |
+| supply current, PI / buffer / bias and drivers / logic side (mA) | 2.07 / 2.17 / 1.21 / 0.74 | 1.64 / 1.72 / 1.06 / 0.60 | 2.87 / 3.00 / 1.55 / 0.97 | rotate |
+| load current dip during a code change (%) | 7.4 | 8.8 | 5.6 | steps |
 | new switch on before the old one is off, at 0.85 vdda (ps) | 294 | 210 | 313 | steps |
-| mission-mode reference current over 16 samples (uA) | 97 to 103 | 77 to 82 | 134 to 142 | testbus |
+| mission-mode reference current over 16 samples (uA) | 97 to 102 | 77 to 81 | 134 to 140 | testbus |
 | test_en rising to the kill line at the farthest drivers (ps) | 362 | 444 | | testmode |
 
-Four budget lines of the plan are not met, although every row above holds: the interpolator pairs'
-forward Vbc at fast_hot (315 mV, 335 mV in sample 3, against 300 mV), the swing target at slow_cold (344,
-340 in sample 6, against 400 mVpp), the tails' output conductance (5 and 7 %/V against 4 %/V) and the
-nbias filter capacitor at cap_bcs (65 against 70 pF). They stand on the pending list with the direction
-gap, and `doc/design_notes.rst` gives their causes.
+Three budget lines of the plan are not met, although every row above holds: the interpolator pairs'
+forward Vbc at fast_hot (308 mV, 319 mV in sample 7, against 300 mV), the swing target at slow_cold (375,
+365 in sample 4, against 400 mVpp) and the tails' output conductance (5 and 7 %/V against 4 %/V). They
+stand on the pending list with the direction gap and the duty cycle, and `doc/design_notes.rst` gives
+their causes. The `nbias` filter now holds 72.9 pF at cap_bcs, over the plan's 70 pF.
 
-The whole CI on a clean clone of d8a81ea, pinned to two cores with an empty `HOME` (`time taskset -c
-0,1 bash .ci/run`), passed in 64.3 minutes of wall time and 124.0 CPU minutes, inside the 110 minutes
-that a 2-core machine must land in and the plan's 180 CPU minutes. `signoff/privane.toml` took 118.1 CPU
-minutes, `pi_core` 3.3, `sel_drv` 0.4, `test_driver` 0.5 and `tm_buf` 0.9, and the tests, layouts and
-extractions the rest. Of the whole circuit's summed run times, rotate took 53 %, testbus 23 %, steps
-10 %, the three faults 4 %, the model 3 %, startup 3 % and each other bench 2 % or less (design
-review, CPU time). The same sources took 55.1 minutes and 105.7 CPU minutes in the pinned run of
-6c8e115 on the same machine, and 129 CPU minutes in 21.8 minutes on all 8 cores (499035a). The clone
-of d8a81ea sat in a temporary folder with no locked limits beside it, so its lock check was not
-applicable; the lock check of the 6c8e115 run, whose clone had them, passed, and so does `signoff lock`
-on this tree.
+The whole CI on a clean clone of d8528e9, pinned to two cores with an empty `HOME` (`time taskset -c
+0,1 bash .ci/run`), passed in 111.1 minutes of wall time and 212.6 CPU minutes. That is 1.1 minutes over
+the 110 minutes that a 2-core machine must land in, and over the plan's 180 CPU minutes, so it stands on
+the pending list. `signoff/privane.toml` took 199.3 CPU minutes in 109.3 minutes, `pi_core` 7.0, `bias`
+1.2, `cml_buf` 0.6, `sel_drv` 0.7, `test_driver` 0.8 and `tm_buf` 1.2, and the tests, layouts and
+extractions the rest. Of the whole circuit's summed run times, rotate took 50 %, testbus 20 %, steps
+10 %, the three faults 11 %, the model 3 %, startup 3 % and each other bench 2 % or less. The same
+benches took 124.0 CPU minutes in 64.3 minutes on d8a81ea, before the bias and buffer were extracted
+(design review, CPU time). The lock check passed.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
 crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
@@ -154,6 +157,20 @@ extraction and the rows that it exists for: the handover of two drivers with its
 (`signoff/sel_drv.toml`), the test line levels and change time (`signoff/test_driver.toml`), and the
 kill edge, the mission rail in test mode and its droop at the row's far end (`signoff/tm_buf.toml`).
 
+| ![bias](doc/bias_layout.png) | ![cml_buf](doc/cml_buf_layout.png) |
+|---|---|
+| `bias`, 297.2 by 287.4 um | `cml_buf`, 59.0 by 115.0 um |
+
+The bias and the buffer complete the drawn analog blocks. The bias keeps its 25 PMOS mirror units in one
+row, interdigitated and symmetric about the sense unit with a dummy at each end, its eight unit npn13G2
+in the middle row of the delta-Vbe array with eight Nx=4 devices above, eight below and dummies round the
+edge, and its `nbias` filter as one block of twelve MIM plates (the kit allows at most 5625 um2 a plate)
+beside four straight resistor segments. The buffer stands its sixteen pair instances in two rows of
+eight, p n n p p n n p, with their collectors facing a channel that takes `out_p` and `out_n` side by
+side on Metal3 to the edge facing the sampler, and its two loads side by side under the level-shift
+resistor. `signoff/bias.toml` holds the bias alone to its start-up row with both supply ramps, and
+`signoff/cml_buf.toml` the buffer alone to its swing at a sampler pair.
+
 ## Commands
 
 You need ngspice 45 with its Icarus co-simulation library (`ivlng`), Icarus Verilog 13, the IHP SG13G2
@@ -176,10 +193,12 @@ Both commands build what they need first. `make layout` draws every block that h
 Magic script under `layout/` (device cells from the kit's PCells by `layout/devices.py`, then the
 block's script) into `build/layout/BLOCK.gds`, and `make extract` extracts each against its own
 configuration and merges each MOS's fingers into `build/extracted/BLOCK.merged.spice`, the netlist that
-every bench simulates. `make help` lists the other targets: one bench at one corner (`make bench
+every bench simulates, naming each merged device after the schematic device whose connections it
+matches. `make help` lists the other targets: one bench at one corner (`make bench
 BENCH=steps CORNER=slow_cold`), the sequencer's bench and flow (`make seq`, `make flow`), the model's
 records (`make model-yield`, `make model-jitter`), the crossed corners (`make crossed`), the input-swing
-sweep (`make input-swing`), the direction record (`make direction-record`), the datasheet plots (`make
+sweep (`make input-swing`), the input-skew record (`make input-skew`), the direction record (`make
+direction-record`), the datasheet plots (`make
 datasheet-plots`), the pictures of the layouts (`make layout-plot`), and the whole sign-off of every
 configuration (`make signoff`).
 
@@ -197,4 +216,4 @@ configuration (`make signoff`).
 | `tests/` | tests of the measurements and the model, the sequencer's Icarus bench, test cases and the planted faults |
 | `signoff/` | the sign-off configurations (the whole circuit and each drawn block), the locked limits and the pending list |
 | `records/` | configurations of the records run outside CI (crossed corners, direction record) |
-| `doc/` | the datasheet, the model's record, the input-swing and direction records with their generators, the design review table, the design notes and the plots |
+| `doc/` | the datasheet, the model's record, the input-swing, input-skew and direction records with their generators, the duty-cycle record, the design review table, the design notes and the plots |
