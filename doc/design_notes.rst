@@ -2009,7 +2009,10 @@ CI on two cores with every block extracted
 The pinned CI of d8528e9 (``time taskset -c 0,1 bash .ci/run`` on a clean clone, empty ``HOME``) passed
 in 111.1 minutes and 212.6 CPU minutes, 1.1 minutes over the 110 that a 2-core machine must land in. The
 whole-circuit configuration went from 118.1 to 199.3 CPU minutes when the bias and buffer were
-extracted and the buffer pair doubled. A copy of the plain rotate deck at tt takes 258 s of CPU against
-about 140 s before, and 256 s without the bias's dummy npn13G2, so the dummies are not the cause. The
+extracted and the buffer pair doubled. A copy of the plain rotate deck at tt, run by hand on one core,
+takes 258 s of CPU against about 140 s a rotate run before (from the shares of the pinned CI of
+d8a81ea), and 256 s without the bias's dummy npn13G2, so the dummies are not the cause. With the bias
+as its schematic the copy takes 207 s, with the buffer as its schematic 221 s, and with both 212 s, so
+the two extractions add about a fifth. The
 faults took 24 minutes of run time against about 5, because each rebuilds the bias and reruns its rows
 clean. Where the rest of the cost lies is not yet traced, and the CI time stands on the pending list.
