@@ -244,7 +244,8 @@ fixed-seed samples: 8 a corner for the rotate bench and 16 for the test bus.
      - model and extracted blocks
 
 The forward base-collector voltage of every npn13G2 stays at or below 319 mV, which the
-interpolator pairs reach at fast_hot during a code change. The buffer pair stays at or below 271 mV. The output common mode is PTAT, so you
+interpolator pairs reach at fast_hot during a code change. The buffer pair stays at or below 271 mV.
+The output common mode is PTAT, so you
 should bias your sampler for the drift in the table.
 
 Select timing
@@ -519,8 +520,8 @@ the mission rail with TopMetal1 over it. The four test drivers sit side by side 
 
 In the bias the 25 PMOS mirror units stand in one row, interdigitated and symmetric about the sense
 unit, with a dummy at each end. The eight unit npn13G2 fill the middle row of the delta-Vbe array, with
-eight of the sixteen Nx=4 devices above them, eight below and dummies round the edge. The twelve MIM plates of the
-``nbias`` filter form one block beside the four straight segments of its resistor. In the buffer the
+eight of the sixteen Nx=4 devices above them, eight below and dummies round the edge. The twelve MIM
+plates of the ``nbias`` filter form one block beside the four straight segments of its resistor. In the buffer the
 sixteen pair instances stand in two rows of eight, each ordered p n n p p n n p, with their collectors
 facing a channel in which ``out_p`` and ``out_n`` run side by side on Metal3 to the edge that faces
 your sampler. The two load resistors sit side by side under the level-shift resistor, and the tail
