@@ -2015,4 +2015,7 @@ d8a81ea), and 256 s without the bias's dummy npn13G2, so the dummies are not the
 as its schematic the copy takes 207 s, with the buffer as its schematic 221 s, and with both 212 s, so
 the two extractions add about a fifth. The
 faults took 24 minutes of run time against about 5, because each rebuilds the bias and reruns its rows
-clean. Where the rest of the cost lies is not yet traced, and the CI time stands on the pending list.
+clean. The dead start-up fault is now aimed at the bias's own row, ``bias_start`` in
+``signoff/bias.toml``, where it is caught in 25 s with its rebuild (``signoff run signoff/bias.toml``,
+SIGNOFF PASS with the fault caught), in place of the whole circuit's start-up bench, where it took 22
+minutes of run time. No whole CI has been run since, and the CI time stands on the pending list.

@@ -111,8 +111,9 @@ three driver blocks as their extracted layouts.
        past 1.71 V, and a reference under 10 uA there, or still moving by more than 0.01 % over its last
        10 us, counts as 100 % off.
      - ``startup``, worst departure from 2 to 5 us after vdda reaches 1.71 V: 0.24 % at fast_hot, 100 us
-       ramp. The planted fault ``dead_startup`` (kick device gated off) fails the row, 100 % off, in the
-       faults check.
+       ramp. The planted fault ``dead_startup`` (kick device gated off) failed the row, 100 % off, in the
+       faults check of the pinned CI of d8528e9, and is now aimed at the bias's own row ``bias_start``,
+       which it fails at slow_cold (``signoff run signoff/bias.toml``).
    * - T1
      - Pair k and twin k+8 placed mirror-symmetric about the centre put phase 0's net over one slice and
        phase 7's over fifteen, about 2.4 degrees at codes 14 and 16 from wire alone.
@@ -368,6 +369,7 @@ same sum for the pinned run of d8a81ea, before the bias and buffer were extracte
 minutes, and the tests, layouts and extractions the rest. The lock check passed. A copy of the plain
 rotate deck at tt, run by hand alone on one core, took 258 s of CPU, against about 140 s a run in the
 run of d8a81ea (from its shares), and the same copy without the bias's 17 dummy npn13G2 took 256 s, so
-the dummies are not the cost. The pinned runs of d8a81ea (64.3 minutes, 124.0 CPU minutes) and 6c8e115
+the dummies are not the cost. The dead start-up fault, 22 minutes of the faults' run time, has since
+moved to the bias's own row, where it takes 25 s; no whole CI has been run since. The pinned runs of d8a81ea (64.3 minutes, 124.0 CPU minutes) and 6c8e115
 (55.1 and 105.7), whose sources were the same, came before the bias and buffer were drawn. Earlier
 pinned runs of 7c7b396 and 0d0533d did not finish (design notes, CI on two cores).

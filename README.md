@@ -122,7 +122,10 @@ the pending list. `signoff/privane.toml` took 199.3 CPU minutes in 109.3 minutes
 extractions the rest. Of the whole circuit's summed run times, rotate took 50 %, testbus 20 %, steps
 10 %, the three faults 11 %, the model 3 %, startup 3 % and each other bench 2 % or less. The same
 benches took 124.0 CPU minutes in 64.3 minutes on d8a81ea, before the bias and buffer were extracted
-(design review, CPU time). The lock check passed.
+(design review, CPU time). The lock check passed. Since that run the dead start-up fault is aimed at
+the bias's own row, where it is caught in 25 s (`signoff run signoff/bias.toml`), in place of the whole
+circuit's start-up bench, where its runs and rebuild took 22 minutes of run time; no whole CI has been
+run since.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
 crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
