@@ -370,6 +370,6 @@ minutes, and the tests, layouts and extractions the rest. The lock check passed.
 rotate deck at tt, run by hand alone on one core, took 258 s of CPU, against about 140 s a run in the
 run of d8a81ea (from its shares), and the same copy without the bias's 17 dummy npn13G2 took 256 s, so
 the dummies are not the cost. The dead start-up fault, 22 minutes of the faults' run time, has since
-moved to the bias's own row, where it takes 25 s; no whole CI has been run since. The pinned runs of d8a81ea (64.3 minutes, 124.0 CPU minutes) and 6c8e115
+moved to the bias's own row, where it takes 25 s; a whole CI of 7627469 on 8 cores passed in 37.7 minutes, and no pinned run has been made since. The pinned runs of d8a81ea (64.3 minutes, 124.0 CPU minutes) and 6c8e115
 (55.1 and 105.7), whose sources were the same, came before the bias and buffer were drawn. Earlier
 pinned runs of 7c7b396 and 0d0533d did not finish (design notes, CI on two cores).

@@ -124,8 +124,9 @@ extractions the rest. Of the whole circuit's summed run times, rotate took 50 %,
 benches took 124.0 CPU minutes in 64.3 minutes on d8a81ea, before the bias and buffer were extracted
 (design review, CPU time). The lock check passed. Since that run the dead start-up fault is aimed at
 the bias's own row, where it is caught in 25 s (`signoff run signoff/bias.toml`), in place of the whole
-circuit's start-up bench, where its runs and rebuild took 22 minutes of run time; no whole CI has been
-run since.
+circuit's start-up bench, where its runs and rebuild took 22 minutes of run time. A whole CI of that
+tree (7627469) on 8 cores passed in 37.7 minutes and 233.2 CPU minutes, and no pinned run has been made
+since.
 
 Each block's shortest bench was also run once at six crossings of the corners outside CI (`make
 crossed`, `records/crossed.toml`) on the design before the drivers were drawn. Every row held there,
