@@ -27,15 +27,11 @@ cw_pi_n in_n 0 20f
 vbuf vddbuf 0 {vdd}
 
 * bias master
-* A bench current into a copy of the bias block's master and filter stands where that block does.
-* The reference is PTAT, so the current follows absolute temperature as the core's tails do.
-biref 0 master i={100u*(temper+273.15)/300.15}
-xmaster master master 0 0 sg13_hv_nmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-xfilter master nbias 0 rppd w=1u l=96u b=0
-xhold_0 nbias 0 cap_cmim w=110u l=110u
-xhold_1 nbias 0 cap_cmim w=110u l=110u
-xhold_2 nbias 0 cap_cmim w=110u l=110u
-xhold_3 nbias 0 cap_cmim w=110u l=110u
+* A bench current into a copy of the bias block's master stands where that block does. The filter
+* carries no current, so nbias is the master's gate. The reference is PTAT, so the current follows
+* absolute temperature as the core's tails do.
+biref 0 nbias i={100u*(temper+273.15)/300.15}
+xmaster nbias nbias 0 0 sg13_hv_nmos w=50u l=2u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
 * mission mode, as the buffer's test driver holds it
 vmission mission 0 {vdd}

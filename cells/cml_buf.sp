@@ -3,8 +3,8 @@
 
 * load
 xload_common vddbuf load_top vss rppd w=12u l=2.67u b=0 $ 64 ohm, output CM 250 mV below vddbuf at tt
-xload_p load_top out_p vss rppd w=6u l=2.05u b=0 $ 100 ohm, about 400 mVpp at 2 mA, buffer Vbc under 0.3 V
-xload_n load_top out_n vss rppd w=6u l=2.05u b=0 $ 100 ohm, about 400 mVpp at 2 mA, buffer Vbc under 0.3 V
+xload_p load_top out_p vss rppd w=6u l=2.05u b=0 $ 100 ohm, about 440 mVpp at 2.2 mA, buffer Vbc under 0.3 V
+xload_n load_top out_n vss rppd w=6u l=2.05u b=0 $ 100 ohm, about 440 mVpp at 2.2 mA, buffer Vbc under 0.3 V
 
 * switching pair
 xpair_p0 out_n in_p emitter vss npn13G2 Nx=1 $ 8 instances a side, Vbe offset 1.6 mV sigma

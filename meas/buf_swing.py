@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from meas.waves import MeasureError, main, mean_between, read_table, read_values
+from meas.waves import MeasureError, fundamental, main, mean_between, read_table, read_values
 
 COLUMNS = ("v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)", "i(vbuf)")
 
@@ -18,16 +18,9 @@ def period_swings(time, output, period, start, count):
     return np.array(swings)
 
 
-def fundamental(time, value, period, start, stop):
-    """Complex amplitude of value at 1 / period over [start, stop], a whole number of periods."""
-    grid = np.linspace(start, stop, int(round((stop - start) / period)) * 64, endpoint=False)
-    samples = np.interp(grid, time, value)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * grid / period))
-
-
 def lag_deg(time, reference, output, period, start, stop):
     """Lag of output's fundamental behind reference's, -180 to 180 degrees."""
-    ratio = fundamental(time, output, period, start, stop) / fundamental(time, reference, period, start, stop)
+    ratio = fundamental(time, output, start, stop, 1 / period) / fundamental(time, reference, start, stop, 1 / period)
     if not np.isfinite(ratio) or ratio == 0:
         raise MeasureError("the input or the output has no component at the clock frequency")
     return float(-np.degrees(np.angle(ratio)))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import rotate
-from meas.waves import MeasureError, cubic_crossings, read_table, read_values, report, wrap180
+from meas.waves import MeasureError, cubic_crossings, fundamental, read_table, read_values, report, wrap180
 from model import parameters, phasor
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -231,16 +231,6 @@ def simulate(folder, outputs):
 
 
 # branch run
-
-def fundamental(time, value, start, stop, frequency):
-    """Complex amplitude of the fundamental over [start, stop], a whole number of periods."""
-    inside = (time >= start) & (time <= stop)
-    t, v = time[inside], value[inside] * np.exp(-2j * np.pi * frequency * time[inside])
-    if len(t) < 20:
-        raise MeasureError("too few samples for the fundamental")
-    mean = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0])
-    return complex(2 * mean)
-
 
 def crossing_slope(time, value, start, stop):
     """Mean steepness of the output where it crosses zero in [start, stop], in V/s."""

@@ -131,6 +131,16 @@ def mean_between(time, value, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
 
 
+def fundamental(time, value, start, stop, frequency):
+    """Complex amplitude of the fundamental over [start, stop], a whole number of periods."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside] * np.exp(-2j * np.pi * frequency * time[inside])
+    if len(t) < 20:
+        raise MeasureError("too few samples for the fundamental")
+    mean = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0])
+    return complex(2 * mean)
+
+
 def wrap180(degrees):
     return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
 
