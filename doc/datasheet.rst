@@ -259,11 +259,23 @@ and 313 ps at tt, slow_cold and fast_hot, ``steps``), and the output passes thro
 intermediate phase with no missing or extra edge. During the change the load current dips by at most
 8.8 % (7.4, 8.8 and 5.6 %).
 
-The rotate bench reads each code in the last two of the seven clock periods that follow its select
-change, and fails any code whose two periods differ by more than 0.5 degrees. They differ by 0.33
-degrees at most over every corner and sample (slow_cold, sample 6). The phase keeps moving by a few
-tenths of a degree after that, with a sign that follows the direction of the change, so a code reached from below and from above
-differ by up to 0.38 degrees at slow_cold (``steps``). Allow for it if your loop filter is sensitive to it.
+A code takes effect only once the old switch is off. At slow_cold the old switch's gate falls in the
+fourth clock period after the new line rises, 600 to 800 ps after it (the 400 ps of overlap and the
+driver's fall), and until then the output keeps the old code's phase. Against its phase in the seventh
+period, a code is still up to 7.0 degrees off in the fourth period, 1.5 in the fifth and 0.5 in the
+sixth at slow_cold, and 4.6, 0.9 and 0.25 degrees at tt (codes 5 and 29, each reached from below and
+from above, ``make direction-record`` at 56ce334, with the core and drivers extracted and the bias and
+buffer as schematics, ``doc/direction_gap.rst``).
+
+Hold each code for at least seven clock periods (1.4 ns). The phase-error, swing and duty figures of
+this datasheet are read with each code held that long: the rotate bench reads each code in the last
+two of the seven clock periods that follow its select change, and fails any code whose two periods
+differ by more than 0.5 degrees. They differ by 0.33 degrees at most over every corner and sample
+(slow_cold, sample 6). A code held for only six periods is read before it has settled at slow_cold,
+and there it fails the 4 degree phase-error limit. The phase keeps moving by a few tenths of a degree
+after the seventh period, with a sign that follows the direction of the change, so a code reached from
+below and from above differ by up to 0.38 degrees at slow_cold (``steps``). Allow for it if your loop
+filter is sensitive to it.
 
 Supply current
 --------------
@@ -417,8 +429,8 @@ DC test procedure
 
 The test mode reads each bias branch's own current on ``tbus``, so no replica mismatch enters the
 reading. The reference output is sourced into the bus and the tails and the buffer tail are sunk from
-it. The currents are PTAT, so compare them with the ranges for the die temperature, or use the ratios,
-which hold at every corner.
+it. The currents are PTAT and move with process and mismatch, so the screen is a step that reads near
+0, or a ratio between steps far off. The table and the ratio bounds below are not test limits.
 
 #. Power up with ``test_en`` low, apply the clock phases and any code, and force ``tbus`` at 0.60 V.
 #. Raise ``test_en``. The IP is in idle with every branch off. Read ``tbus`` after at least 10 us.
@@ -463,15 +475,16 @@ which hold at every corner.
      - 1665 to 1754
      - 2914 to 3058
 
-The ranges are in uA. For the idle step the range is the largest leakage over the 16 mismatch samples
-of the test-bus bench at that corner. For the other steps it is the lowest and highest current that the
-branch carries in mission mode over the same samples, and every reading lies within 1.39 % of its
-own branch's mission current, so widen each range by that much for the reading. Over all 48 samples
-the ratio of tail A to the reference lies between 9.74 and 10.04, tail B to tail A
-between 0.996 and 1.004, and the buffer tail to the reference between 21.26
-and 21.93. A reading far outside these points at the branch: every bias current comes from the reference, so a
-dead reference leaves every step near 0, while a broken tail or buffer switch leaves only its own step
-near 0.
+The ranges are in uA. They and the ratio bounds that follow are the spread seen over the 16 mismatch
+samples of the test-bus bench at each corner, each corner with its own process, and not test limits: a
+tester knows the die's temperature but not its process, and a good die can read outside them. For the
+idle step the range is the largest leakage over the samples at that corner. For the other steps it is
+the lowest and highest current that the branch carries in mission mode over the same samples, and every
+reading lies within 1.39 % of its own branch's mission current. Over all 48 samples the ratio of tail A
+to the reference lies between 9.74 and 10.04, tail B to tail A between 0.996 and 1.004, and the buffer
+tail to the reference between 21.26 and 21.93. A step near 0, or a ratio far off, points at the branch:
+every bias current comes from the reference, so a dead reference leaves every step near 0, while a
+broken tail or buffer switch leaves only its own step near 0.
 
 Plots
 -----

@@ -7,7 +7,7 @@ or in the benches. Cases R1 to R11 come from the first review, S1 and S2 from a 
 plan and the specification, T1 to T7 from a review of the core's floorplan, the model, the sequencer
 and the first cut's recorded figures, and U1 to U4 from a review of the test-mode drive as built
 (``tm_buf`` with its mission rail, the leaner select and test drivers, and the sequencer in the loop),
-which worked by reading, hand calculation and a few runs of its own. V1 to V5 come from a review of
+which worked by reading, hand calculation and a few runs of its own. V1 to V6 come from a review of
 the landed design as a whole (a fresh-clone CI run, its waveforms read period by period, and extra runs
 of its own), and W1 to W5 from a review of the plan for drawing the other blocks, the macro and
 power-down. Unless a row names another run, the figures of R1 to U4 are those of the CI run on af30c9d,
@@ -248,6 +248,12 @@ three driver blocks as their extracted layouts.
        CPU minutes (55.1 and 105.7 for 6c8e115), against 117 minutes before. With the bias and buffer
        extracted (d8528e9) it passed in 111.1 minutes and 212.6 CPU minutes, over the 110, which stands
        on the pending list (CI time, below).
+   * - V6
+     - The datasheet said neither when a new code is valid nor that its DC test ranges are sample
+       spreads, not limits.
+     - minor
+     - Select timing and DC test procedure now say both.
+     - Datasheet text alone; no run.
    * - W1
      - Holding the mission rail low would not close the test drivers' path, whose ``shift_n`` gate is on
        dvdd itself.
