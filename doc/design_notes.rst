@@ -2018,4 +2018,9 @@ faults took 24 minutes of run time against about 5, because each rebuilds the bi
 clean. The dead start-up fault is now aimed at the bias's own row, ``bias_start`` in
 ``signoff/bias.toml``, where it is caught in 25 s with its rebuild (``signoff run signoff/bias.toml``,
 SIGNOFF PASS with the fault caught), in place of the whole circuit's start-up bench, where it took 22
-minutes of run time. A whole CI of 7627469 on 8 cores passed in 37.7 minutes, and no pinned run has been made since, and the CI time stands on the pending list.
+minutes of run time. A whole CI of 7627469 on 8 cores passed in 37.7 minutes. The pinned CI of d10e34e, with the same rotate,
+testbus and steps decks, passed in 50.4 minutes and 98.6 CPU minutes, the whole circuit taking 90.2 CPU
+minutes in 49.2 minutes, and gave the same figures. Its rotate, testbus and steps runs took 63.7, 15.8 and
+8.5 minutes of summed run time, read from each run folder's file times, against 111, 44 and 23 on
+d8528e9, so the machine made most of the difference. Which of the two a 2-core CI machine matches is not
+known, and the CI time stands on the pending list.
