@@ -1825,23 +1825,6 @@ copy of the bias master. A run costs a few seconds, so the row runs at all three
 whole configuration took 30 s of CPU (``time signoff run signoff/cml_buf.toml -j 1`` on f993dd7,
 SIGNOFF PASS).
 
-Bias drawn
-----------
-``bias`` is drawn by ``layout/bias.tcl`` from the cells of ``layout/bias.devices``, the kit's npn13G2
-and its npn13G2 PCell at Nx=4. The block is 297.2 by 287.4 um. The PMOS row along the top holds the 25
-mirror units in the order d c d c d c o d c o d c s c d o c d o c d c d c d (diode, core, output,
-sense), mirror-symmetric about the sense unit, with a dummy unit at each end, the two output switches
-at the left end and the kick at the right. Four Metal3 tracks over the row carry pgate, base, ref_out
-and wake. The npn array under the row has the eight unit devices in its middle row, two rows of four
-Nx=4 devices above and below, a dummy at each end of every row and a row of dummies at the top and the
-bottom. Every dummy has its three terminals on vss. The twelve filter plates fill the bottom as one
-block of 4 by 3, and the filter resistor is four straight segments beside the master. The ports sit on
-the left edge.
-
-The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 75 s of CPU with a
-fresh extraction) and ``signoff sim signoff/bias.toml bias_start --corner tt,slow_cold,fast_hot -j 1``
-on the working tree.
-
 .. list-table::
    :header-rows: 1
 
@@ -1881,6 +1864,28 @@ the core alone at tt (``signoff sim signoff/pi_core.toml core --corner tt``) the
 from 0.514 to 0.504 deg and the native-to-midpoint split from -0.687 to -0.664 deg between 538fca7 and
 cd71d0f. The whole-circuit rows, the swing row of ``signoff/privane.toml`` among them, have not been
 run with the drawn buffer.
+
+Bias drawn
+----------
+``bias`` is drawn by ``layout/bias.tcl`` from the cells of ``layout/bias.devices``, the kit's npn13G2
+and its npn13G2 PCell at Nx=4. The block is 297.2 by 287.4 um. The PMOS row along the top holds the 25
+mirror units in the order d c d c d c o d c o d c s c d o c d o c d c d c d (diode, core, output,
+sense), mirror-symmetric about the sense unit, with a dummy unit at each end, the two output switches
+at the left end and the kick at the right. Four Metal3 tracks over the row carry pgate, base, ref_out
+and wake. The npn array under the row has the eight unit devices in its middle row, two rows of four
+Nx=4 devices above and below, a dummy at each end of every row and a row of dummies at the top and the
+bottom. Every dummy has its three terminals on vss. The twelve filter plates fill the bottom as one
+block of 4 by 3, and the filter resistor is four straight segments beside the master. The ports sit on
+the left edge.
+
+The figures below come from ``signoff run signoff/bias.toml -j 1`` (SIGNOFF PASS, 75 s of CPU with a
+fresh extraction) and ``signoff sim signoff/bias.toml bias_start --corner tt,slow_cold,fast_hot -j 1``
+on the working tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
      - tt
      - slow_cold
      - fast_hot
