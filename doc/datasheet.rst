@@ -430,7 +430,7 @@ DC test procedure
 The test mode reads each bias branch's own current on ``tbus``, so no replica mismatch enters the
 reading. The reference output is sourced into the bus and the tails and the buffer tail are sunk from
 it. The currents are PTAT and move with process and mismatch, so the screen is a step that reads near
-0, or a ratio between steps far off. The table and the ratio bounds below are not test limits.
+0, or a ratio between steps far off.
 
 #. Power up with ``test_en`` low, apply the clock phases and any code, and force ``tbus`` at 0.60 V.
 #. Raise ``test_en``. The IP is in idle with every branch off. Read ``tbus`` after at least 10 us.

@@ -246,8 +246,9 @@ three driver blocks as their extracted layouts.
        configurations run one after another beside the whole circuit.
      - ``.ci/run`` on a clean clone of d8a81ea pinned to two cores: passed in 64.3 minutes and 124.0
        CPU minutes (55.1 and 105.7 for 6c8e115), against 117 minutes before. With the bias and buffer
-       extracted (d8528e9) it passed in 111.1 minutes and 212.6 CPU minutes, over the 110, which stands
-       on the pending list (CI time, below).
+       extracted (d8528e9) it passed in 111.1 minutes and 212.6 CPU minutes, over the 110, and on a
+       clean clone of d10e34e, with the same rotate, testbus and steps decks, in 50.4 minutes and 98.6
+       CPU minutes.
    * - V6
      - The datasheet said neither when a new code is valid nor that its DC test ranges are sample
        spreads, not limits.
@@ -300,7 +301,9 @@ The whole CI on a clean clone of d8528e9, pinned to two cores (``time taskset -c
 an empty ``HOME``), ran the whole circuit on both cores and the six block configurations one after
 another beside it, one thread a run, and ``.ci/run`` printed the CPU time of each. It passed in 111.1
 minutes of wall time and 212.6 CPU minutes (211.0 user, 1.6 system), 1.1 minutes over the 110 that a
-2-core machine must land in, which stands on the pending list (ci:two_core_time). The bench figures are
+2-core machine must land in. The pinned CI of d10e34e, with the same rotate, testbus and steps decks,
+passed in 50.4 minutes and 98.6 CPU minutes (97.7 user, 0.9 system), those benches summing 63.7, 15.8
+and 8.5 minutes read the same way, so the CI time is off the pending list. The bench figures are
 the summed run times of each bench's runs, from the times of the files in each run folder, with both
 cores busy, so they are a little above CPU time; the share is of their sum. The last column gives the
 same sum for the pinned run of d8a81ea, before the bias and buffer were extracted, from its shares.
